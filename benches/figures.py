@@ -1,0 +1,142 @@
+"""Figures of the line testbenches, computed from the values that a deck records.
+
+A deck writes records.txt in its run folder, one record a line: a name and
+numbers. Reads are "read INDEX TIME VALUE", sampled inputs "sample INDEX TIME
+VALUE", bits "bit NAME INDEX LEVEL" and the supply "supply VOLTS". Voltages
+are differential, in V.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def load(path):
+    reads, samples, bits, supply = {}, {}, {}, None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "read" and len(fields) == 4:
+                reads[int(fields[1])] = float(fields[3])
+            elif fields[0] == "sample" and len(fields) == 4:
+                samples[int(fields[1])] = float(fields[3])
+            elif fields[0] == "bit" and len(fields) == 4:
+                bits.setdefault(fields[1], {})[int(fields[2])] = float(fields[3])
+            elif fields[0] == "supply" and len(fields) == 2:
+                supply = float(fields[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
+    if supply is None or not supply > 0:
+        raise ValueError(f"{path}: no supply record")
+    return reads, samples, bits, supply
+
+
+def series(records, count):
+    missing = [index for index in range(count) if index not in records]
+    if missing or len(records) != count:
+        raise ValueError(f"expected records 0 to {count - 1}, missing {missing}, got {len(records)}")
+    values = np.array([records[index] for index in range(count)])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a record is not a number")
+    return values
+
+
+def decode(levels, supply):
+    """Unsigned integer from bit levels in volts, bit 0 first."""
+    code = 0
+    for bit, level in enumerate(levels):
+        code |= (level > supply / 2) << bit
+    return code
+
+
+def line_error(reads, inputs):
+    """Gain through zero and largest error (mV) of reads against inverted inputs."""
+    expected = -np.asarray(inputs)
+    reads = np.asarray(reads)
+    gain = float(reads @ expected / (expected @ expected))
+    if not 0.9 <= gain <= 1.1:
+        raise ValueError(f"read-back gain {gain:.3f}: the line does not return its input")
+    error = reads - gain * expected
+    return gain, 1000 * float(np.max(np.abs(error)))
+
+
+def pedestal(before, fast, slow, switched):
+    """Line pedestal figures in mV from zero-input reads."""
+    spread = lambda values: 1000 * float(np.sqrt(np.mean((values - values.mean()) ** 2)))
+    return {
+        "before_mv": 1000 * abs(float(before.mean())),
+        "fast_mv": 1000 * float(fast.mean()),
+        "slow_mv": 1000 * float(slow.mean()),
+        "after_mv": 1000 * max(abs(float(fast.mean())), abs(float(slow.mean()))),
+        "spread_mv": max(spread(fast), spread(slow)),
+        "cell0_fast_mv": 1000 * float(fast[0] - fast.mean()),
+        "cell0_slow_mv": 1000 * float(slow[0] - slow.mean()),
+        "switch_after_mv": 1000 * abs(float(switched.mean())),
+        "switch_shift_mv": 1000 * float(switched.mean() - fast[: len(switched)].mean()),
+    }
+
+
+def readback(first, step_settled, step_final, first_final, zero):
+    """Settling errors (mV) of the first read after an idle and of a 1 V step."""
+    step = step_settled - first
+    if abs(abs(step) - 1.0) > 0.1:
+        raise ValueError(f"the step between the two reads is {step:.3f} V, not 1 V")
+    first_error = 1000 * abs(first - first_final)
+    step_error = 1000 * abs(step_settled - step_final)
+    return {
+        "step_v": step,
+        "first_read_err_mv": first_error,
+        "step_err_mv": step_error,
+        "offset_trim_mv": 1000 * abs(zero),
+        "settle_err_mv": max(first_error, step_error),
+    }
+
+
+def line_figures(path):
+    reads, samples, bits, supply = load(path)
+    gain, error = line_error(series(reads, 16), series(samples, 16))
+    figures = {"gain": gain}
+    for name in ("code_fast", "c0_fast", "c1_fast"):
+        figures[name] = decode(series(bits[name], 7), supply)
+    figures["error_mv"] = error
+    return figures
+
+
+def pedestal_figures(path):
+    reads, _, bits, supply = load(path)
+    values = series(reads, 52)
+    figures = {name: decode(series(bits[name], 7), supply)
+               for name in ("c0_fast", "c1_fast", "code_fast", "c0_slow", "c1_slow", "code_slow")}
+    figures.update(pedestal(values[0:16], values[16:32], values[32:48], values[48:52]))
+    return figures
+
+
+def readback_figures(path):
+    reads, _, _, _ = load(path)
+    values = series(reads, 6)
+    return readback(values[0], values[1], values[2], values[4], values[5])
+
+
+BENCHES = {"line": line_figures, "pedestal": pedestal_figures, "readback": readback_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: figures.py {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures = BENCHES[argv[1]](folder / "records.txt")
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            sys.exit(f"{name} is not a number")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

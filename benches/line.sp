@@ -1,0 +1,115 @@
+BONSAM line: fast-range trim, then a 16-level pattern written in scrambled order and read back
+.include spice/bonsam_array.spice
+.include spice/bonsam_line.spice
+.include benches/line_drive.spice
+.include benches/line_bias.spice
+
+* search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
+.param repeats=4
+.param tp={150n + 14*repeats*82n + 3n}
+.model cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/line.vvp"]
+
+xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
++ wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
++ smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ rrst cclk code0 code1 code2 code3 code4 code5 code6 half swap cmp
++ bonsam_line
+
+* cell i is sampled at tp + 16i + 15 ns with level (7i + 3) mod 16 of 16
+vinp inp_source 0 pwl(0 0.9 {tp-0.5n} 0.9 {tp+0n} 0.750000 {tp+15.5n} 0.750000 {tp+16n} 0.983333
++ {tp+31.5n} 0.983333 {tp+32n} 0.683333 {tp+47.5n} 0.683333 {tp+48n} 0.916667
++ {tp+63.5n} 0.916667 {tp+64n} 1.150000 {tp+79.5n} 1.150000 {tp+80n} 0.850000
++ {tp+95.5n} 0.850000 {tp+96n} 1.083333 {tp+111.5n} 1.083333 {tp+112n} 0.783333
++ {tp+127.5n} 0.783333 {tp+128n} 1.016667 {tp+143.5n} 1.016667 {tp+144n} 0.716667
++ {tp+159.5n} 0.716667 {tp+160n} 0.950000 {tp+175.5n} 0.950000 {tp+176n} 0.650000
++ {tp+191.5n} 0.650000 {tp+192n} 0.883333 {tp+207.5n} 0.883333 {tp+208n} 1.116667
++ {tp+223.5n} 1.116667 {tp+224n} 0.816667 {tp+239.5n} 0.816667 {tp+240n} 1.050000
++ {tp+255.5n} 1.050000 {tp+256n} 0.9)
+vinn inn_source 0 pwl(0 0.9 {tp-0.5n} 0.9 {tp+0n} 1.050000 {tp+15.5n} 1.050000 {tp+16n} 0.816667
++ {tp+31.5n} 0.816667 {tp+32n} 1.116667 {tp+47.5n} 1.116667 {tp+48n} 0.883333
++ {tp+63.5n} 0.883333 {tp+64n} 0.650000 {tp+79.5n} 0.650000 {tp+80n} 0.950000
++ {tp+95.5n} 0.950000 {tp+96n} 0.716667 {tp+111.5n} 0.716667 {tp+112n} 1.016667
++ {tp+127.5n} 1.016667 {tp+128n} 0.783333 {tp+143.5n} 0.783333 {tp+144n} 1.083333
++ {tp+159.5n} 1.083333 {tp+160n} 0.850000 {tp+175.5n} 0.850000 {tp+176n} 1.150000
++ {tp+191.5n} 1.150000 {tp+192n} 0.916667 {tp+207.5n} 0.916667 {tp+208n} 0.683333
++ {tp+223.5n} 0.683333 {tp+224n} 0.983333 {tp+239.5n} 0.983333 {tp+240n} 0.750000
++ {tp+255.5n} 0.750000 {tp+256n} 0.9)
+* pattern start, read by the control block
+vtp pattern_start 0 {tp}
+
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* next stage
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.tran 0.1n {tp + 256n + 20n + 16*82n + 10n}
+
+.control
+set num_threads=1
+save v(vdd) v(pattern_start) v(inp) v(inn) v(outp) v(outn) v(mark) v(busy) v(wr0)
+save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)
+save v(smp8) v(smp9) v(smp10) v(smp11) v(smp12) v(smp13) v(smp14) v(smp15)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save v(first_fast0) v(first_fast1) v(first_fast2) v(first_fast3) v(first_fast4) v(first_fast5) v(first_fast6)
+save v(second_fast0) v(second_fast1) v(second_fast2) v(second_fast3) v(second_fast4) v(second_fast5) v(second_fast6)
+run
+rusage cputime
+let readback = v(outp) - v(outn)
+let input = v(inp) - v(inn)
+let supply = v(vdd)[0]
+let half_vdd = supply / 2
+echo "supply $&supply" > records.txt
+
+* phase check: the pattern must start at tp, after the calibration
+let calibrated = 1e30
+meas tran calibrated when v(busy)=$&half_vdd fall=1
+let first_write = 1e30
+meas tran first_write when v(wr0)=$&half_vdd rise=1 from=$&calibrated
+if (calibrated > 1e29) | (first_write > 1e29)
+  echo "error: the calibration or the pattern write is missing"
+  quit 1
+end
+let tp = v(pattern_start)[0]
+if abs(first_write - tp) > 2n
+  echo "error: the pattern starts at $&first_write, not at the deck's tp"
+  quit 1
+end
+
+* input at each sampling instant, and the read-back at each mark
+let index = 0
+while index < 16
+  let sampled = 1e30
+  meas tran sampled when v(smp$&index)=$&half_vdd fall=last
+  let count = index + 1
+  let taken = 1e30
+  meas tran taken when v(mark)=$&half_vdd rise=$&count
+  if (sampled > 1e29) | (taken > 1e29)
+    echo "error: cell $&index has no sampling instant or no read mark"
+    quit 1
+  end
+  let held = 1e30
+  meas tran held find input at=$&sampled
+  let value = 1e30
+  meas tran value find readback at=$&taken
+  echo "sample $&index $&sampled $&held" >> records.txt
+  echo "read $&index $&taken $&value" >> records.txt
+  let index = index + 1
+end
+
+* trim code and search results after the calibration
+let last = length(time) - 1
+let bit = 0
+while bit < 7
+  let level = v(code$&bit)[$&last]
+  echo "bit code_fast $&bit $&level" >> records.txt
+  let level = v(first_fast$&bit)[$&last]
+  echo "bit c0_fast $&bit $&level" >> records.txt
+  let level = v(second_fast$&bit)[$&last]
+  echo "bit c1_fast $&bit $&level" >> records.txt
+  let bit = bit + 1
+end
+.endc
+.end

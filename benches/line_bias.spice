@@ -1,0 +1,7 @@
+* supply, reference and bias currents from the bench
+vdd vdd 0 {vdd}
+vcm_source vcm_source 0 0.9
+rvcm vcm_source vcm 10
+ibw vdd ibw 100u
+ibr vdd ibr 20u
+ibt vdd ibt 10u

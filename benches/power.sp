@@ -1,0 +1,43 @@
+BONSAM line supply power while sampling in the fast range
+.include spice/bonsam_array.spice
+.include spice/bonsam_line.spice
+.include benches/line_drive.spice
+.include benches/line_bias.spice
+.model cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/power.vvp"]
+
+xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
++ wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
++ smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ rrst cclk code0 code1 code2 code3 code4 code5 code6 half swap cmp
++ bonsam_line
+
+* 1 V peak-to-peak differential sine at 7.3 MHz
+vinp inp_source 0 sin(0.9 0.25 7.3meg)
+vinn inn_source 0 sin(0.9 -0.25 7.3meg)
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* next stage
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* three rounds of 16 writes from 100 ns; power over the last two
+.tran 0.1n 870n
+
+.control
+set num_threads=1
+save v(vdd) i(vdd)
+run
+rusage cputime
+let supply = -i(vdd)
+let current = 1e30
+meas tran current avg supply from=356n to=868n
+if current > 1e29
+  echo "error: no supply current"
+  quit 1
+end
+let fast_mw = 1000 * current * v(vdd)[0]
+echo "fast_mw = $&fast_mw"
+.endc
+.end

@@ -1,0 +1,62 @@
+BONSAM line read-back settling, first read after an idle and a 1 V step between two reads
+.include spice/bonsam_array.spice
+.include spice/bonsam_line.spice
+.include benches/line_drive.spice
+.include benches/line_bias.spice
+
+* search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
+.param repeats=4
+.param tw={150n + 14*repeats*82n + 3n}
+.model cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/readback.vvp"]
+
+xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
++ wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
++ smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ rrst cclk code0 code1 code2 code3 code4 code5 code6 half swap cmp
++ bonsam_line
+
+* a 15 mV input offset throughout, which the trim must take out with a code
+* far from mid-scale; then +0.5 V into cell 0, -0.5 V into cell 1, zero into cell 2
+vinp inp_source 0 pwl(0 0.9075 {tw-0.5n} 0.9075 {tw} 1.1575 {tw+15.5n} 1.1575 {tw+16n} 0.6575
++ {tw+31.5n} 0.6575 {tw+32n} 0.9075)
+vinn inn_source 0 pwl(0 0.8925 {tw-0.5n} 0.8925 {tw} 0.6425 {tw+15.5n} 0.6425 {tw+16n} 1.1425
++ {tw+31.5n} 1.1425 {tw+32n} 0.8925)
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* next stage
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* write at tw, 1 us idle in reset, read 0, long read 1, long read 0, read 2
+.tran 0.1n {tw + 48n + 1000n + 82n + 2*420n + 82n + 20n}
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(mark)
+run
+rusage cputime
+let readback = v(outp) - v(outn)
+let supply = v(vdd)[0]
+let half_vdd = supply / 2
+echo "supply $&supply" > records.txt
+
+* marks: first read of cell 0 at 60 ns; cell 1 at 60 ns and final; cell 0
+* at 60 ns and final; cell 2 at 60 ns
+let index = 0
+while index < 6
+  let count = index + 1
+  let taken = 1e30
+  meas tran taken when v(mark)=$&half_vdd rise=$&count
+  if taken > 1e29
+    echo "error: mark $&count is missing"
+    quit 1
+  end
+  let value = 1e30
+  meas tran value find readback at=$&taken
+  echo "read $&index $&taken $&value" >> records.txt
+  let index = index + 1
+end
+.endc
+.end

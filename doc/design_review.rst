@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in
+it. They worked concrete cases by hand and reported only faults with a failing
+case. Each finding below keeps its label, and the last column names the run
+or test that must show the fix. The bench names are those of the sign-off
+configuration signoff/bonsam.toml.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - The rounded mean of two floor searches, ``(c0 + c1 + 1) >> 1``, can
+       land almost 1 LSB from the true zero. A zero at code 63.95 with a
+       0.02 LSB comparator offset gives c0 = c1 = 63, a 0.48 mV residual.
+     - serious
+     - A half-weight DAC unit is switched on for the first search only, so
+       the two floors bracket the zero and the rounded mean stays within
+       0.75 LSB.
+     - Trim arithmetic test (zeros 0.05 to 0.95 LSB, offsets 0, 0.4 and
+       5 LSB of either sign). The pedestal bench prints c0, c1 and the code.
+   * - DR2
+     - With fixed bench currents the DAC range I/(beta gm) grows by 25 to 37 %
+       from ff_cold to ss_hot, so an LSB of 0.59 to 0.65 mV fails the
+       pedestal limit at ss_hot.
+     - serious
+     - The DAC unit current comes from a replica of the readout input pair,
+       so the range follows gm. The target is 60 to 64 mV at every corner.
+     - trim_dac at all four corners, pedestal at ss_hot.
+   * - DR3
+     - A search on one held read, after a reset that stores offset, sees the
+       DAC differently from a normal read, and about half of a 4 mV pedestal
+       survives the trim.
+     - serious
+     - The read reset ties the read input buses to vcm and stores nothing,
+       and every decision is taken on a fresh read, the same sequence as a
+       normal read.
+     - trim_dac prints one code step on a held and on a fresh read.
+   * - DR4
+     - Switching the write buffer legs moves its offset by about 4.6 mV at the
+       output, so one code for both ranges leaves the slow range far from zero.
+     - serious
+     - The trim logic keeps one code per range and searches each range on its
+       own.
+     - The pedestal bench trims and reads both ranges and prints the code of
+       each.
+   * - DR5
+     - The write path budget had left out S in series with W and the idle
+       cells' switches on the bus, which brings ss_hot below 150 MHz.
+     - serious
+     - W plus S are sized together, the bus load counts every idle switch,
+       and the write benches hold the whole array.
+     - write_ac with the array at every corner, later on the extracted core.
+   * - DR6
+     - The loop gain of the inverting buffer is at most gm(Rin + Rs), 15 fast
+       and 7 slow in the first plan, and the feedback resistors load the
+       output so that the slow pair steers 67 % of its tail (0.75 % INL).
+     - serious
+     - Rin = Rf = 4.5 kOhm, gm near 7 mS fast and 3.5 mS slow, and at most
+       40 % of the tail steered in either range.
+     - write_stb prints the loop gain and the steering in both ranges.
+   * - DR7
+     - The flip-around feedback factor is about 0.86, not 0.5, so an amplifier
+       compensated for 0.5 has 51 deg of margin.
+     - minor
+     - The readout amplifier is compensated for 0.85 to 0.88.
+     - read_stb with the array at every corner.
+   * - DR8
+     - The search trims cell 0 while the row judges the mean of 16 cells, and
+       a transmission gate for S spreads the cells by 0.35 mV.
+     - serious
+     - S is a plain NMOS lvt switch with a half-size dummy. The trim reads
+       rotate through all 16 cells, so the search sees the line mean.
+     - The pedestal bench prints the spread and cell 0 against the mean.
+   * - DR9
+     - The whole-line runs approach 240 CPU minutes, 30 minutes on 8 cores
+       with no slack.
+     - minor
+     - The CPU time of every bench is recorded at its first typical run, and
+       read slots are 82 ns.
+     - doc/cpu_time.rst.
+   * - DR10
+     - If the line itself sampled at 1 GS/s, track windows would overlap and
+       up to 15 cells would load the bus.
+     - noted
+     - None. The line follows the matrix of the SAM chip paper (section II.C):
+       sixteen lines share the input, the cells of one line are strobed at
+       62.5 MHz, and the matrix rate is 1 GS/s.
+     - The README states both rates.

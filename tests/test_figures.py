@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import figures  # noqa: E402
+
+LEVELS = np.array([((7 * i + 3) % 16 - 7.5) / 15 for i in range(16)])
+
+
+def test_line_error_known_answer():
+    reads = -0.98 * LEVELS
+    reads[5] += 0.004
+    gain, error = figures.line_error(reads, LEVELS)
+    assert gain == pytest.approx(0.98, abs=1e-3)
+    assert error == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("scale", [-2.0, 1.0, 0.0])
+def test_line_error_refuses_a_wrong_gain_or_sign(scale):
+    with pytest.raises(ValueError):
+        figures.line_error(scale * LEVELS, LEVELS)
+
+
+def test_pedestal_picks_the_worse_range_in_both_orders():
+    zeros = np.zeros(16)
+    first = figures.pedestal(zeros, zeros + 0.0003, zeros - 0.0005, zeros[:4])
+    second = figures.pedestal(zeros, zeros - 0.0005, zeros + 0.0003, zeros[:4])
+    assert first["after_mv"] == pytest.approx(0.5)
+    assert second["after_mv"] == pytest.approx(0.5)
+
+
+def test_pedestal_spread_and_cell_zero():
+    fast = np.array([0.0002, -0.0002] * 8)
+    slow = np.zeros(16)
+    result = figures.pedestal(np.full(16, 0.01), fast, slow, np.full(4, 0.0001))
+    assert result["before_mv"] == pytest.approx(10.0)
+    assert result["spread_mv"] == pytest.approx(0.2)
+    assert result["cell0_fast_mv"] == pytest.approx(0.2)
+    assert result["switch_after_mv"] == pytest.approx(0.1)
+
+
+def test_readback_picks_the_worse_read_in_both_orders():
+    first = figures.readback(0.5, -0.5003, -0.5, 0.5001, 0.0)
+    second = figures.readback(0.5, -0.5001, -0.5, 0.5003, 0.0)
+    assert first["settle_err_mv"] == pytest.approx(0.3)
+    assert second["settle_err_mv"] == pytest.approx(0.3)
+
+
+def test_readback_refuses_a_missing_step():
+    with pytest.raises(ValueError):
+        figures.readback(0.5, 0.5, 0.5, 0.5, 0.0)
+
+
+def test_decode_bit_order():
+    assert figures.decode([1.8, 0, 0, 0, 0, 0, 1.8], 1.8) == 65
+    assert figures.decode([0.1, 1.7, 0, 0, 0, 0, 0], 1.8) == 2
+
+
+def write(tmp_path, text):
+    path = tmp_path / "records.txt"
+    path.write_text(text)
+    return path
+
+
+def test_line_figures_from_a_record_file(tmp_path):
+    lines = ["supply 1.8"]
+    for index, level in enumerate(LEVELS):
+        lines.append(f"sample {index} {index}e-9 {level}")
+        lines.append(f"read {index} {index}e-9 {-level}")
+    for name, code in (("code_fast", 70), ("c0_fast", 71), ("c1_fast", 69)):
+        lines += [f"bit {name} {bit} {1.8 * ((code >> bit) & 1)}" for bit in range(7)]
+    result = figures.line_figures(write(tmp_path, "\n".join(lines)))
+    assert result["error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert (result["code_fast"], result["c0_fast"], result["c1_fast"]) == (70, 71, 69)
+
+
+@pytest.mark.parametrize("text", [
+    "supply 1.8\nread 0 1e-9 zero\n",
+    "read 0 1e-9 0.1\n",
+    "supply 1.8\nread 0 1e-9\n",
+    "supply 1.8\nstray 1 2 3\n",
+])
+def test_garbled_records_fail(tmp_path, text):
+    with pytest.raises(ValueError):
+        figures.readback_figures(write(tmp_path, text))
+
+
+def test_missing_read_fails(tmp_path):
+    lines = ["supply 1.8"] + [f"read {index} 1e-9 0.0" for index in (0, 1, 2, 4, 5)]
+    with pytest.raises(ValueError):
+        figures.readback_figures(write(tmp_path, "\n".join(lines)))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        figures.pedestal_figures(tmp_path / "records.txt")
