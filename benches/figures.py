@@ -83,8 +83,12 @@ def pedestal(before, fast, slow, switched):
     }
 
 
-def readback(first, step_settled, step_final, first_final, zero):
-    """Settling errors (mV) of the first read after an idle and of a 1 V step."""
+def readback(first, step_settled, step_final, second, first_final, zero):
+    """Settling errors (mV) of the first read after an idle and of a 1 V step.
+
+    second is the next read of the first cell, with no write between, taken
+    at the same time after its strobe as first.
+    """
     step = step_settled - first
     if abs(abs(step) - 1.0) > 0.1:
         raise ValueError(f"the step between the two reads is {step:.3f} V, not 1 V")
@@ -94,6 +98,7 @@ def readback(first, step_settled, step_final, first_final, zero):
         "step_v": step,
         "first_read_err_mv": first_error,
         "step_err_mv": step_error,
+        "reread_shift_mv": 1000 * (second - first),
         "offset_trim_mv": 1000 * abs(zero),
         "settle_err_mv": max(first_error, step_error),
     }
@@ -121,7 +126,7 @@ def pedestal_figures(path):
 def readback_figures(path):
     reads, _, _, _ = load(path)
     values = series(reads, 6)
-    return readback(values[0], values[1], values[2], values[4], values[5])
+    return readback(values[0], values[1], values[2], values[3], values[4], values[5])
 
 
 BENCHES = {"line": line_figures, "pedestal": pedestal_figures, "readback": readback_figures}

@@ -43,15 +43,16 @@ def test_pedestal_spread_and_cell_zero():
 
 
 def test_readback_picks_the_worse_read_in_both_orders():
-    first = figures.readback(0.5, -0.5003, -0.5, 0.5001, 0.0)
-    second = figures.readback(0.5, -0.5001, -0.5, 0.5003, 0.0)
+    first = figures.readback(0.5, -0.5003, -0.5, 0.5002, 0.5001, 0.0)
+    second = figures.readback(0.5, -0.5001, -0.5, 0.5002, 0.5003, 0.0)
     assert first["settle_err_mv"] == pytest.approx(0.3)
     assert second["settle_err_mv"] == pytest.approx(0.3)
+    assert first["reread_shift_mv"] == pytest.approx(0.2)
 
 
 def test_readback_refuses_a_missing_step():
     with pytest.raises(ValueError):
-        figures.readback(0.5, 0.5, 0.5, 0.5, 0.0)
+        figures.readback(0.5, 0.5, 0.5, 0.5, 0.5, 0.0)
 
 
 def test_decode_bit_order():
