@@ -28,7 +28,7 @@ build/cosim/readback.vvp: MODE = 2
 build/cosim/power.vvp: MODE = 3
 build/cosim/%.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -o $@ -s bonsam_cosim -P bonsam_cosim.MODE=$(MODE) -P bonsam_cosim.REPEATS=$(TRIM_REPEATS) $(COSIM_SOURCES)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s bonsam_cosim -P bonsam_cosim.MODE=$(MODE) -P bonsam_cosim.REPEATS=$(TRIM_REPEATS) $(COSIM_SOURCES)
 
 line: netlist cosim
 	signoff sim signoff/bonsam.toml line --corner tt

@@ -116,7 +116,7 @@ end
 
 let offset_mv = trip0*1e3
 let offset_swap_mv = trip1*1e3
-let swap_residual_mv = (trip0 + trip1)*0.5e3
+let swap_residual_mv = abs(trip0 + trip1)*0.5e3
 set offset_mv = "$&offset_mv"
 set offset_swap_mv = "$&offset_swap_mv"
 set swap_residual_mv = "$&swap_residual_mv"
