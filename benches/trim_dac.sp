@@ -72,7 +72,7 @@ con ron 0 1p
 .control
 set num_threads=1
 save rop ron
-tran 0.2n 440n
+tran 0.5n 440n
 
 * read strobes and the held code change, as in the parameters above
 let s1 = 21.075n
