@@ -563,7 +563,7 @@ C {lab_pin.sym} 1480 1330 0 1 {name=l119 sig_type=std_logic lab=rip}
 C {lab_pin.sym} 1440 1360 0 0 {name=l120 sig_type=std_logic lab=rsd}
 C {lab_pin.sym} 1480 1390 0 1 {name=l121 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1480 1360 0 1 {name=l122 sig_type=std_logic lab=vcm}
-T {small for charge injection; body at vcm for 2 kOhm at ss_cold} 1540 1400 0 0 0.2 0.2 {}
+T {small for charge injection; body at vcm, 8 kOhm at ss_cold against 41 kOhm on vss} 1540 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1540 0 0 {name=MRI2
 W=1
 L=0.15
