@@ -2,11 +2,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-# search pairs of one calibration
-TRIM_REPEATS ?= 4
+# search pairs of one calibration in the line testbenches; the decks' repeats must match
+TRIM_REPEATS ?= 1
 
-COSIM_SOURCES := tb/bonsam_cosim.sv tb/bonsam_sequencer.sv rtl/bonsam_trim.sv
-COSIM := $(addprefix build/cosim/,line.vvp pedestal.vvp readback.vvp power.vvp)
+SCHEDULES := $(addprefix build/cosim/,line.vec pedestal.vec readback.vec power.vec)
+TRIM_MODEL := build/cosim/trim.so
 
 .PHONY: all netlist cosim line test clean
 
@@ -14,7 +14,7 @@ all: netlist cosim line
 
 netlist: $(NETLISTS)
 
-cosim: $(COSIM)
+cosim: $(SCHEDULES) $(TRIM_MODEL)
 
 # xschem exits early without a user folder, and parallel runs need undo in memory
 build/xschem/%.spice: xschem/%.sch
@@ -22,13 +22,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
-build/cosim/line.vvp: MODE = 0
-build/cosim/pedestal.vvp: MODE = 1
-build/cosim/readback.vvp: MODE = 2
-build/cosim/power.vvp: MODE = 3
-build/cosim/%.vvp: $(COSIM_SOURCES)
+build/cosim/line.vec: MODE = 0
+build/cosim/pedestal.vec: MODE = 1
+build/cosim/readback.vec: MODE = 2
+build/cosim/power.vec: MODE = 3
+build/cosim/%.vec: tb/bonsam_sequencer.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s bonsam_cosim -P bonsam_cosim.MODE=$(MODE) -P bonsam_cosim.REPEATS=$(TRIM_REPEATS) $(COSIM_SOURCES)
+	iverilog -g2012 -Wall -o build/cosim/$*.vvp -s bonsam_sequencer -P bonsam_sequencer.MODE=$(MODE) -P bonsam_sequencer.REPEATS=$(TRIM_REPEATS) -P 'bonsam_sequencer.FILE="$@"' $<
+	vvp -n build/cosim/$*.vvp
+	@test -s $@
+
+# vlnggen names its library after the first .v source, so it is renamed here
+$(TRIM_MODEL): tb/bonsam_trim_cosim.sv rtl/bonsam_trim.sv
+	@mkdir -p build/cosim/verilator
+	rm -rf build/cosim/verilator/* build/cosim/verilator/.so
+	cd build/cosim/verilator && ngspice vlnggen -- -GREPEATS=$(TRIM_REPEATS) --top-module bonsam_trim_cosim $(addprefix $(CURDIR)/,$^)
+	mv build/cosim/verilator/.so $@
 
 line: netlist cosim
 	signoff sim signoff/bonsam.toml line --corner tt

@@ -67,7 +67,7 @@ def line_error(reads, inputs):
     return gain, 1000 * float(np.max(np.abs(error)))
 
 
-def pedestal(before, fast, slow, switched):
+def pedestal(before, fast, slow):
     """Line pedestal figures in mV from zero-input reads."""
     spread = lambda values: 1000 * float(np.sqrt(np.mean((values - values.mean()) ** 2)))
     return {
@@ -78,16 +78,15 @@ def pedestal(before, fast, slow, switched):
         "spread_mv": max(spread(fast), spread(slow)),
         "cell0_fast_mv": 1000 * float(fast[0] - fast.mean()),
         "cell0_slow_mv": 1000 * float(slow[0] - slow.mean()),
-        "switch_after_mv": 1000 * abs(float(switched.mean())),
-        "switch_shift_mv": 1000 * float(switched.mean() - fast[: len(switched)].mean()),
     }
 
 
-def readback(first, step_settled, step_final, second, first_final, zero):
+def readback(first, step_settled, step_final, second, first_final, zero, switched):
     """Settling errors (mV) of the first read after an idle and of a 1 V step.
 
     second is the next read of the first cell, with no write between, taken
-    at the same time after its strobe as first.
+    at the same time after its strobe as first. switched are zero-input cells
+    written in the fast range and read after the range dropped.
     """
     step = step_settled - first
     if abs(abs(step) - 1.0) > 0.1:
@@ -100,6 +99,7 @@ def readback(first, step_settled, step_final, second, first_final, zero):
         "step_err_mv": step_error,
         "reread_shift_mv": 1000 * (second - first),
         "offset_trim_mv": 1000 * abs(zero),
+        "switch_after_mv": 1000 * abs(float(np.mean(switched))),
         "settle_err_mv": max(first_error, step_error),
     }
 
@@ -116,17 +116,17 @@ def line_figures(path):
 
 def pedestal_figures(path):
     reads, _, bits, supply = load(path)
-    values = series(reads, 52)
+    values = series(reads, 48)
     figures = {name: decode(series(bits[name], 7), supply)
                for name in ("c0_fast", "c1_fast", "code_fast", "c0_slow", "c1_slow", "code_slow")}
-    figures.update(pedestal(values[0:16], values[16:32], values[32:48], values[48:52]))
+    figures.update(pedestal(values[0:16], values[16:32], values[32:48]))
     return figures
 
 
 def readback_figures(path):
     reads, _, _, _ = load(path)
-    values = series(reads, 6)
-    return readback(values[0], values[1], values[2], values[3], values[4], values[5])
+    values = series(reads, 10)
+    return readback(*values[0:6], values[6:10])
 
 
 BENCHES = {"line": line_figures, "pedestal": pedestal_figures, "readback": readback_figures}

@@ -5,9 +5,9 @@ BONSAM line: fast-range trim, then a 16-level pattern written in scrambled order
 .include benches/line_bias.spice
 
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
-.param repeats=4
-.param tp={150n + 14*repeats*82n + 3n}
-.model cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/line.vvp"]
+.param repeats=1
+.param tp={150n + 14*repeats*84n + 3n}
+.model sequence d_source(input_file="$ROOT/build/cosim/line.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
@@ -45,7 +45,8 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.tran 0.1n {tp + 256n + 20n + 16*82n + 10n}
+.option klu
+.tran 0.1n {tp + 256n + 20n + 16*84n + 10n}
 
 .control
 set num_threads=1
@@ -53,8 +54,8 @@ save v(vdd) v(pattern_start) v(inp) v(inn) v(outp) v(outn) v(mark) v(busy) v(wr0
 save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)
 save v(smp8) v(smp9) v(smp10) v(smp11) v(smp12) v(smp13) v(smp14) v(smp15)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-save v(first_fast0) v(first_fast1) v(first_fast2) v(first_fast3) v(first_fast4) v(first_fast5) v(first_fast6)
-save v(second_fast0) v(second_fast1) v(second_fast2) v(second_fast3) v(second_fast4) v(second_fast5) v(second_fast6)
+save v(first0) v(first1) v(first2) v(first3) v(first4) v(first5) v(first6)
+save v(second0) v(second1) v(second2) v(second3) v(second4) v(second5) v(second6)
 run
 rusage cputime
 let readback = v(outp) - v(outn)
@@ -105,9 +106,9 @@ let bit = 0
 while bit < 7
   let level = v(code$&bit)[$&last]
   echo "bit code_fast $&bit $&level" >> records.txt
-  let level = v(first_fast$&bit)[$&last]
+  let level = v(first$&bit)[$&last]
   echo "bit c0_fast $&bit $&level" >> records.txt
-  let level = v(second_fast$&bit)[$&last]
+  let level = v(second$&bit)[$&last]
   echo "bit c1_fast $&bit $&level" >> records.txt
   let bit = bit + 1
 end

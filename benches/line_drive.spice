@@ -1,14 +1,17 @@
-* sequencer and trim logic, co-simulated in Icarus; the deck gives the model cosim
-* with delay=1p, because the default output delay of d_cosim is 1 ns.
-* The outputs form one list, filled port after port, each most significant bit first.
-acosim [d_cmp]
-+ [d_wr15 d_wr14 d_wr13 d_wr12 d_wr11 d_wr10 d_wr9 d_wr8 d_wr7 d_wr6 d_wr5 d_wr4 d_wr3 d_wr2 d_wr1 d_wr0
+* strobe schedule, from the vector file that the deck's model sequence names
+asequence [d_wr15 d_wr14 d_wr13 d_wr12 d_wr11 d_wr10 d_wr9 d_wr8 d_wr7 d_wr6 d_wr5 d_wr4 d_wr3 d_wr2 d_wr1 d_wr0
 + d_smp15 d_smp14 d_smp13 d_smp12 d_smp11 d_smp10 d_smp9 d_smp8 d_smp7 d_smp6 d_smp5 d_smp4 d_smp3 d_smp2 d_smp1 d_smp0
 + d_rd15 d_rd14 d_rd13 d_rd12 d_rd11 d_rd10 d_rd9 d_rd8 d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0
-+ d_rrst d_cclk d_fast d_mark d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half d_swap d_busy d_sat
-+ d_first_fast6 d_first_fast5 d_first_fast4 d_first_fast3 d_first_fast2 d_first_fast1 d_first_fast0 d_second_fast6 d_second_fast5 d_second_fast4 d_second_fast3 d_second_fast2 d_second_fast1 d_second_fast0
-+ d_first_slow6 d_first_slow5 d_first_slow4 d_first_slow3 d_first_slow2 d_first_slow1 d_first_slow0 d_second_slow6 d_second_slow5 d_second_slow4 d_second_slow3 d_second_slow2 d_second_slow1 d_second_slow0]
-+ cosim
++ d_rrst d_cclk d_fast d_mark d_tclk d_rst_n d_start d_write]
++ sequence
+
+* trim logic, co-simulated: built by vlnggen into build/cosim
+atrim [d_tclk d_rst_n d_start d_fast d_write d_cmp]
++ [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half d_swap d_busy d_sat
++ d_first6 d_first5 d_first4 d_first3 d_first2 d_first1 d_first0 d_second6 d_second5 d_second4 d_second3
++ d_second2 d_second1 d_second0]
++ trim
+.model trim d_cosim simulation="$ROOT/build/cosim/trim.so" delay=100p
 
 * bridges with 150 ps edges, then 200 Ohm for the driver of each line
 abridge_strobes [d_wr15 d_wr14 d_wr13 d_wr12 d_wr11 d_wr10 d_wr9 d_wr8 d_wr7 d_wr6 d_wr5 d_wr4 d_wr3 d_wr2 d_wr1 d_wr0
@@ -20,12 +23,8 @@ abridge_strobes [d_wr15 d_wr14 d_wr13 d_wr12 d_wr11 d_wr10 d_wr9 d_wr8 d_wr7 d_w
 + s_rd15 s_rd14 s_rd13 s_rd12 s_rd11 s_rd10 s_rd9 s_rd8 s_rd7 s_rd6 s_rd5 s_rd4 s_rd3 s_rd2 s_rd1 s_rd0
 + s_rrst s_cclk s_fast s_code6 s_code5 s_code4 s_code3 s_code2 s_code1 s_code0 s_half s_swap]
 + strobe
-abridge_observed [d_mark d_busy d_sat
-+ d_first_fast6 d_first_fast5 d_first_fast4 d_first_fast3 d_first_fast2 d_first_fast1 d_first_fast0 d_second_fast6 d_second_fast5 d_second_fast4 d_second_fast3 d_second_fast2 d_second_fast1 d_second_fast0
-+ d_first_slow6 d_first_slow5 d_first_slow4 d_first_slow3 d_first_slow2 d_first_slow1 d_first_slow0 d_second_slow6 d_second_slow5 d_second_slow4 d_second_slow3 d_second_slow2 d_second_slow1 d_second_slow0]
-+ [mark busy sat
-+ first_fast6 first_fast5 first_fast4 first_fast3 first_fast2 first_fast1 first_fast0 second_fast6 second_fast5 second_fast4 second_fast3 second_fast2 second_fast1 second_fast0
-+ first_slow6 first_slow5 first_slow4 first_slow3 first_slow2 first_slow1 first_slow0 second_slow6 second_slow5 second_slow4 second_slow3 second_slow2 second_slow1 second_slow0]
+abridge_watched [d_mark d_busy d_sat d_first6 d_first5 d_first4 d_first3 d_first2 d_first1 d_first0 d_second6 d_second5 d_second4 d_second3 d_second2 d_second1 d_second0]
++ [mark busy sat first6 first5 first4 first3 first2 first1 first0 second6 second5 second4 second3 second2 second1 second0]
 + strobe
 .model strobe dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
 

@@ -5,9 +5,9 @@ BONSAM line pedestal before and after the trim, in both ranges
 .include benches/line_bias.spice
 
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
-.param repeats=4
-.param calibration={14*repeats*82n + 3n}
-.model cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/pedestal.vvp"]
+.param repeats=1
+.param calibration={14*repeats*84n + 3n}
+.model sequence d_source(input_file="$ROOT/build/cosim/pedestal.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
@@ -26,18 +26,17 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* reads: 16 before the trim at code 64, 16 after it in each range, then 4
-* cells written in the fast range and read after the range dropped
-.tran 0.1n {1708n + 2*(calibration + 20n) + 2*(256n + 20n + 16*82n) + 64n + 20n + 4*82n + 20n}
+* 16 reads before the trim at code 64 (fast range), a calibration of each
+* range, then 16 reads in each range
+.option klu
+.tran 0.1n {1740n + 2*(calibration + 20n) + 2*(256n + 20n + 16*84n) + 20n}
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(mark)
+save v(vdd) v(outp) v(outn) v(mark) v(busy)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-save v(first_fast0) v(first_fast1) v(first_fast2) v(first_fast3) v(first_fast4) v(first_fast5) v(first_fast6)
-save v(second_fast0) v(second_fast1) v(second_fast2) v(second_fast3) v(second_fast4) v(second_fast5) v(second_fast6)
-save v(first_slow0) v(first_slow1) v(first_slow2) v(first_slow3) v(first_slow4) v(first_slow5) v(first_slow6)
-save v(second_slow0) v(second_slow1) v(second_slow2) v(second_slow3) v(second_slow4) v(second_slow5) v(second_slow6)
+save v(first0) v(first1) v(first2) v(first3) v(first4) v(first5) v(first6)
+save v(second0) v(second1) v(second2) v(second3) v(second4) v(second5) v(second6)
 run
 rusage cputime
 let readback = v(outp) - v(outn)
@@ -46,9 +45,9 @@ let half_vdd = supply / 2
 echo "supply $&supply" > records.txt
 
 * read values at the marks
-let times = vector(52)
+let times = vector(48)
 let index = 0
-while index < 52
+while index < 48
   let count = index + 1
   let taken = 1e30
   meas tran taken when v(mark)=$&half_vdd rise=$&count
@@ -63,8 +62,17 @@ while index < 52
   let index = index + 1
 end
 
-* codes in use during the reads after the trim, and the search results
-let last = length(time) - 1
+* search results just after each calibration, codes during the reads after it
+let fast_done = 1e30
+let slow_done = 1e30
+meas tran fast_done when v(busy)=$&half_vdd fall=1
+meas tran slow_done when v(busy)=$&half_vdd fall=2
+if (fast_done > 1e29) | (slow_done > 1e29)
+  echo "error: a calibration did not end"
+  quit 1
+end
+let fast_done = fast_done + 5n
+let slow_done = slow_done + 5n
 let fast_read = times[16]
 let slow_read = times[32]
 let bit = 0
@@ -75,13 +83,17 @@ while bit < 7
   let level = 1e30
   meas tran level find v(code$&bit) at=$&slow_read
   echo "bit code_slow $&bit $&level" >> records.txt
-  let level = v(first_fast$&bit)[$&last]
+  let level = 1e30
+  meas tran level find v(first$&bit) at=$&fast_done
   echo "bit c0_fast $&bit $&level" >> records.txt
-  let level = v(second_fast$&bit)[$&last]
+  let level = 1e30
+  meas tran level find v(second$&bit) at=$&fast_done
   echo "bit c1_fast $&bit $&level" >> records.txt
-  let level = v(first_slow$&bit)[$&last]
+  let level = 1e30
+  meas tran level find v(first$&bit) at=$&slow_done
   echo "bit c0_slow $&bit $&level" >> records.txt
-  let level = v(second_slow$&bit)[$&last]
+  let level = 1e30
+  meas tran level find v(second$&bit) at=$&slow_done
   echo "bit c1_slow $&bit $&level" >> records.txt
   let bit = bit + 1
 end

@@ -3,7 +3,7 @@ BONSAM line supply power while sampling in the fast range
 .include spice/bonsam_line.spice
 .include benches/line_drive.spice
 .include benches/line_bias.spice
-.model cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/power.vvp"]
+.model sequence d_source(input_file="$ROOT/build/cosim/power.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
@@ -23,6 +23,7 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * three rounds of 16 writes from 100 ns; power over the last two
+.option klu
 .tran 0.1n 870n
 
 .control

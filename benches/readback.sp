@@ -5,9 +5,9 @@ BONSAM line read-back settling, first read after an idle and a 1 V step between 
 .include benches/line_bias.spice
 
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
-.param repeats=4
-.param tw={150n + 14*repeats*82n + 3n}
-.model cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/readback.vvp"]
+.param repeats=1
+.param tw={150n + 14*repeats*84n + 3n}
+.model sequence d_source(input_file="$ROOT/build/cosim/readback.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
@@ -17,7 +17,8 @@ xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
 + bonsam_line
 
 * a 15 mV input offset throughout, which the trim must take out with a code
-* far from mid-scale; then +0.5 V into cell 0, -0.5 V into cell 1, zero into cell 2
+* far from mid-scale; then +0.5 V into cell 0, -0.5 V into cell 1, zero into
+* cell 2 and, after the reads, zero into cells 0 to 3
 vinp inp_source 0 pwl(0 0.9075 {tw-0.5n} 0.9075 {tw} 1.1575 {tw+15.5n} 1.1575 {tw+16n} 0.6575
 + {tw+31.5n} 0.6575 {tw+32n} 0.9075)
 vinn inn_source 0 pwl(0 0.8925 {tw-0.5n} 0.8925 {tw} 0.6425 {tw+15.5n} 0.6425 {tw+16n} 1.1425
@@ -29,8 +30,10 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* write at tw, 1 us idle in reset, read 0, long read 1, long read 0, read 2
-.tran 0.1n {tw + 48n + 1000n + 82n + 2*420n + 82n + 20n}
+* write at tw, 1 us idle in reset, read 0, long read 1, long read 0, read 2,
+* then four cells written in the fast range and read in the slow one
+.option klu
+.tran 0.1n {tw + 48n + 1000n + 84n + 2*424n + 84n + 64n + 20n + 4*84n + 20n}
 
 .control
 set num_threads=1
@@ -42,10 +45,8 @@ let supply = v(vdd)[0]
 let half_vdd = supply / 2
 echo "supply $&supply" > records.txt
 
-* marks: first read of cell 0 at 60 ns; cell 1 at 60 ns and final; cell 0
-* at 60 ns and final; cell 2 at 60 ns
 let index = 0
-while index < 6
+while index < 10
   let count = index + 1
   let taken = 1e30
   meas tran taken when v(mark)=$&half_vdd rise=$&count

@@ -1,24 +1,12 @@
 `timescale 1ns/1ps
 
-// strobe sequencer of the line testbenches, co-simulated with the trim logic
+// Strobe schedule of the line testbenches, written once as a d_source vector
+// file. The schedule does not depend on the comparator, so only the trim
+// logic is co-simulated with the transistors.
 module bonsam_sequencer #(
   parameter int MODE = 0,
-  parameter int REPEATS = 1
-) (
-  input  logic        cmp,
-  output logic [15:0] wr,
-  output logic [15:0] smp,
-  output logic [15:0] rd,
-  output logic        rrst,
-  output logic        cclk,
-  output logic        fast,
-  output logic        mark,
-  output logic [6:0]  code,
-  output logic        half,
-  output logic        swap,
-  output logic        busy,
-  output logic        sat,
-  output logic [27:0] searches
+  parameter int REPEATS = 1,
+  parameter string FILE = "sequence.vec"
 );
   localparam int LINE = 0;
   localparam int PEDESTAL = 1;
@@ -29,20 +17,28 @@ module bonsam_sequencer #(
   localparam real WRITE_SLOT = 16.0;
   localparam real TRACK = 15.0;
   localparam real WRITE_LAG = 0.3;
-  localparam real RESET = 16.0;
-  localparam real STROBE_GAP = 0.5;
+  localparam real RESET = 18.0;
+  localparam real STROBE_GAP = 1.0;
   localparam real SETTLE = 60.0;
-  localparam real READ_SLOT = 82.0;
+  localparam real READ_SLOT = 84.0;
   localparam real LONG_READ = 400.0;
   localparam real CALIBRATION = 14 * REPEATS * READ_SLOT + 3.0;
 
-  logic tclk, rst_n, start, write;
-  logic [6:0] first_search, second_search;
+  logic [15:0] wr, smp, rd;
+  logic rrst, cclk, fast, mark, tclk, rst_n, start, write;
+  logic [56:0] state;
+  int file;
 
-  bonsam_trim #(.REPEATS(REPEATS)) trim (
-    .clk(tclk), .rst_n, .start, .fast, .write, .cmp,
-    .code, .half, .swap, .busy, .sat
-  );
+  assign state = {wr, smp, rd, rrst, cclk, fast, mark, tclk, rst_n, start, write};
+
+  // one line for every instant at which the state changes, 0s or 1s a signal
+  task automatic emit(input real at);
+    string line;
+    line = $sformatf("%.4fn", at);
+    for (int bit_index = 56; bit_index >= 0; bit_index--)
+      line = {line, state[bit_index] ? " 1s" : " 0s"};
+    $fdisplay(file, "%s", line);
+  endtask
 
   initial begin
     wr = '0;
@@ -50,13 +46,21 @@ module bonsam_sequencer #(
     rd = '0;
     rrst = 1'b1;
     cclk = 1'b0;
-    mark = 1'b0;
     fast = 1'b1;
+    mark = 1'b0;
     tclk = 1'b0;
     rst_n = 1'b0;
     start = 1'b0;
     write = 1'b0;
-    searches = '0;
+    file = $fopen(FILE, "w");
+    if (file == 0)
+      $fatal(1, "cannot write %s", FILE);
+    $fdisplay(file, "* wr[15:0] smp[15:0] rd[15:0] rrst cclk fast mark tclk rst_n start write");
+    #0.001 emit(0.0);
+    forever begin
+      @(state);
+      #0.001 emit($realtime - 0.001);
+    end
   end
 
   // one cell written: smp falls at the sampling instant, wr a little later
@@ -123,40 +127,16 @@ module bonsam_sequencer #(
     join
   endtask
 
-  // the search results are rebuilt from the trials and decisions, apart from
-  // the logic, and shown on searches: {first, second} fast, then slow
+  // the logic takes exactly 14 decisions a search pair
   task automatic calibrate(input bit range);
-    int decisions;
     fast = range;
     start = 1'b1;
     #1.0 tclk = 1'b1;
     #1.0 tclk = 1'b0;
     start = 1'b0;
     #1.0;
-    decisions = 0;
-    while (busy && decisions < 14 * 8) begin
-      logic [6:0] trial;
-      logic swapped, above;
-      trial = code;
-      swapped = swap;
-      decide(decisions % 16);
-      above = cmp ^ swapped;
-      if (decisions % 7 == 6) begin
-        if (decisions % 14 == 6)
-          first_search = trial - above;
-        else
-          second_search = trial - above;
-        if (decisions % 14 == 13) begin
-          if (range)
-            searches[27:14] = {first_search, second_search};
-          else
-            searches[13:0] = {first_search, second_search};
-        end
-      end
-      decisions++;
-    end
-    if (busy || decisions != 14 * REPEATS)
-      $fatal(1, "calibration of range %0d took %0d decisions", range, decisions);
+    for (int decision = 0; decision < 14 * REPEATS; decision++)
+      decide(decision % 16);
   endtask
 
   task automatic write_cells(input int count);
@@ -209,12 +189,6 @@ module bonsam_sequencer #(
         fast = 1'b0;
         write_cells(16);
         #20 read_cells(16);
-
-        // cells written in the fast range and read after the range dropped
-        fast = 1'b1;
-        write_cells(4);
-        fast = 1'b0;
-        #20 read_cells(4);
       end
 
       READBACK: begin
@@ -229,6 +203,11 @@ module bonsam_sequencer #(
         read_long(1);
         read_long(0);
         read_cell(2, 1'b1, 1'b0);
+
+        // cells written in the fast range and read after the range dropped
+        write_cells(4);
+        fast = 1'b0;
+        #20 read_cells(4);
       end
 
       POWER: begin
@@ -239,5 +218,7 @@ module bonsam_sequencer #(
       default: $fatal(1, "unknown mode %0d", MODE);
     endcase
     rrst = 1'b1;
+    #10 $fclose(file);
+    $finish;
   end
 endmodule

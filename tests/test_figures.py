@@ -26,8 +26,8 @@ def test_line_error_refuses_a_wrong_gain_or_sign(scale):
 
 def test_pedestal_picks_the_worse_range_in_both_orders():
     zeros = np.zeros(16)
-    first = figures.pedestal(zeros, zeros + 0.0003, zeros - 0.0005, zeros[:4])
-    second = figures.pedestal(zeros, zeros - 0.0005, zeros + 0.0003, zeros[:4])
+    first = figures.pedestal(zeros, zeros + 0.0003, zeros - 0.0005)
+    second = figures.pedestal(zeros, zeros - 0.0005, zeros + 0.0003)
     assert first["after_mv"] == pytest.approx(0.5)
     assert second["after_mv"] == pytest.approx(0.5)
 
@@ -35,24 +35,25 @@ def test_pedestal_picks_the_worse_range_in_both_orders():
 def test_pedestal_spread_and_cell_zero():
     fast = np.array([0.0002, -0.0002] * 8)
     slow = np.zeros(16)
-    result = figures.pedestal(np.full(16, 0.01), fast, slow, np.full(4, 0.0001))
+    result = figures.pedestal(np.full(16, 0.01), fast, slow)
     assert result["before_mv"] == pytest.approx(10.0)
     assert result["spread_mv"] == pytest.approx(0.2)
     assert result["cell0_fast_mv"] == pytest.approx(0.2)
-    assert result["switch_after_mv"] == pytest.approx(0.1)
 
 
 def test_readback_picks_the_worse_read_in_both_orders():
-    first = figures.readback(0.5, -0.5003, -0.5, 0.5002, 0.5001, 0.0)
-    second = figures.readback(0.5, -0.5001, -0.5, 0.5002, 0.5003, 0.0)
+    switched = np.full(4, 0.0001)
+    first = figures.readback(0.5, -0.5003, -0.5, 0.5002, 0.5001, 0.0, switched)
+    second = figures.readback(0.5, -0.5001, -0.5, 0.5002, 0.5003, 0.0, switched)
     assert first["settle_err_mv"] == pytest.approx(0.3)
     assert second["settle_err_mv"] == pytest.approx(0.3)
     assert first["reread_shift_mv"] == pytest.approx(0.2)
+    assert first["switch_after_mv"] == pytest.approx(0.1)
 
 
 def test_readback_refuses_a_missing_step():
     with pytest.raises(ValueError):
-        figures.readback(0.5, 0.5, 0.5, 0.5, 0.5, 0.0)
+        figures.readback(0.5, 0.5, 0.5, 0.5, 0.5, 0.0, np.zeros(4))
 
 
 def test_decode_bit_order():
@@ -90,7 +91,7 @@ def test_garbled_records_fail(tmp_path, text):
 
 
 def test_missing_read_fails(tmp_path):
-    lines = ["supply 1.8"] + [f"read {index} 1e-9 0.0" for index in (0, 1, 2, 4, 5)]
+    lines = ["supply 1.8"] + [f"read {index} 1e-9 0.0" for index in (0, 1, 2, 4, 5, 6, 7, 8, 9)]
     with pytest.raises(ValueError):
         figures.readback_figures(write(tmp_path, "\n".join(lines)))
 
