@@ -26,7 +26,7 @@ module bonsam_sequencer #(
 
   logic [15:0] wr, smp, rd;
   logic rrst, cclk, fast, mark, tclk, rst_n, start, write;
-  logic [56:0] state;
+  logic [55:0] state;
   int file;
 
   assign state = {wr, smp, rd, rrst, cclk, fast, mark, tclk, rst_n, start, write};
@@ -35,7 +35,7 @@ module bonsam_sequencer #(
   task automatic emit(input real at);
     string line;
     line = $sformatf("%.4fn", at);
-    for (int bit_index = 56; bit_index >= 0; bit_index--)
+    for (int bit_index = 55; bit_index >= 0; bit_index--)
       line = {line, state[bit_index] ? " 1s" : " 0s"};
     $fdisplay(file, "%s", line);
   endtask
