@@ -29,8 +29,8 @@ spiceprefix=X
 C {lab_pin.sym} 1060 70 0 1 {name=l5 sig_type=std_logic lab=wbp}
 C {lab_pin.sym} 1020 100 0 0 {name=l6 sig_type=std_logic lab=wrd}
 C {lab_pin.sym} 1060 130 0 1 {name=l7 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1060 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {W, about 600 Ohm with MWP1 at 0.9 V in ss_cold} 1120 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 100 0 1 {name=l8 sig_type=std_logic lab=vcm}
+T {W, body at vcm in the isolated p-well of S: 190 Ohm with MWP1 at 0.9 V, 440 Ohm at 1.15 V in ss_cold} 1120 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 100 0 0 {name=MWP1
 W=20
 L=0.35
@@ -67,7 +67,7 @@ spiceprefix=X
 C {lab_pin.sym} 220 250 0 1 {name=l13 sig_type=std_logic lab=wbn}
 C {lab_pin.sym} 180 280 0 0 {name=l14 sig_type=std_logic lab=wrd}
 C {lab_pin.sym} 220 310 0 1 {name=l15 sig_type=std_logic lab=an}
-C {lab_pin.sym} 220 280 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 280 0 1 {name=l16 sig_type=std_logic lab=vcm}
 T {matches MWN1} 280 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 280 0 0 {name=MWP2
 W=20

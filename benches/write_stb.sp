@@ -1,0 +1,251 @@
+write buffer loop stability and input-pair steering
+.include $ROOT/spice/bonsam_array.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibw vdd ibw 50u
+
+* line input, 50 Ohm a side
+vinp sp 0 0.9
+vinn sn 0 0.9
+rsp sp inp 50
+rsn sn inn 50
+
+* range select
+vfast fsrc 0 {vdd}
+rfast fsrc fast 300
+
+xw vdd 0 inp inn wbp wbn vcm ibw fast bonsam_wbuf
+
+* cell 0 tracking and 15 idle cells, read buses at vcm as under the readout reset
+vstrobe son 0 {vdd}
+rwr0 son wr0 300
+rsmp0 son smp0 300
+xa vdd 0 wbp wbn vcm vcm vcm vcm vcm
++ wr0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ smp0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_array
+
+* The loops are opened in the arithmetic rather than in the circuit, so bias and loading stay
+* as in the line. Ac currents go in turn into the loop input node (gp and gn for the differential
+* loop, ocm for the common-mode loop) and into the outputs. The 2x2 impedance matrix of the two
+* nodes is inverted, and the return ratio of the forward transadmittance is
+* T = (Yog - Ygo)(-Ygo)/(Ygg Yoo - Ygo^2). The write buffer must keep the net names gp, gn and ocm.
+igp 0 xw.gp dc 0 ac 0 0
+ign 0 xw.gn dc 0 ac 0 180
+icm 0 xw.ocm dc 0 ac 0 0
+iop 0 wbp dc 0 ac 0 0
+ion 0 wbn dc 0 ac 0 180
+
+.control
+set num_threads=1
+save vdd wbp wbn xw.gp xw.gn xw.ocm
+op
+let supply = v(vdd)
+set supply = $&supply
+
+* fast range
+alter vfast dc=$supply
+
+* differential loop
+alter igp acmag=0.5
+alter ign acmag=0.5
+ac dec 20 1k 10g
+let zgg = v(xw.gp)-v(xw.gn)
+let zog = v(wbp)-v(wbn)
+set gate = $curplot
+alter igp acmag=0
+alter ign acmag=0
+alter iop acmag=0.5
+alter ion acmag=0.5
+alter ion acphase=180
+ac dec 20 1k 10g
+alter iop acmag=0
+alter ion acmag=0
+let zgo = v(xw.gp)-v(xw.gn)
+let zoo = v(wbp)-v(wbn)
+let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
+let ygg = zoo/det
+let yoo = {$gate}.zgg/det
+let ygo = -zgo/det
+let yog = -{$gate}.zog/det
+let t = (yog-ygo)*(-ygo)/(ygg*yoo-ygo*ygo)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let ph = 1000
+meas ac ph find tph when tdb=0
+if ph > 999 | real(t[0]) < 1
+  echo "error: fast differential loop not measured"
+  quit 1
+end
+let pm = 180+ph
+set pm_dm_fast = $&pm
+let lg = abs(t[0])
+set lg_fast = $&lg
+
+* common-mode loop
+alter icm acmag=1
+ac dec 20 1k 10g
+let zgg = v(xw.ocm)
+let zog = (v(wbp)+v(wbn))/2
+set gate = $curplot
+alter icm acmag=0
+alter iop acmag=0.5
+alter ion acmag=0.5
+alter ion acphase=0
+ac dec 20 1k 10g
+alter iop acmag=0
+alter ion acmag=0
+let zgo = v(xw.ocm)
+let zoo = (v(wbp)+v(wbn))/2
+let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
+let ygg = zoo/det
+let yoo = {$gate}.zgg/det
+let ygo = -zgo/det
+let yog = -{$gate}.zog/det
+let t = (yog-ygo)*(-ygo)/(ygg*yoo-ygo*ygo)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let ph = 1000
+meas ac ph find tph when tdb=0
+if ph > 999 | real(t[0]) < 1
+  echo "error: fast common-mode loop not measured"
+  quit 1
+end
+let pm = 180+ph
+set pm_cm_fast = $&pm
+
+* steering at both ends of the 1 V differential span (0.25 V a side)
+alter vinp dc=1.15
+alter vinn dc=0.65
+op
+let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let share = 100*abs(i1-i2)/(i1+i2)
+set up = $&share
+alter vinp dc=0.65
+alter vinn dc=1.15
+op
+let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let steer = 100*abs(i1-i2)/(i1+i2)
+if $up > steer
+  let steer = $up
+end
+set steer_fast = $&steer
+alter vinp dc=0.9
+alter vinn dc=0.9
+
+* slow range
+alter vfast dc=0
+
+* differential loop
+alter igp acmag=0.5
+alter ign acmag=0.5
+ac dec 20 1k 10g
+let zgg = v(xw.gp)-v(xw.gn)
+let zog = v(wbp)-v(wbn)
+set gate = $curplot
+alter igp acmag=0
+alter ign acmag=0
+alter iop acmag=0.5
+alter ion acmag=0.5
+alter ion acphase=180
+ac dec 20 1k 10g
+alter iop acmag=0
+alter ion acmag=0
+let zgo = v(xw.gp)-v(xw.gn)
+let zoo = v(wbp)-v(wbn)
+let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
+let ygg = zoo/det
+let yoo = {$gate}.zgg/det
+let ygo = -zgo/det
+let yog = -{$gate}.zog/det
+let t = (yog-ygo)*(-ygo)/(ygg*yoo-ygo*ygo)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let ph = 1000
+meas ac ph find tph when tdb=0
+if ph > 999 | real(t[0]) < 1
+  echo "error: slow differential loop not measured"
+  quit 1
+end
+let pm = 180+ph
+set pm_dm_slow = $&pm
+let lg = abs(t[0])
+set lg_slow = $&lg
+
+* common-mode loop
+alter icm acmag=1
+ac dec 20 1k 10g
+let zgg = v(xw.ocm)
+let zog = (v(wbp)+v(wbn))/2
+set gate = $curplot
+alter icm acmag=0
+alter iop acmag=0.5
+alter ion acmag=0.5
+alter ion acphase=0
+ac dec 20 1k 10g
+alter iop acmag=0
+alter ion acmag=0
+let zgo = v(xw.ocm)
+let zoo = (v(wbp)+v(wbn))/2
+let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
+let ygg = zoo/det
+let yoo = {$gate}.zgg/det
+let ygo = -zgo/det
+let yog = -{$gate}.zog/det
+let t = (yog-ygo)*(-ygo)/(ygg*yoo-ygo*ygo)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let ph = 1000
+meas ac ph find tph when tdb=0
+if ph > 999 | real(t[0]) < 1
+  echo "error: slow common-mode loop not measured"
+  quit 1
+end
+let pm = 180+ph
+set pm_cm_slow = $&pm
+
+* steering at both ends of the 1 V differential span (0.25 V a side)
+alter vinp dc=1.15
+alter vinn dc=0.65
+op
+let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let share = 100*abs(i1-i2)/(i1+i2)
+set up = $&share
+alter vinp dc=0.65
+alter vinn dc=1.15
+op
+let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let steer = 100*abs(i1-i2)/(i1+i2)
+if $up > steer
+  let steer = $up
+end
+set steer_slow = $&steer
+alter vinp dc=0.9
+alter vinn dc=0.9
+
+let pm_dm = $pm_dm_fast
+if $pm_dm_slow < pm_dm
+  let pm_dm = $pm_dm_slow
+end
+let pm_cm = $pm_cm_fast
+if $pm_cm_slow < pm_cm
+  let pm_cm = $pm_cm_slow
+end
+echo "pm_dm_deg = $&pm_dm"
+echo "pm_cm_deg = $&pm_cm"
+echo "pm_dm_fast_deg = $pm_dm_fast"
+echo "pm_dm_slow_deg = $pm_dm_slow"
+echo "pm_cm_fast_deg = $pm_cm_fast"
+echo "pm_cm_slow_deg = $pm_cm_slow"
+echo "loop_gain_fast = $lg_fast"
+echo "loop_gain_slow = $lg_slow"
+echo "steer_fast_pct = $steer_fast"
+echo "steer_slow_pct = $steer_slow"
+.endc
+.end
