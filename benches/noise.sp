@@ -35,10 +35,7 @@ set num_threads=1
 * track: every source of the write path, switch kT/C included, integrated
 * across the capacitors as they are sampled
 noise v(held) vinp dec 20 1k 20g
-setplot noise2
-let write_uv = 1e6 * onoise_total
-setplot noise1
-destroy noise1 noise2
+set write_total = "$&onoise_total"
 
 * read: cell 0 in the feedback of the readout amplifier
 alter vtrack dc=0
@@ -46,13 +43,14 @@ alter vreset dc=0
 let supply = @vhigh[dc]
 alter vread dc=$&supply
 noise v(outp, outn) vinp dec 20 1k 20g
-setplot noise2
-let read_uv = 1e6 * onoise_total
+set read_total = "$&onoise_total"
 
 * read reset: the read input bus (wire and 15 idle cells, 0.1 pF a side)
 * samples kT/C at the end of rrst, which reaches the output as q/Cs per side.
 * The row runs at 85 C.
 op
+let write_uv = 1e6 * $write_total
+let read_uv = 1e6 * $read_total
 let kelvin = 273.15 + v(celsius)
 let reset_uv = 1e6 * sqrt(2 * 1.380649e-23 * kelvin * 0.1e-12) / 0.5e-12
 let total_uv = sqrt(write_uv^2 + read_uv^2 + reset_uv^2)

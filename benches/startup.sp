@@ -6,8 +6,8 @@ BONSAM write buffer and readout amplifier common mode after a supply ramp from z
 vdd vdd 0 pwl(0 0 1u {vdd})
 vcm_source vcm_source 0 pwl(0 0 1u 0.9)
 rvcm vcm_source vcm 10
-ibw vdd ibw pwl(0 0 1u 100u)
-ibr vdd ibr pwl(0 0 1u 20u)
+ibw vdd ibw pwl(0 0 1u 50u)
+ibr vdd ibr pwl(0 0 1u 10u)
 ibt vdd ibt pwl(0 0 1u 10u)
 
 * cells idle, readout in reset, fast range, code 64; the control lines follow the supply
