@@ -114,12 +114,10 @@ while pass < 2
   let pass = pass + 1
 end
 
-let offset_mv = trip0*1e3
-let offset_swap_mv = trip1*1e3
-let swap_residual_mv = abs(trip0 + trip1)*0.5e3
-set offset_mv = "$&offset_mv"
-set offset_swap_mv = "$&offset_swap_mv"
-set swap_residual_mv = "$&swap_residual_mv"
+let trip_mv = trip0*1e3
+let trip_swap_mv = trip1*1e3
+set trip_mv = "$&trip_mv"
+set trip_swap_mv = "$&trip_swap_mv"
 
 * decision time, 0.25 mV either side of the trip point at swap 0
 alterparam cd = $&trip0
@@ -137,15 +135,14 @@ if t_ck1 < 0 | t_up < t_ck1 | t_ck2 < 0 | t_down < t_ck2
   echo "error: no decision at 0.25 mV overdrive"
   quit 1
 end
-let decide_ns = (t_up - t_ck1)*1e9
-if t_down - t_ck2 > t_up - t_ck1
-  let decide_ns = (t_down - t_ck2)*1e9
-end
+let decide_rise_ns = (t_up - t_ck1)*1e9
+let decide_fall_ns = (t_down - t_ck2)*1e9
 
-echo "offset_mv = $offset_mv"
-echo "offset_swap_mv = $offset_swap_mv"
-echo "swap_residual_mv = $swap_residual_mv"
-echo "decide_ns = $&decide_ns"
+* the slower edge and the swap residual are computed by benches/figures.py
+echo "value trip_mv $trip_mv" > records.txt
+echo "value trip_swap_mv $trip_swap_mv" >> records.txt
+echo "value decide_rise_ns $&decide_rise_ns" >> records.txt
+echo "value decide_fall_ns $&decide_fall_ns" >> records.txt
 echo "kick_mv = $kick_mv"
 quit 0
 .endc

@@ -2,8 +2,8 @@
 
 A deck writes records.txt in its run folder, one record a line: a name and
 numbers. Reads are "read INDEX TIME VALUE", sampled inputs "sample INDEX TIME
-VALUE", bits "bit NAME INDEX LEVEL" and the supply "supply VOLTS". Voltages
-are differential, in V.
+VALUE", bits "bit NAME INDEX LEVEL", single values "value NAME NUMBER" and the
+supply "supply VOLTS". Voltages are differential, in V.
 """
 
 import math
@@ -16,6 +16,7 @@ import numpy as np
 
 def load(path):
     reads, samples, bits, supply = {}, {}, {}, None
+    values = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -29,13 +30,25 @@ def load(path):
                 bits.setdefault(fields[1], {})[int(fields[2])] = float(fields[3])
             elif fields[0] == "supply" and len(fields) == 2:
                 supply = float(fields[1])
+            elif fields[0] == "value" and len(fields) == 3:
+                values[fields[1]] = float(fields[2])
             else:
                 raise ValueError
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
-    if supply is None or not supply > 0:
-        raise ValueError(f"{path}: no supply record")
-    return reads, samples, bits, supply
+    if supply is not None and not supply > 0:
+        raise ValueError(f"{path}: supply {supply} V")
+    return reads, samples, bits, supply, values
+
+
+def pick(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"missing values {missing}")
+    picked = np.array([values[name] for name in names])
+    if not np.all(np.isfinite(picked)):
+        raise ValueError("a value is not a number")
+    return picked
 
 
 def series(records, count):
@@ -50,6 +63,8 @@ def series(records, count):
 
 def decode(levels, supply):
     """Unsigned integer from bit levels in volts, bit 0 first."""
+    if supply is None:
+        raise ValueError("bits need a supply record")
     code = 0
     for bit, level in enumerate(levels):
         code |= (level > supply / 2) << bit
@@ -105,7 +120,7 @@ def readback(first, step_settled, step_final, second, first_final, zero, switche
 
 
 def line_figures(path):
-    reads, samples, bits, supply = load(path)
+    reads, samples, bits, supply, _ = load(path)
     gain, error = line_error(series(reads, 16), series(samples, 16))
     figures = {"gain": gain}
     for name in ("code_fast", "c0_fast", "c1_fast"):
@@ -115,7 +130,7 @@ def line_figures(path):
 
 
 def pedestal_figures(path):
-    reads, _, bits, supply = load(path)
+    reads, _, bits, supply, _ = load(path)
     values = series(reads, 48)
     figures = {name: decode(series(bits[name], 7), supply)
                for name in ("c0_fast", "c1_fast", "code_fast", "c0_slow", "c1_slow", "code_slow")}
@@ -124,12 +139,35 @@ def pedestal_figures(path):
 
 
 def readback_figures(path):
-    reads, _, _, _ = load(path)
+    reads, _, _, _, _ = load(path)
     values = series(reads, 10)
     return readback(*values[0:6], values[6:10])
 
 
-BENCHES = {"line": line_figures, "pedestal": pedestal_figures, "readback": readback_figures}
+def write_stb_figures(path):
+    """Worse margin of the two ranges, and steering at the worse end of the span."""
+    *_, values = load(path)
+    dm = pick(values, ["pm_dm_fast_deg", "pm_dm_slow_deg"])
+    cm = pick(values, ["pm_cm_fast_deg", "pm_cm_slow_deg"])
+    fast = pick(values, ["steer_fast_up_pct", "steer_fast_down_pct"])
+    slow = pick(values, ["steer_slow_up_pct", "steer_slow_down_pct"])
+    return {"pm_dm_deg": float(dm.min()), "pm_cm_deg": float(cm.min()),
+            "steer_fast_pct": float(fast.max()), "steer_slow_pct": float(slow.max())}
+
+
+def comparator_figures(path):
+    """Slower decision of the two edges, and the offset left after the swap."""
+    *_, values = load(path)
+    decide = pick(values, ["decide_rise_ns", "decide_fall_ns"])
+    trips = pick(values, ["trip_mv", "trip_swap_mv"])
+    if trips[0] * trips[1] > 0 and min(abs(trips)) > 0.05:
+        raise ValueError(f"trip points {trips} mV: the swap does not flip the offset")
+    return {"offset_mv": float(trips[0]), "offset_swap_mv": float(trips[1]),
+            "swap_residual_mv": float(abs(trips.sum()) / 2), "decide_ns": float(decide.max())}
+
+
+BENCHES = {"line": line_figures, "pedestal": pedestal_figures, "readback": readback_figures,
+           "write_stb": write_stb_figures, "comparator": comparator_figures}
 
 
 def main(argv):

@@ -123,17 +123,14 @@ op
 let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let share = 100*abs(i1-i2)/(i1+i2)
-set up = $&share
+set steer_fast_up = $&share
 alter vinp dc=0.65
 alter vinn dc=1.15
 op
 let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let steer = 100*abs(i1-i2)/(i1+i2)
-if $up > steer
-  let steer = $up
-end
-set steer_fast = $&steer
+let share = 100*abs(i1-i2)/(i1+i2)
+set steer_fast_down = $&share
 alter vinp dc=0.9
 alter vinn dc=0.9
 
@@ -215,37 +212,31 @@ op
 let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let share = 100*abs(i1-i2)/(i1+i2)
-set up = $&share
+set steer_slow_up = $&share
 alter vinp dc=0.65
 alter vinn dc=1.15
 op
 let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let steer = 100*abs(i1-i2)/(i1+i2)
-if $up > steer
-  let steer = $up
-end
-set steer_slow = $&steer
+let share = 100*abs(i1-i2)/(i1+i2)
+set steer_slow_down = $&share
 alter vinp dc=0.9
 alter vinn dc=0.9
 
-let pm_dm = $pm_dm_fast
-if $pm_dm_slow < pm_dm
-  let pm_dm = $pm_dm_slow
-end
-let pm_cm = $pm_cm_fast
-if $pm_cm_slow < pm_cm
-  let pm_cm = $pm_cm_slow
-end
-echo "pm_dm_deg = $&pm_dm"
-echo "pm_cm_deg = $&pm_cm"
+* the worse range and end are picked by benches/figures.py
+echo "value pm_dm_fast_deg $pm_dm_fast" > records.txt
+echo "value pm_dm_slow_deg $pm_dm_slow" >> records.txt
+echo "value pm_cm_fast_deg $pm_cm_fast" >> records.txt
+echo "value pm_cm_slow_deg $pm_cm_slow" >> records.txt
+echo "value steer_fast_up_pct $steer_fast_up" >> records.txt
+echo "value steer_fast_down_pct $steer_fast_down" >> records.txt
+echo "value steer_slow_up_pct $steer_slow_up" >> records.txt
+echo "value steer_slow_down_pct $steer_slow_down" >> records.txt
 echo "pm_dm_fast_deg = $pm_dm_fast"
 echo "pm_dm_slow_deg = $pm_dm_slow"
 echo "pm_cm_fast_deg = $pm_cm_fast"
 echo "pm_cm_slow_deg = $pm_cm_slow"
 echo "loop_gain_fast = $lg_fast"
 echo "loop_gain_slow = $lg_slow"
-echo "steer_fast_pct = $steer_fast"
-echo "steer_slow_pct = $steer_slow"
 .endc
 .end

@@ -79,9 +79,17 @@ def test_line_figures_from_a_record_file(tmp_path):
     assert (result["code_fast"], result["c0_fast"], result["c1_fast"]) == (70, 71, 69)
 
 
+def test_bits_need_a_supply(tmp_path):
+    lines = [f"sample {index} 0 {level}" for index, level in enumerate(LEVELS)]
+    lines += [f"read {index} 0 {-level}" for index, level in enumerate(LEVELS)]
+    lines += [f"bit {name} {bit} 0" for name in ("code_fast", "c0_fast", "c1_fast") for bit in range(7)]
+    with pytest.raises(ValueError):
+        figures.line_figures(write(tmp_path, "\n".join(lines)))
+
+
 @pytest.mark.parametrize("text", [
     "supply 1.8\nread 0 1e-9 zero\n",
-    "read 0 1e-9 0.1\n",
+    "supply -1\nread 0 1e-9 0.1\n",
     "supply 1.8\nread 0 1e-9\n",
     "supply 1.8\nstray 1 2 3\n",
 ])
@@ -99,3 +107,46 @@ def test_missing_read_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         figures.pedestal_figures(tmp_path / "records.txt")
+
+
+def write_values(tmp_path, values):
+    lines = [f"value {name} {number}" for name, number in values.items()]
+    return write(tmp_path, "\n".join(lines))
+
+
+STB = {"pm_dm_fast_deg": 71.3, "pm_dm_slow_deg": 66.0, "pm_cm_fast_deg": 80.0, "pm_cm_slow_deg": 85.9,
+       "steer_fast_up_pct": 13.8, "steer_fast_down_pct": 12.0, "steer_slow_up_pct": 28.0,
+       "steer_slow_down_pct": 29.7}
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_write_stb_picks_the_worse_range_in_both_orders(tmp_path, swapped):
+    values = dict(STB)
+    if swapped:
+        values["pm_dm_fast_deg"], values["pm_dm_slow_deg"] = values["pm_dm_slow_deg"], values["pm_dm_fast_deg"]
+        values["steer_slow_up_pct"], values["steer_slow_down_pct"] = 29.7, 28.0
+    result = figures.write_stb_figures(write_values(tmp_path, values))
+    assert result["pm_dm_deg"] == pytest.approx(66.0)
+    assert result["pm_cm_deg"] == pytest.approx(80.0)
+    assert result["steer_slow_pct"] == pytest.approx(29.7)
+
+
+def test_write_stb_missing_margin_fails(tmp_path):
+    values = dict(STB)
+    del values["pm_cm_slow_deg"]
+    with pytest.raises(ValueError):
+        figures.write_stb_figures(write_values(tmp_path, values))
+
+
+@pytest.mark.parametrize("rise, fall", [(1.2, 1.7), (1.7, 1.2)])
+def test_comparator_picks_the_slower_edge(tmp_path, rise, fall):
+    values = {"decide_rise_ns": rise, "decide_fall_ns": fall, "trip_mv": 2.0, "trip_swap_mv": -1.96}
+    result = figures.comparator_figures(write_values(tmp_path, values))
+    assert result["decide_ns"] == pytest.approx(1.7)
+    assert result["swap_residual_mv"] == pytest.approx(0.02)
+
+
+def test_comparator_refuses_a_swap_that_does_not_flip(tmp_path):
+    values = {"decide_rise_ns": 1.2, "decide_fall_ns": 1.3, "trip_mv": 2.0, "trip_swap_mv": 2.0}
+    with pytest.raises(ValueError):
+        figures.comparator_figures(write_values(tmp_path, values))
