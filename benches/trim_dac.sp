@@ -4,7 +4,7 @@ trim_dac trim range and one code step on held and fresh reads
 * a read leaves the bus charge of the amplifier input offset on the cell, so
 * cell 0 is written with zero again at the start of every read slot
 .param tr=150p
-.param t1=2n t2=102n t3=202n t4=352n
+.param t1=2n t2=102n t3=202n t4=352n t5=452n
 .param th={t3+19n+tr/2+62n}
 
 * supplies and bias
@@ -25,27 +25,32 @@ vwr swr 0 pwl(0 0
 + {t1} 0 {t1+tr} {vdd} {t1+15.3n} {vdd} {t1+15.3n+tr} 0
 + {t2} 0 {t2+tr} {vdd} {t2+15.3n} {vdd} {t2+15.3n+tr} 0
 + {t3} 0 {t3+tr} {vdd} {t3+15.3n} {vdd} {t3+15.3n+tr} 0
-+ {t4} 0 {t4+tr} {vdd} {t4+15.3n} {vdd} {t4+15.3n+tr} 0)
++ {t4} 0 {t4+tr} {vdd} {t4+15.3n} {vdd} {t4+15.3n+tr} 0
++ {t5} 0 {t5+tr} {vdd} {t5+15.3n} {vdd} {t5+15.3n+tr} 0)
 vsm ssm 0 pwl(0 0
 + {t1} 0 {t1+tr} {vdd} {t1+15n} {vdd} {t1+15n+tr} 0
 + {t2} 0 {t2+tr} {vdd} {t2+15n} {vdd} {t2+15n+tr} 0
 + {t3} 0 {t3+tr} {vdd} {t3+15n} {vdd} {t3+15n+tr} 0
-+ {t4} 0 {t4+tr} {vdd} {t4+15n} {vdd} {t4+15n+tr} 0)
++ {t4} 0 {t4+tr} {vdd} {t4+15n} {vdd} {t4+15n+tr} 0
++ {t5} 0 {t5+tr} {vdd} {t5+15n} {vdd} {t5+15n+tr} 0)
 vrs srs 0 pwl(0 {vdd} {t1+18n} {vdd} {t1+18n+tr} 0
 + {t2} 0 {t2+tr} {vdd} {t2+18n} {vdd} {t2+18n+tr} 0
 + {t3} 0 {t3+tr} {vdd} {t3+18n} {vdd} {t3+18n+tr} 0
-+ {t4} 0 {t4+tr} {vdd} {t4+18n} {vdd} {t4+18n+tr} 0)
++ {t4} 0 {t4+tr} {vdd} {t4+18n} {vdd} {t4+18n+tr} 0
++ {t5} 0 {t5+tr} {vdd} {t5+18n} {vdd} {t5+18n+tr} 0)
 vrd srd 0 pwl(0 0
 + {t1+19n} 0 {t1+19n+tr} {vdd} {t2-5n} {vdd} {t2-5n+tr} 0
 + {t2+19n} 0 {t2+19n+tr} {vdd} {t3-5n} {vdd} {t3-5n+tr} 0
 + {t3+19n} 0 {t3+19n+tr} {vdd} {t4-5n} {vdd} {t4-5n+tr} 0
-+ {t4+19n} 0 {t4+19n+tr} {vdd})
++ {t4+19n} 0 {t4+19n+tr} {vdd} {t5-5n} {vdd} {t5-5n+tr} 0
++ {t5+19n} 0 {t5+19n+tr} {vdd})
 rwr swr wr0 300
 rsm ssm smp0 300
 rrs srs rrst 300
 rrd srd rd0 300
 
-* code: 0, 127, 63, then 64 during the held read
+* code: 0, 127, 63, then 64 during the held read, 64 on a fresh read, and 64
+* with the half step
 vlow scl 0 pwl(0 0 {t2} 0 {t2+tr} {vdd} {th} {vdd} {th+tr} 0)
 vmsb scm 0 pwl(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0 {th} 0 {th+tr} {vdd})
 rc0 scl c0 300
@@ -55,7 +60,8 @@ rc3 scl c3 300
 rc4 scl c4 300
 rc5 scl c5 300
 rc6 scm c6 300
-rhf lo half 300
+vhalf shf 0 pwl(0 0 {t5} 0 {t5+tr} {vdd})
+rhf shf half 300
 
 xarr vdd 0 wbp wbn rop ron rip rin vcm
 + wr0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
@@ -72,7 +78,7 @@ con ron 0 1p
 .control
 set num_threads=1
 save rop ron
-tran 0.5n 440n
+tran 0.5n 540n
 
 * read strobes and the held code change, as in the parameters above
 let s1 = 21.075n
@@ -80,6 +86,7 @@ let s2 = 121.075n
 let s3 = 221.075n
 let th = 283.075n
 let s4 = 371.075n
+let s5 = 471.075n
 
 let vo = v(rop) - v(ron)
 let a1 = s1 + 60n
@@ -87,17 +94,20 @@ let a2 = s2 + 60n
 let a3 = s3 + 60n
 let ah = th + 60n
 let a4 = s4 + 60n
+let a5 = s5 + 60n
 let v0 = -99
 let v127 = -99
 let v63 = -99
 let v64h = -99
 let v64f = -99
+let v64half = -99
 meas tran v0 find vo at=$&a1
 meas tran v127 find vo at=$&a2
 meas tran v63 find vo at=$&a3
 meas tran v64h find vo at=$&ah
 meas tran v64f find vo at=$&a4
-if v0 = -99 | v127 = -99 | v63 = -99 | v64h = -99 | v64f = -99
+meas tran v64half find vo at=$&a5
+if v0 = -99 | v127 = -99 | v63 = -99 | v64h = -99 | v64f = -99 | v64half = -99
   echo "error: a read value is missing"
   quit 1
 end
@@ -107,6 +117,12 @@ let held = 1000*(v64h - v63)
 let fresh = 1000*(v64f - v63)
 echo "range_mv = $&range"
 echo "step_held_mv = $&held"
+let step_mismatch = 100*abs(held - fresh)/abs(fresh)
+let half_step = 1000*(v64half - v64f)
+let half_ratio = half_step / fresh
 echo "step_fresh_mv = $&fresh"
+echo "step_mismatch_pct = $&step_mismatch"
+echo "half_step_mv = $&half_step"
+echo "half_ratio = $&half_ratio"
 .endc
 .end
