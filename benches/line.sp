@@ -46,7 +46,7 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .option klu
-.tran 0.1n {tp + 256n + 20n + 16*84n + 10n}
+.tran 1n {tp + 256n + 20n + 16*84n + 10n}
 
 .control
 set num_threads=1

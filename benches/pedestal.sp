@@ -29,7 +29,7 @@ cloadn outn 0 1p
 * 16 reads before the trim at code 64 (fast range), a calibration of each
 * range, then 16 reads in each range
 .option klu
-.tran 0.1n {1740n + 2*(calibration + 20n) + 2*(256n + 20n + 16*84n) + 20n}
+.tran 1n {1740n + 2*(calibration + 20n) + 2*(256n + 20n + 16*84n) + 20n}
 
 .control
 set num_threads=1

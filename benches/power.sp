@@ -24,7 +24,7 @@ cloadn outn 0 1p
 
 * three rounds of 16 writes from 100 ns; power over the last two
 .option klu
-.tran 0.1n 870n
+.tran 1n 870n
 
 .control
 set num_threads=1

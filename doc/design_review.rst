@@ -97,3 +97,68 @@ First review
        sixteen lines share the input, the cells of one line are strobed at
        62.5 MHz, and the matrix rate is 1 GS/s.
      - The README states both rates.
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation, found five more cases.
+Each was then checked with the shortest run that could show it, and all five
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Zero written once and read by every decision freezes one write noise
+       sample (about 0.46 mV rms) into the trim. Both searches see the same
+       sample, so about a fifth of calibrations miss 0.6 mV on this term
+       alone, and noiseless transients never show it.
+     - serious
+     - Every decision reads a cell written with zero just before, the reads
+       rotate through all 16 cells, and the logic sums REPEATS search pairs
+       with one rounding at the end. The model gives 0.46 mV rms residual for
+       a frozen sample at any REPEATS, and 0.22 mV rms for fresh samples
+       with REPEATS = 4.
+     - tests/test_trim_model.py. The noise term joins the pedestal budget in
+       the model of the whole line.
+   * - R2
+     - During a read the input bus charges to the amplifier's input voltage
+       and the next reset discards that charge, so every read of cell 0
+       shifts the next one by about 0.2 of the residual, and a search far
+       from mid-scale ends off by several LSB.
+     - serious
+     - Cell 0 and every other cell used by the trim is written again before
+       each decision.
+     - readback prints the shift of a second read of one cell
+       (reread_shift_mv) and holds the pedestal after a trim of a 15 mV input
+       offset (row trim_off_centre).
+   * - R3
+     - With the half step in the direction of an increasing code the averaged
+       code can miss by 1.2 LSB (zero 10.2, comparator offset 0.75 LSB).
+     - serious
+     - The half step lowers outp - outn by half an LSB, against an
+       increasing code, and is used only during calibration.
+     - Trim arithmetic testbench (tb/trim_arith_tb.sv) and model test;
+       trim_dac holds the half step at -0.4 to -0.6 of a code step (row
+       trim_half_step).
+   * - R4
+     - Between reads the readout amplifier has no feedback, so its offset
+       rails the outputs and the next read starts from saturation.
+     - serious
+     - rrst also shorts the two outputs, so every read starts balanced.
+     - readback reads a cell after 1 us in reset, with a trimmed 15 mV offset,
+       and the settling row takes the worse of that read and the 1 V step.
+   * - R5
+     - Cells written in the fast range and read after fast dropped would get
+       the slow-range code, off by the difference of the two codes.
+     - serious
+     - The logic latches fast while cells are written and applies the code of
+       that range.
+     - readback writes four cells fast and reads them slow (row
+       range_switch); the trim arithmetic testbench checks the latch.
