@@ -96,12 +96,12 @@ def pedestal(before, fast, slow):
     }
 
 
-def readback(first, step_settled, step_final, second, first_final, zero, switched):
+def readback(first, first_final, step_settled, step_final, second, zero, switched):
     """Settling errors (mV) of the first read after an idle and of a 1 V step.
 
-    second is the next read of the first cell, with no write between, taken
-    at the same time after its strobe as first. switched are zero-input cells
-    written in the fast range and read after the range dropped.
+    Each read is taken 60 ns after its strobe and at the end of a long read.
+    second is the next read of the first cell, with no write between. switched
+    are zero-input cells written in the fast range and read after it dropped.
     """
     step = step_settled - first
     if abs(abs(step) - 1.0) > 0.1:

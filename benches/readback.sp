@@ -30,10 +30,10 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* write at tw, 1 us idle in reset, read 0, long read 1, long read 0, read 2,
+* write at tw, 1 us idle in reset, long read 0, long read 1, read 0, read 2,
 * then four cells written in the fast range and read in the slow one
 .option klu
-.tran 1n {tw + 48n + 1000n + 84n + 2*424n + 84n + 64n + 20n + 4*84n + 20n}
+.tran 1n {tw + 48n + 1000n + 2*424n + 2*84n + 64n + 20n + 4*84n + 20n}
 
 .control
 set num_threads=1

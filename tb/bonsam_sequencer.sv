@@ -198,10 +198,11 @@ module bonsam_sequencer #(
         wait_until(phase);
         write_cells(3);
 
-        // a long idle in reset ahead of the first read
-        #1000.0 read_cell(0, 1'b1, 1'b0);
+        // a long idle in reset ahead of the first read, then the 1 V step,
+        // then cell 0 again with no write between
+        #1000.0 read_long(0);
         read_long(1);
-        read_long(0);
+        read_cell(0, 1'b1, 1'b0);
         read_cell(2, 1'b1, 1'b0);
 
         // cells written in the fast range and read after the range dropped

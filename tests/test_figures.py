@@ -43,8 +43,8 @@ def test_pedestal_spread_and_cell_zero():
 
 def test_readback_picks_the_worse_read_in_both_orders():
     switched = np.full(4, 0.0001)
-    first = figures.readback(0.5, -0.5003, -0.5, 0.5002, 0.5001, 0.0, switched)
-    second = figures.readback(0.5, -0.5001, -0.5, 0.5002, 0.5003, 0.0, switched)
+    first = figures.readback(0.5, 0.5001, -0.5003, -0.5, 0.5002, 0.0, switched)
+    second = figures.readback(0.5, 0.5003, -0.5001, -0.5, 0.5002, 0.0, switched)
     assert first["settle_err_mv"] == pytest.approx(0.3)
     assert second["settle_err_mv"] == pytest.approx(0.3)
     assert first["reread_shift_mv"] == pytest.approx(0.2)
