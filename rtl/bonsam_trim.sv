@@ -1,4 +1,4 @@
-module bonsam_trim #(parameter int REPEATS = 1) (
+module bonsam_trim #(parameter int REPEATS = 4) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
