@@ -49,7 +49,7 @@ module bonsam_sequencer #(
     fast = 1'b1;
     mark = 1'b0;
     tclk = 1'b0;
-    rst_n = 1'b0;
+    rst_n = 1'b1;
     start = 1'b0;
     write = 1'b0;
     file = $fopen(FILE, "w");
@@ -158,9 +158,12 @@ module bonsam_sequencer #(
     #(time_ns - $realtime);
   endtask
 
+  // the reset falls after time zero: a two-state model of the logic starts
+  // with every register at zero and acts on the falling edge only
   initial begin
     real phase;
-    #50 rst_n = 1'b1;
+    #10 rst_n = 1'b0;
+    #40 rst_n = 1'b1;
     case (MODE)
       LINE: begin
         wait_until(100.0);
