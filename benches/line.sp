@@ -45,7 +45,9 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.option klu
+* a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
+* reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
+.option klu reltol=1e-3
 .tran 1n {tp + 256n + 20n + 16*84n + 10n}
 
 .control

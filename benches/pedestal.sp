@@ -28,7 +28,9 @@ cloadn outn 0 1p
 
 * 16 reads before the trim at code 64 (fast range), a calibration of each
 * range, then 16 reads in each range
-.option klu
+* a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
+* reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
+.option klu reltol=1e-3
 .tran 1n {1740n + 2*(calibration + 20n) + 2*(256n + 20n + 16*84n) + 20n}
 
 .control

@@ -23,7 +23,9 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * three rounds of 16 writes from 100 ns; power over the last two
-.option klu
+* a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
+* reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
+.option klu reltol=1e-3
 .tran 1n 870n
 
 .control

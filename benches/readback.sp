@@ -32,7 +32,9 @@ cloadn outn 0 1p
 
 * write at tw, 1 us idle in reset, long read 0, long read 1, read 0, read 2,
 * then four cells written in the fast range and read in the slow one
-.option klu
+* a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
+* reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
+.option klu reltol=1e-3
 .tran 1n {tw + 48n + 1000n + 2*424n + 2*84n + 64n + 20n + 4*84n + 20n}
 
 .control
