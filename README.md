@@ -33,7 +33,52 @@ testbench until the sampling DLL is added.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/bonsam.toml` of commit
+551f997 on a clean clone (8 cores, 40 minutes). Every analog block was simulated
+from its schematic netlist with estimated wire loads: no layout is drawn yet, so
+the rows that the specification holds on the extracted core are so far met on
+the schematic only. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold
+(1.7 V, -20 C) and ff_cold (1.9 V, -20 C), and mismatch rows take 8 fixed-seed
+samples at each corner.
+
+| row | limit | worst | where | best | source |
+|---|---|---|---|---|---|
+| fast-range bandwidth, input to tracked cell | at least 150 MHz | 235.1 MHz | ss_hot | 484.0 MHz | schematic |
+| stretch: fast-range bandwidth | at least 250 MHz | 235.1 MHz (missed) | ss_hot | 484.0 MHz | schematic |
+| slow-range bandwidth | at least 60 MHz | 168.8 MHz | ss_hot | 309.1 MHz | schematic |
+| slow-range write buffer current over fast | at most 40 % | 37.9 % | ff_cold | 37.6 % | schematic |
+| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.010 mV | ss_hot | 0.004 mV | schematic |
+| trim DAC range | at least 60 mV | 61.2 mV | ss_hot | 63.2 mV | schematic |
+| line pedestal after trim, each sample | at most 0.6 mV | 0.435 mV | ss_cold sample 2 | 0.028 mV | schematic |
+| line pedestal before trim (reported) | none | 10.0 mV | | 0.62 mV | schematic |
+| cell-to-cell spread after trim (reported) | none | 0.67 mV rms | | 0.086 mV rms | schematic |
+| output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 496 uV rms | ff_cold | 459 uV rms | schematic |
+| whole line, 16-level pattern, typical | at most 5 mV | 0.21 mV | tt | | schematic and logic |
+| whole line, 16-level pattern, every corner | at most 5 mV | 0.34 mV | ss_hot | 0.21 mV | schematic and logic |
+| power, fast range | at most 8 mW | 3.93 mW | tt | | schematic |
+| write buffer DM phase margin, worse range | at least 60 deg | 68.2 deg | ff_cold | 76.5 deg | schematic |
+| write buffer CM phase margin, worse range | at least 45 deg | 84.6 deg | ff_cold | 88.0 deg | schematic |
+| readout amplifier DM phase margin | at least 60 deg | 67.2 deg | ss_cold | 79.7 deg | schematic |
+| readout amplifier CM phase margin | at least 45 deg | 55.1 deg | ff_cold | 62.0 deg | schematic |
+| write buffer start-up, output CM error | at most 10 mV | 5.1 mV | ss_cold | 0.96 mV | schematic |
+| readout amplifier start-up, output CM error | at most 10 mV | 6.8 mV | ss_hot | 0.08 mV | schematic |
+| INL over 1 V, model | at most 0.5 % | not built yet | | | model |
+| model against transistors, pulse peak | at most 2 % | not built yet | | | model |
+| logic bench, reset test, OpenROAD flow | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | | |
+
+The project holds a few rows of its own on top of the specification:
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| comparator decision at 0.25 mV | at most 10 ns | 1.71 ns | ss_cold | schematic |
+| comparator offset, sigma of 8 samples | at most 5 mV | 2.15 mV | tt | schematic |
+| comparator offset left after the swap | at most 0.1 mV | 0.021 mV | tt sample 5 | schematic |
+| pedestal after trimming a 15 mV input offset | at most 0.6 mV | 0.14 mV | tt | schematic and logic |
+| pedestal of cells written fast and read slow | at most 0.6 mV | 0.14 mV | tt | schematic and logic |
+| half step over one code step | -0.6 to -0.4 | -0.50 | tt | schematic |
+| code step, held read against fresh read | at most 2 % | 0.35 % | ff_cold | schematic |
+
+Rows not yet met or not yet built are listed in signoff/pending.
 
 ## Building and testing
 
