@@ -315,6 +315,7 @@ C {lab_pin.sym} 640 790 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 820 0 0 {name=l66 sig_type=std_logic lab=wr}
 C {lab_pin.sym} 640 850 0 1 {name=l67 sig_type=std_logic lab=wrb}
 C {lab_pin.sym} 640 820 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {twice MW1N for equal edges} 700 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=MW2N
 W=2
 L=0.15
@@ -352,6 +353,7 @@ C {lab_pin.sym} 1480 790 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 820 0 0 {name=l74 sig_type=std_logic lab=wrb}
 C {lab_pin.sym} 1480 850 0 1 {name=l75 sig_type=std_logic lab=wrd}
 C {lab_pin.sym} 1480 820 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {twice MW2N} 1540 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MS1N
 W=1
 L=0.15
@@ -370,6 +372,7 @@ C {lab_pin.sym} 220 970 0 1 {name=l77 sig_type=std_logic lab=smpb}
 C {lab_pin.sym} 180 1000 0 0 {name=l78 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 220 1030 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1000 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {light load on the strobe line} 280 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=MS1P
 W=2
 L=0.15
@@ -388,6 +391,7 @@ C {lab_pin.sym} 640 970 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1000 0 0 {name=l82 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 640 1030 0 1 {name=l83 sig_type=std_logic lab=smpb}
 C {lab_pin.sym} 640 1000 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {twice MS1N} 700 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=MS2N
 W=2
 L=0.15
@@ -425,6 +429,7 @@ C {lab_pin.sym} 1480 970 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 1000 0 0 {name=l90 sig_type=std_logic lab=smpb}
 C {lab_pin.sym} 1480 1030 0 1 {name=l91 sig_type=std_logic lab=smpd}
 C {lab_pin.sym} 1480 1000 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {twice MS2N} 1540 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1180 0 0 {name=MS3N
 W=1
 L=0.15
@@ -462,6 +467,7 @@ C {lab_pin.sym} 640 1150 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1180 0 0 {name=l98 sig_type=std_logic lab=smpd}
 C {lab_pin.sym} 640 1210 0 1 {name=l99 sig_type=std_logic lab=smpx}
 C {lab_pin.sym} 640 1180 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {twice MS3N} 700 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1180 0 0 {name=MR1N
 W=0.5
 L=0.15
@@ -480,6 +486,7 @@ C {lab_pin.sym} 1060 1150 0 1 {name=l101 sig_type=std_logic lab=rdb}
 C {lab_pin.sym} 1020 1180 0 0 {name=l102 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 1060 1210 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1180 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {light load on the strobe line} 1120 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1180 0 0 {name=MR1P
 W=1
 L=0.15
@@ -498,6 +505,7 @@ C {lab_pin.sym} 1480 1150 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 1180 0 0 {name=l106 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 1480 1210 0 1 {name=l107 sig_type=std_logic lab=rdb}
 C {lab_pin.sym} 1480 1180 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {twice MR1N} 1540 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1360 0 0 {name=MR2N
 W=1
 L=0.15
@@ -516,6 +524,7 @@ C {lab_pin.sym} 220 1330 0 1 {name=l109 sig_type=std_logic lab=rdd}
 C {lab_pin.sym} 180 1360 0 0 {name=l110 sig_type=std_logic lab=rdb}
 C {lab_pin.sym} 220 1390 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1360 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {RA and RB gates, 100 fF} 280 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1360 0 0 {name=MR2P
 W=2
 L=0.15
@@ -534,6 +543,7 @@ C {lab_pin.sym} 640 1330 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1360 0 0 {name=l114 sig_type=std_logic lab=rdb}
 C {lab_pin.sym} 640 1390 0 1 {name=l115 sig_type=std_logic lab=rdd}
 C {lab_pin.sym} 640 1360 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {twice MR2N} 700 1400 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=wbp}
