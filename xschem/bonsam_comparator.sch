@@ -966,3 +966,25 @@ C {ipin.sym} -400 -80 0 0 {name=p4 lab=inn}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=swap}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=cclk}
 C {opin.sym} -400 40 0 0 {name=p7 lab=cmp}
+T {twice MSW1N} 700 140 0 0 0.2 0.2 {}
+T {second swap buffer, minimum} 1120 140 0 0 0.2 0.2 {}
+T {twice MSW2N} 1540 140 0 0 0.2 0.2 {}
+T {twice MCK1N} 700 680 0 0 0.2 0.2 {}
+T {twice MCK2N} 1540 680 0 0 0.2 0.2 {}
+T {twice MCK3N} 700 860 0 0 0.2 0.2 {}
+T {twice MCK4N} 1540 860 0 0 0.2 0.2 {}
+T {matches MRS1} 1120 1580 0 0 0.2 0.2 {}
+T {matches MRS3} 280 1760 0 0 0.2 0.2 {}
+T {weak pull-up, half of MOA1N} 1120 1760 0 0 0.2 0.2 {}
+T {matches MOA1P} 280 1940 0 0 0.2 0.2 {}
+T {sr latch, small: only loads MOB1} 700 1940 0 0 0.2 0.2 {}
+T {matches MQN1} 1120 1940 0 0 0.2 0.2 {}
+T {stacked pull-up, four times MQN1} 1540 1940 0 0 0.2 0.2 {}
+T {matches MQP1} 280 2120 0 0 0.2 0.2 {}
+T {matches MQN1} 700 2120 0 0 0.2 0.2 {}
+T {matches MQN1} 1120 2120 0 0 0.2 0.2 {}
+T {matches MQP1} 1540 2120 0 0 0.2 0.2 {}
+T {matches MQP1} 280 2300 0 0 0.2 0.2 {}
+T {drives cmp into the bridge or the logic} 700 2300 0 0 0.2 0.2 {}
+T {twice MBN1} 1120 2300 0 0 0.2 0.2 {}
+T {matches MBP1} 280 2480 0 0 0.2 0.2 {}

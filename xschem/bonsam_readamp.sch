@@ -708,3 +708,5 @@ C {iopin.sym} -400 160 0 0 {name=p10 lab=itp}
 C {iopin.sym} -400 200 0 0 {name=p11 lab=itn}
 T {ibr takes 10 uA from the bench} -400 540 0 0 0.2 0.2 {}
 T {M1, M2, MC3, MC4, MRI1 and MRI2 sit in isolated p-wells} -400 570 0 0 0.2 0.2 {}
+T {twice MR1N} 280 1760 0 0 0.2 0.2 {}
+T {twice MR2N} 1120 1760 0 0 0.2 0.2 {}

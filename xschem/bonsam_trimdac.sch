@@ -1362,3 +1362,66 @@ C {ipin.sym} -400 280 0 0 {name=p13 lab=ibt}
 C {ipin.sym} -400 320 0 0 {name=p14 lab=vcm}
 T {ibt takes 10 uA from the bench} -400 660 0 0 0.2 0.2 {}
 T {MR1 and MR2 sit in an isolated p-well} -400 690 0 0 0.2 0.2 {}
+T {matches RT1} 1540 500 0 0 0.2 0.2 {}
+T {matches RT1} 280 680 0 0 0.2 0.2 {}
+T {matches RT1} 700 680 0 0 0.2 0.2 {}
+T {matches RT1} 1120 680 0 0 0.2 0.2 {}
+T {matches RT1} 1540 680 0 0 0.2 0.2 {}
+T {matches RT1} 280 860 0 0 0.2 0.2 {}
+T {matches RT1} 700 860 0 0 0.2 0.2 {}
+T {matches RT1} 1120 860 0 0 0.2 0.2 {}
+T {matches RT1} 1540 860 0 0 0.2 0.2 {}
+T {matches RT1} 280 1040 0 0 0.2 0.2 {}
+T {matches RT1} 700 1040 0 0 0.2 0.2 {}
+T {matches RT1} 1120 1040 0 0 0.2 0.2 {}
+T {matches RT1} 1540 1040 0 0 0.2 0.2 {}
+T {matches RT1} 280 1220 0 0 0.2 0.2 {}
+T {matches RT1} 700 1220 0 0 0.2 0.2 {}
+T {bit 2, 8 half-lsb units} 280 1580 0 0 0.2 0.2 {}
+T {bit 3, 16 half-lsb units} 1540 1580 0 0 0.2 0.2 {}
+T {bit 4, 32 half-lsb units} 1120 1760 0 0 0.2 0.2 {}
+T {bit 5, 64 half-lsb units} 700 1940 0 0 0.2 0.2 {}
+T {bit 6, 128 half-lsb units} 280 2120 0 0 0.2 0.2 {}
+T {steers bit 1 to itp, matches MSN1} 1120 1400 0 0 0.2 0.2 {}
+T {steers bit 2 to itp, matches MSN2} 700 1580 0 0 0.2 0.2 {}
+T {steers bit 3 to itp, matches MSN3} 280 1760 0 0 0.2 0.2 {}
+T {steers bit 5 to itp, matches MSN5} 1120 1940 0 0 0.2 0.2 {}
+T {steers bit 6 to itp, matches MSN6} 700 2120 0 0 0.2 0.2 {}
+T {steers bit 1 to itn; width follows the bit current} 1540 1400 0 0 0.2 0.2 {}
+T {steers bit 2 to itn; width follows the bit current} 1120 1580 0 0 0.2 0.2 {}
+T {steers bit 3 to itn; width follows the bit current} 700 1760 0 0 0.2 0.2 {}
+T {steers bit 4 to itn; width follows the bit current} 280 1940 0 0 0.2 0.2 {}
+T {steers bit 5 to itn; width follows the bit current} 1540 1940 0 0 0.2 0.2 {}
+T {steers bit 6 to itn; width follows the bit current} 1120 2120 0 0 0.2 0.2 {}
+T {matches MSPH} 700 2300 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 2300 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 2480 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 2480 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 1120 2480 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 2480 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 2660 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 2660 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 1120 2660 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 2660 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 2840 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 2840 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 1120 2840 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 2840 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 3020 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 3020 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 1120 3020 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 3020 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 3200 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 3200 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 1120 3200 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 3200 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 3380 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 3380 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 1120 3380 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 3380 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 3560 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 3560 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 1120 3560 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 1540 3560 0 0 0.2 0.2 {}
+T {minimum inverter, as MI0N1} 280 3740 0 0 0.2 0.2 {}
+T {twice the nfet, for equal edges} 700 3740 0 0 0.2 0.2 {}

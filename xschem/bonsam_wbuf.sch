@@ -799,3 +799,5 @@ C {ipin.sym} -400 40 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -400 80 0 0 {name=p8 lab=ibw}
 C {ipin.sym} -400 120 0 0 {name=p9 lab=fast}
 T {bias: 50 uA pushed into ibw} -400 460 0 0 0.2 0.2 {}
+T {twice MI1N} 700 140 0 0 0.2 0.2 {}
+T {twice MI2N} 1540 140 0 0 0.2 0.2 {}
