@@ -92,6 +92,14 @@ Two commands do all the set-up on a fresh machine with the tools below:
 `.ci/run` installs the Python packages of requirements.txt, checks that the tools
 are present and calls `make test`, then prints signoff/pending.
 
+The line testbenches take their strobes from a d_source vector file that
+tb/bonsam_sequencer.sv writes at build time in Icarus, and co-simulate the trim
+logic through d_cosim with a Verilator model that the vlnggen script of ngspice
+builds from rtl/bonsam_trim.sv. Co-simulating in Icarus stalled ngspice or
+filled its log with errors (doc/failures/icarus_cosim.rst). These benches build
+the logic with one search pair (`TRIM_REPEATS=1`, and `repeats` in the decks),
+while the product default is four; doc/cpu_time.rst gives the reason.
+
 The project needs ngspice 45 with the Icarus shim of d_cosim, xschem, Icarus
 Verilog 13, Yosys, the SKY130 PDK in `$PDK_ROOT/sky130A`, Python 3 with numpy,
 scipy, matplotlib and pytest, and `signoff`, the sign-off tool that judges every
@@ -112,4 +120,4 @@ not met or not built yet.
 | model/ | Python model |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet notes, design review, design failure notes |
-| tests/ | pytest for the model and the figure code; cases/ and fixtures/ |
+| tests/ | pytest for the model, the figure code and the trim arithmetic |
