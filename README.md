@@ -80,6 +80,12 @@ The project holds a few rows of its own on top of the specification:
 
 Rows not yet met or not yet built are listed in signoff/pending.
 
+![read-back of the 16-level pattern at tt](doc/line_readback.png)
+
+The plot shows the line bench at tt from the same run: the read-back of the 16
+cells against the input at each sampling instant, and the error after the gain
+fit (doc/line_readback.png, made by doc/plot_readback.py from that run's records).
+
 ## Building and testing
 
 Two commands do all the set-up on a fresh machine with the tools below:
