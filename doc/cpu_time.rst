@@ -6,7 +6,8 @@ of commit 551f997 on a clean clone, with eight runs at a time on eight cores.
 Each is the time from the start of a run to its last file, which for a
 single-thread run under full load is close to its CPU time. The whole run took
 40 minutes of wall time and 322 CPU minutes, over the 30 minutes that CI aims
-at. The pedestal bench alone takes 279 CPU minutes.
+at. The pedestal bench alone takes 279 CPU minutes. The whole `.ci/run` of commit
+a424233, with the build and pytest, took 42 minutes.
 
 .. list-table::
    :header-rows: 1

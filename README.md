@@ -34,7 +34,8 @@ testbench until the sampling DLL is added.
 ## Results
 
 All figures below come from one `signoff run signoff/bonsam.toml` of commit
-551f997 on a clean clone (8 cores, 40 minutes). Every analog block was simulated
+551f997 on a clean clone (8 cores, 40 minutes). The CI run of commit a424233
+(`.ci/run`, 42 minutes) gave the same table. Every analog block was simulated
 from its schematic netlist with estimated wire loads: no layout is drawn yet, so
 the rows that the specification holds on the extracted core are so far met on
 the schematic only. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold
