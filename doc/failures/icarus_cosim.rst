@@ -13,7 +13,8 @@ errors from the shim. The shim advances Icarus to every trial time of the
 transient, so a rejected timestep leaves Icarus ahead of ngspice. The run goes
 on, but signoff rightly voids a run whose log has ngspice errors, and the
 sequencer's hundreds of strobe events made rejected steps near an event
-common (power bench, 300 ns, 61 errors).
+common (power bench at tt, 300 ns, 61 errors, in a working copy whose write
+buffer was an earlier schematic of the block).
 
 Fix: the strobe schedule does not depend on the comparator, so an Icarus run
 at build time writes it as a d_source vector file (tb/bonsam_sequencer.sv),

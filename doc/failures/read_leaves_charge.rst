@@ -1,7 +1,7 @@
 Repeated reads of one cell drift
 ================================
 
-The first trim_dac run at tt read cell 0 four times without writing it again.
+The first trim_dac run at tt (schematic) read cell 0 four times without writing it again.
 It gave a range of 58.6 mV, and the code step on a fresh read (0.48 mV) differed from the same step on a held read (0.43 mV).
 The cause is in the read itself.
 During a read the input bus settles at vcm plus the input voltage of the amplifier (up to 26 mV with the trim code at an end), so the bus capacitance takes that voltage times its value from the cell, and the next reset throws this charge away.

@@ -6,4 +6,4 @@ fell 3 dB below unity at 126 MHz at ss_hot in the first ac runs of the fast rang
 adds a pole at 1/(2 pi Rf Cf) to the closed-loop gain, near 300 MHz with the 120 fF that the
 pair at L 0.25 um needed. A capacitor equal to Cf now sits across each Rin, so the gain stays
 flat and Cf can be sized for phase margin alone, and the pair moved to L 0.18 um to lower its
-input capacitance. write_ac now gives 235 MHz at ss_hot.
+input capacitance. write_ac now gives 235 MHz at ss_hot (schematic, sign-off run of commit 551f997).
