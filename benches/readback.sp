@@ -23,6 +23,9 @@ vinp inp_source 0 pwl(0 0.9075 {tw-0.5n} 0.9075 {tw} 1.1575 {tw+15.5n} 1.1575 {t
 + {tw+31.5n} 0.6575 {tw+32n} 0.9075)
 vinn inn_source 0 pwl(0 0.8925 {tw-0.5n} 0.8925 {tw} 0.6425 {tw+15.5n} 0.6425 {tw+16n} 1.1425
 + {tw+31.5n} 1.1425 {tw+32n} 0.8925)
+* write start, read by the control block
+vtw write_start 0 {tw}
+
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -39,13 +42,28 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(mark)
+save v(vdd) v(write_start) v(outp) v(outn) v(mark) v(busy) v(wr0)
 run
 rusage cputime
 let readback = v(outp) - v(outn)
 let supply = v(vdd)[0]
 let half_vdd = supply / 2
 echo "supply $&supply" > records.txt
+
+* phase check: the writes must start at tw, after the calibration
+let calibrated = 1e30
+meas tran calibrated when v(busy)=$&half_vdd fall=1
+let first_write = 1e30
+meas tran first_write when v(wr0)=$&half_vdd rise=1 from=$&calibrated
+if (calibrated > 1e29) | (first_write > 1e29)
+  echo "error: the calibration or the first write is missing"
+  quit 1
+end
+let tw = v(write_start)[0]
+if abs(first_write - tw) > 2n
+  echo "error: the writes start at $&first_write, not at the deck's tw"
+  quit 1
+end
 
 let index = 0
 while index < 10

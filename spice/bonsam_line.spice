@@ -14,7 +14,8 @@ xread vdd vss rip rin outp outn vcm ibr rrst itp itn bonsam_readamp
 xtrim vdd vss itp itn code0 code1 code2 code3 code4 code5 code6 half ibt vcm bonsam_trimdac
 xcompare vdd vss outp outn swap cclk cmp bonsam_comparator
 
-* estimated wire loads between the blocks
+* estimated wire loads between the blocks: about 100 um from the DAC to the
+* folding nodes, and about 200 um from the array to the comparator
 cwire_itp itp vss 15f
 cwire_itn itn vss 15f
 cwire_outp outp vss 30f
