@@ -46,8 +46,8 @@ def pick(values, names):
     if missing:
         raise ValueError(f"missing values {missing}")
     picked = np.array([values[name] for name in names])
-    if not np.all(np.isfinite(picked)):
-        raise ValueError("a value is not a number")
+    if not np.all(np.isfinite(picked)) or np.any(np.abs(picked) >= 1e29):
+        raise ValueError("a value is not a measured number")
     return picked
 
 
@@ -56,8 +56,9 @@ def series(records, count):
     if missing or len(records) != count:
         raise ValueError(f"expected records 0 to {count - 1}, missing {missing}, got {len(records)}")
     values = np.array([records[index] for index in range(count)])
-    if not np.all(np.isfinite(values)):
-        raise ValueError("a record is not a number")
+    # the decks preset a measure to 1e30, so that value means it failed
+    if not np.all(np.isfinite(values)) or np.any(np.abs(values) >= 1e29):
+        raise ValueError("a record is not a measured number")
     return values
 
 
@@ -65,9 +66,12 @@ def decode(levels, supply):
     """Unsigned integer from bit levels in volts, bit 0 first."""
     if supply is None:
         raise ValueError("bits need a supply record")
+    levels = np.asarray(levels)
+    if np.any(levels < -0.2) or np.any(levels > supply + 0.2):
+        raise ValueError(f"bit levels {levels} lie outside the supply of {supply} V")
     code = 0
     for bit, level in enumerate(levels):
-        code |= (level > supply / 2) << bit
+        code |= int(level > supply / 2) << bit
     return code
 
 

@@ -150,3 +150,14 @@ def test_comparator_refuses_a_swap_that_does_not_flip(tmp_path):
     values = {"decide_rise_ns": 1.2, "decide_fall_ns": 1.3, "trip_mv": 2.0, "trip_swap_mv": 2.0}
     with pytest.raises(ValueError):
         figures.comparator_figures(write_values(tmp_path, values))
+
+
+def test_failed_bit_measure_fails():
+    with pytest.raises(ValueError):
+        figures.decode([1e30, 0, 0, 0, 0, 0, 0], 1.8)
+
+
+def test_failed_read_measure_fails(tmp_path):
+    lines = ["supply 1.8"] + [f"read {index} 1e-9 {1e30 if index == 3 else 0.0}" for index in range(10)]
+    with pytest.raises(ValueError):
+        figures.readback_figures(write(tmp_path, "\n".join(lines)))
