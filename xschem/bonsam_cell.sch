@@ -4,14 +4,22 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=11.02 L=11.02 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 70 0 1 {name=l1 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 200 130 0 1 {name=l2 sig_type=std_logic lab=ap}
-T {0.5 pF, kT/C and pedestal budget; top plate on the amplifier side} 280 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 100 0 0 {name=C2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 100 0 0 {name=C3 model=cap_mim_m3_1 W=11.02 L=11.02 MF=1 spiceprefix=X}
+C {lab_pin.sym} 380 70 0 1 {name=l117 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 380 130 0 1 {name=l118 sig_type=std_logic lab=ap}
+T {0.5 pF a side as two 0.25 pF units (C1 and C3), for the kT/C and pedestal budget, top plate on the amplifier side.
+The drawn cross-quad needs two units a side to give P and N one centroid.
+11.02 um keeps the pair at 502 fF typical, the value of the single 15.66 um unit} 200 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 100 0 0 {name=C2 model=cap_mim_m3_1 W=11.02 L=11.02 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l3 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 620 130 0 1 {name=l4 sig_type=std_logic lab=an}
-T {matches C1} 700 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C4 model=cap_mim_m3_1 W=11.02 L=11.02 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 70 0 1 {name=l119 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 800 130 0 1 {name=l120 sig_type=std_logic lab=an}
+T {matches C1 and C3} 880 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 100 0 0 {name=MWN1
 W=20
 L=0.15
