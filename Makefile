@@ -8,7 +8,7 @@ TRIM_REPEATS ?= 1
 SCHEDULES := $(addprefix build/cosim/,line.vec pedestal.vec readback.vec power.vec)
 TRIM_MODEL := build/cosim/trim.so
 
-.PHONY: all netlist cosim line test clean
+.PHONY: all netlist cosim line layout test clean
 
 all: netlist cosim line
 
@@ -38,6 +38,17 @@ $(TRIM_MODEL): tb/bonsam_trim_cosim.sv rtl/bonsam_trim.sv
 	rm -rf build/cosim/verilator/* build/cosim/verilator/.so
 	cd build/cosim/verilator && ngspice vlnggen -- -GREPEATS=$(TRIM_REPEATS) --top-module bonsam_trim_cosim $(addprefix $(CURDIR)/,$^)
 	mv build/cosim/verilator/.so $@
+
+# Magic writes the generated device cells beside the top cell
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/bonsam_core.mag build/layout/bonsam_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/bonsam_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s build/layout/bonsam_core.mag && test -s build/layout/bonsam_core.gds
 
 line: netlist cosim
 	signoff sim signoff/bonsam.toml line --corner tt

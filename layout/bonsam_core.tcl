@@ -10,7 +10,6 @@ crashbackups stop
 load bonsam_core -force
 catch {cellname delete (UNNAMED)}
 
-
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 proc at {x1 y1 x2 y2} {
@@ -66,7 +65,7 @@ proc device {model w l x y} {
         delete
     }
     box values 0 0 0 0
-    set instance [getcell $made($key)]
+    getcell $made($key)
     set bb [box values]
     set wd [magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]]
     set ht [magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]]
@@ -93,13 +92,12 @@ proc strip {l x side} {
     return [expr {$x + $side * ($l / 2.0 + 0.145)}]
 }
 
-# ---------------------------------------------------------------- capacitors
+# capacitors
 
 set cells 16
 set pitch 28.0
 set row 12.6
 set unit 11.02
-set square 11.42
 
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 capunit w $unit l $unit
@@ -107,8 +105,8 @@ set capdef [instance list celldef capunit]
 select cell capunit
 delete
 
-# square is the bottom plate without its contact, which sticks out right
-# of an unflipped unit and left of a flipped one
+# the 11.42 um bottom plate square of a unit goes at (x, y), and its
+# contact sticks out right of an unflipped unit and left of a flipped one
 proc capunit {x y flip} {
     global capdef
     at $x $y $x $y
@@ -159,7 +157,6 @@ foreach r {0 1 2 3} {
 }
 set xleft [expr {-$pitch + 1.76}]
 set xright [expr {$pitch * $cells - 1.76}]
-set ytop [expr {3 * $row + $square}]
 
 foreach r {0 3} {
     set y [expr {$row * $r + 5.71}]
@@ -169,10 +166,10 @@ foreach side [list [expr {$xleft - 1.1}] [expr {$xright + 1.1}]] {
     vwire m4 $side 5.71 [expr {3 * $row + 5.71}] 0.6
 }
 
-# ---------------------------------------------------------------- plate wiring
+# plate wiring
 # P is the top left and bottom right unit of a cell, N the other two
 
-set ybar -13.5
+set yc -13.5
 set yc1 [expr {$row + 5.71}]
 set yc2 [expr {2 * $row + 5.71}]
 
@@ -188,8 +185,8 @@ for {set k 0} {$k < $cells} {incr k} {
     hwire m2 [expr {$x - 7}] [expr {$x + 1.5}] [expr {$yc2 - 1}] 0.3
     hwire m2 [expr {$x - 7}] [expr {$x - 1.5}] [expr {$yc1 + 1}] 0.3
     hwire m2 [expr {$x + 1.5}] [expr {$x + 7}] [expr {$yc1 - 1}] 0.3
-    vwire m2 [expr {$x + 7}] $ybar [expr {$yc2 + 1.15}] 0.3
-    vwire m2 [expr {$x - 7}] $ybar [expr {$yc2 + 1.15}] 0.3
+    vwire m2 [expr {$x + 7}] [expr {$yc - 4.0}] [expr {$yc2 + 1.15}] 0.3
+    vwire m2 [expr {$x - 7}] [expr {$yc - 4.0}] [expr {$yc2 + 1.15}] 0.3
 
     # top plates up to the upper strip on metal5, joined there on metal4
     foreach {dx y top} [list -4 $yc2 51.0 -10 $yc1 53.0 4 $yc2 53.0 10 $yc1 51.0] {
@@ -201,7 +198,7 @@ for {set k 0} {$k < $cells} {incr k} {
     hwire m4 [expr {$x - 10}] [expr {$x + 4}] 53.0 1.0
 }
 
-# ---------------------------------------------------------------- wells and taps
+# wells and taps
 
 set xdl -31.0
 set xdr [expr {$pitch * $cells + 3.0}]
@@ -246,17 +243,17 @@ set xvcm -30.0
 set xvdd -33.0
 set xvss -35.5
 hwire m1 $xvcm $xtap2 $ytapb 0.4
-hwire m1 $xtap1 $xtap2 $ytapt 0.4
+hwire m1 $xvcm $xtap2 $ytapt 0.4
 hwire m1 $xvdd [expr {$xdr + 0.2}] $yvddb 0.4
 hwire m1 $xvdd [expr {$xdr + 0.2}] $yvddt 0.4
 hwire m1 $xvss [expr {$xdr + 1.0}] $yvssb 0.4
 hwire m1 $xvss [expr {$xdr + 1.0}] $yvsst 0.4
 
-vwire m4 $xvcm $ytapb 60.5 1.0
+vwire m4 $xvcm $ytapb $ytapt 1.0
 vwire m4 $xvdd $yvddb $yvddt 1.0
 vwire m4 $xvss $yvssb $yvsst 1.0
 stack $xvcm $ytapb 1 4
-stack $xvcm 60.5 3 4
+stack $xvcm $ytapt 1 4
 foreach y [list $yvddb $yvddt] { stack $xvdd $y 1 4 }
 foreach y [list $yvssb $yvsst] { stack $xvss $y 1 4 }
 
@@ -267,24 +264,27 @@ via 4 $xring 18.3
 via 4 $xvss 18.3
 hwire m5 [expr {$xvss - 0.8}] [expr {$xring + 0.8}] 18.3 1.6
 
-# ---------------------------------------------------------------- buses
+# buses
 
 set yd 60.5
-set yc $ybar
 set xw0 -40.0
 set xw1 [expr {$pitch * ($cells - 1) + 9.0}]
 set xr0 -9.0
 set xr1 [expr {$pitch * $cells + 12.0}]
 
-hwire m3 $xw0 $xw1 [expr {$yc + 1.4}] 0.3
-hwire m3 $xw0 $xw1 [expr {$yc - 1.4}] 0.3
-hwire m3 $xr0 $xr1 [expr {$yc + 0.7}] 0.3
-hwire m3 $xr0 $xr1 [expr {$yc - 0.7}] 0.3
-hwire m3 $xr0 $xr1 [expr {$yd + 0.7}] 0.3
-hwire m3 $xr0 $xr1 [expr {$yd - 0.7}] 0.3
-hwire m3 [expr {$xvcm - 0.5}] $xw1 $yd 0.3
+# P and N of a pair see the same crossings and, mirrored, the same
+# neighbours. Every vertical that crosses one line of a pair crosses both.
+set ywbp [expr {$yc - 6.0}]
+set ywbn [expr {$yc - 8.0}]
+set yrop [expr {$yc + 1.4}]
+set yron [expr {$yc - 1.4}]
+set yrip [expr {$yd + 1.2}]
+set yrin [expr {$yd - 1.2}]
+hwire m3 $xw0 $xw1 $ywbp 0.3
+hwire m3 $xw0 $xw1 $ywbn 0.3
+foreach y [list $yrop $yron $yrip $yrin] { hwire m3 $xr0 $xr1 $y 0.3 }
 
-# ---------------------------------------------------------------- switches
+# switches
 
 # a via1 on a 0.23 um source or drain strip, without the kit's metal1 flaps
 proc slim {x y} {
@@ -340,27 +340,34 @@ for {set k 0} {$k < $cells} {incr k} {
         slim $outer $yd
         rect m1 [expr {$x + $side * 5.165}] [expr {$yd - 0.13}] [expr {$x + $side * 5.835}] [expr {$yd + 0.13}]
         via 1 [expr {$x + $side * 5.5}] $yd
-        tap3 [expr {$x + $side * 8.72}] $yd
+
+        # S source up to the vcm tap rail, from below the read input bus
+        set xs [expr {$x + $side * 8.72}]
+        slim $xs $yd
+        vwire m2 $xs [expr {$yd - 2.0}] $ytapt 0.26
+        via 1 $xs $ytapt
+
+        # RB to its read input line through a short metal2 step
+        set xs [expr {$x + $side * 2.28}]
+        slim $xs [expr {$yd + $side * 0.6}]
+        vwire m2 $xs [expr {$yd + $side * 0.6}] [expr {$yd + $side * 1.2}] 0.26
+        via 2 $xs [expr {$yd + $side * 1.2}]
     }
-    tap3 [expr {$x + 2.28}] [expr {$yd + 0.7}]
-    tap3 [expr {$x - 2.28}] [expr {$yd - 0.7}]
 
     # top plates from the metal4 joins down to the bars
-    vwire m2 [expr {$x + 4}] 51.0 $yd 0.3
+    vwire m2 [expr {$x + 4}] 51.0 [expr {$yd + 2.0}] 0.3
     stack [expr {$x + 4}] 51.0 2 4
-    vwire m2 [expr {$x - 4}] 53.0 $yd 0.3
+    vwire m2 [expr {$x - 4}] 53.0 [expr {$yd + 2.0}] 0.3
     stack [expr {$x - 4}] 53.0 2 4
 
-    # vcm taps to the vcm bus between cells
-    vwire m2 [expr {$x - 14}] $yd $ytapt 0.3
-    via 1 [expr {$x - 14}] $ytapt
-    via 2 [expr {$x - 14}] $yd
-
-    # gate lines of the upper strip
+    # gate lines of the upper strip, at both ends of every gate so that
+    # the read input lines see the same metal above and below
     set yrb [gate_y nfet 2 $yd -1]
-    hwire m1 [expr {$x - 2.5}] [expr {$x + 2.5}] $yrb 0.23
-    hwire m1 [expr {$x - 5.5}] [expr {$x + 5.5}] [gate_y nfet 5 $yd 1] 0.23
-    hwire m1 [expr {$x - 8.5}] [expr {$x + 8.5}] [gate_y nfet 10 $yd 1] 0.23
+    foreach {w reach} {2 2.5 5 5.5 10 8.5} {
+        foreach side {1 -1} {
+            hwire m1 [expr {$x - $reach}] [expr {$x + $reach}] [gate_y nfet $w $yd $side] 0.23
+        }
+    }
 
     # sampling drivers: smp to smpb to smpd to smpx
     set ytab 75.0
@@ -385,20 +392,20 @@ for {set k 0} {$k < $cells} {incr k} {
         device sky130_fd_pr__nfet_01v8_lvt 4 0.15 [expr {$x + $side * 2.5}] -36.5
         set inner [expr {$x + $side * 2.82}]
         set outer [expr {$x + $side * 8.18}]
-        hwire m2 $inner $outer $yc 0.3
-        slim $inner $yc
-        slim [expr {$x + $side * 5.28}] $yc
-        slim $outer $yc
+        set yplate [expr {$yc - 4.0}]
+        hwire m2 $inner $outer $yplate 0.3
+        slim [expr {$x + $side * 5.28}] $yplate
+        slim $outer $yplate
         foreach dx {2.18 2.82} {
             set xs [expr {$x + $side * $dx}]
-            slim $xs [expr {$yc - 1.5}]
-            vwire m2 $xs [expr {$yc - 1.5}] -36.5 0.26
+            if {$dx > 2.5 || $side < 0} { slim $xs [expr {$yc + 1.7}] }
+            vwire m2 $xs [expr {$yc + 1.7}] -36.5 0.26
             via 1 $xs -36.5
         }
-        set ym [expr {$yc + $side * 1.4}]
+        set ym [expr {$side > 0 ? $ywbp : $ywbn}]
         tap3 [expr {$x + $side * 5.72}] $ym
         tap3 [expr {$x + $side * 8.82}] $ym
-        tap3 [expr {$x + $side * 2.18}] [expr {$yc + $side * 0.7}]
+        tap3 [expr {$x + $side * 2.18}] [expr {$side > 0 ? $yrop : $yron}]
     }
 
     # gate lines of the lower strip
@@ -410,6 +417,7 @@ for {set k 0} {$k < $cells} {incr k} {
     foreach side {1 -1} { vwire m1 [expr {$x + $side * 8.5}] $ywp -2.3 0.26 }
     hwire m1 [expr {$x - 8.5}] [expr {$x + 8.5}] -2.3 0.26
     hwire m1 [expr {$x - 2.5}] [expr {$x + 2.5}] $yra 0.23
+    hwire m1 [expr {$x - 2.5}] [expr {$x + 2.5}] [gate_y pfet 4 $yc -1] 0.23
     hwire m1 [expr {$x - 2.5}] [expr {$x + 2.5}] $yrn 0.23
 
     # well taps of the lower strip: vcm at the top of the isolated well, and
@@ -423,16 +431,16 @@ for {set k 0} {$k < $cells} {incr k} {
     vwire m2 [expr {$x + 14}] $ytapb -1.2 0.26
     via 1 [expr {$x + 14}] $ytapb
     foreach side {1 -1} {
-        foreach {dx y1 y2 edge} {9.7 -22.5 -4.5 10.3 3.6 -15.0 -12.0 4.2} {
+        foreach {dx y1 y2 yvia inner outer} {9.7 -22.5 -4.5 -22.3 7.7 10.3 1.45 -15.0 -12.0 -12.2 0.9 3.2} {
             set xt [expr {$x + $side * $dx}]
-            rect nwell [expr {$x + $side * ($dx - 2.0)}] [expr {$y1 - 1.5}] [expr {$x + $side * $edge}] [expr {$y2 + 1.5}]
+            rect nwell [expr {$x + $side * $inner}] [expr {$y1 - 1.5}] [expr {$x + $side * $outer}] [expr {$y2 + 1.5}]
             rect nsd [expr {$xt - 0.2}] $y1 [expr {$xt + 0.2}] $y2
             rect nsc [expr {$xt - 0.085}] [expr {$y1 + 0.1}] [expr {$xt + 0.085}] [expr {$y2 - 0.1}]
             rect li [expr {$xt - 0.085}] $y1 [expr {$xt + 0.085}] $y2
             rect mcon [expr {$xt - 0.085}] [expr {$y1 + 0.1}] [expr {$xt + 0.085}] [expr {$y2 - 0.1}]
             rect m1 [expr {$xt - 0.15}] $y1 [expr {$xt + 0.15}] $y2
-            via 1 $xt [expr {$y1 + 0.2}]
-            vwire m2 $xt $yvddb [expr {$y1 + 0.2}] 0.26
+            via 1 $xt $yvia
+            vwire m2 $xt $yvddb $yvia 0.26
             via 1 $xt $yvddb
         }
     }
@@ -445,19 +453,23 @@ for {set k 0} {$k < $cells} {incr k} {
     set r2 [inverter [expr {$x - 5}] 2 1 -30.0 -36.5 $ytab $yvddb $yvssb]
     hwire m2 $w1 [expr {$x + 7.2}] $ytab 0.26
     hwire m2 $r1 [expr {$x - 5.8}] $ytab 0.26
-    foreach {from to y top} [list $w1 [expr {$x + 1.6}] -31.5 -2.3 \
-            $w2 [expr {$x + 1.0}] -32.5 $ywn \
-            $r1 [expr {$x - 1.0}] -31.5 $yra \
-            $r2 $x -32.5 -1.0] {
+    foreach {from to y top} [list $w1 [expr {$x + 0.9}] -31.5 -2.3 \
+            $w2 [expr {$x + 0.3}] -32.5 $ywn \
+            $r1 [expr {$x - 0.9}] -31.5 [gate_y pfet 4 $yc -1] \
+            $r2 [expr {$x - 0.3}] -33.1 -1.0] {
         hwire m3 $from $to $y 0.3
         via 2 $from $y
         via 2 $to $y
         vwire m2 $to $y $top 0.26
         via 1 $to $top
     }
-    vwire m2 $x $yrn -32.5 0.26
-    via 1 $x $yrn
-    vwire m1 $x -1.0 $yrb 0.26
+    vwire m2 [expr {$x - 0.3}] $yrn -33.1 0.26
+    via 1 [expr {$x - 0.3}] $yrn
+    hwire m1 [expr {$x - 0.43}] [expr {$x + 0.13}] -1.0 0.26
+    vwire m1 $x -1.0 54.5 0.26
+    via 1 $x 54.5
+    vwire m2 $x 54.5 [expr {$yd + 2.0}] 0.26
+    via 1 $x $yrb
     vwire m3 [expr {$x + 4.2}] -41.5 $ytab 0.3
     via 2 [expr {$x + 4.2}] $ytab
     label_on wr$k m3 [expr {$x + 4.2}] -41.3
@@ -466,14 +478,14 @@ for {set k 0} {$k < $cells} {incr k} {
     label_on rd$k m3 [expr {$x - 8.8}] -41.3
 }
 
-# ---------------------------------------------------------------- ports
+# ports
 
-label_on wbp m3 [expr {$xw0 + 0.3}] [expr {$yc + 1.4}]
-label_on wbn m3 [expr {$xw0 + 0.3}] [expr {$yc - 1.4}]
-label_on rop m3 [expr {$xr1 - 0.3}] [expr {$yc + 0.7}]
-label_on ron m3 [expr {$xr1 - 0.3}] [expr {$yc - 0.7}]
-label_on rip m3 [expr {$xr1 - 0.3}] [expr {$yd + 0.7}]
-label_on rin m3 [expr {$xr1 - 0.3}] [expr {$yd - 0.7}]
+label_on wbp m3 [expr {$xw0 + 0.3}] $ywbp
+label_on wbn m3 [expr {$xw0 + 0.3}] $ywbn
+label_on rop m3 [expr {$xr1 - 0.3}] $yrop
+label_on ron m3 [expr {$xr1 - 0.3}] $yron
+label_on rip m3 [expr {$xr1 - 0.3}] $yrip
+label_on rin m3 [expr {$xr1 - 0.3}] $yrin
 label_on vcm m4 $xvcm 20.0
 label_on vdd m4 $xvdd 20.0
 label_on vss m4 $xvss 10.0
@@ -482,7 +494,7 @@ foreach {name layer x y} {x0_ap m2 7 5.0 x0_an m2 -7 5.0 x0_bp m5 -4 40.0 x0_bn 
     label $name c $layer
 }
 
-# ---------------------------------------------------------------- output
+# output
 
 select top cell
 cd $out
