@@ -396,6 +396,8 @@ for {set k 0} {$k < $cells} {incr k} {
         hwire m2 $inner $outer $yplate 0.3
         slim [expr {$x + $side * 5.28}] $yplate
         slim $outer $yplate
+        # RA pmos down to RA nmos, from above the read output pair; the rop
+        # strip takes its via from the bus tap, 0.3 um lower
         foreach dx {2.18 2.82} {
             set xs [expr {$x + $side * $dx}]
             if {$dx > 2.5 || $side < 0} { slim $xs [expr {$yc + 1.7}] }
