@@ -39,7 +39,8 @@ $(TRIM_MODEL): tb/bonsam_trim_cosim.sv rtl/bonsam_trim.sv
 	cd build/cosim/verilator && ngspice vlnggen -- -GREPEATS=$(TRIM_REPEATS) --top-module bonsam_trim_cosim $(addprefix $(CURDIR)/,$^)
 	mv build/cosim/verilator/.so $@
 
-# Magic writes the generated device cells beside the top cell
+# the folder is remade whole, because Magic writes a cell file for every
+# generated device beside the top cell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bonsam_core.mag build/layout/bonsam_core.gds
 
