@@ -124,12 +124,17 @@ def readback(first, first_final, step_settled, step_final, second, zero, switche
 
 
 def line_figures(path):
+    """Fast range first, then the slow range, each with its own gain fit."""
     reads, samples, bits, supply, _ = load(path)
-    gain, error = line_error(series(reads, 16), series(samples, 16))
-    figures = {"gain": gain}
-    for name in ("code_fast", "c0_fast", "c1_fast"):
-        figures[name] = decode(series(bits[name], 7), supply)
-    figures["error_mv"] = error
+    reads, samples = series(reads, 32), series(samples, 32)
+    figures = {}
+    for name, part in (("fast", slice(0, 16)), ("slow", slice(16, 32))):
+        gain, error = line_error(reads[part], samples[part])
+        figures[f"gain_{name}"] = gain
+        figures[f"error_{name}_mv"] = error
+        for result in ("code", "c0", "c1"):
+            figures[f"{result}_{name}"] = decode(series(bits[f"{result}_{name}"], 7), supply)
+    figures["error_mv"] = max(figures["error_fast_mv"], figures["error_slow_mv"])
     return figures
 
 

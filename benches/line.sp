@@ -1,4 +1,4 @@
-BONSAM line: fast-range trim, then a 16-level pattern written in scrambled order and read back
+BONSAM line: trim of both ranges, then a 16-level pattern written in scrambled order and read back in each range
 .include spice/bonsam_array.spice
 .include spice/bonsam_line.spice
 .include benches/line_drive.spice
@@ -6,7 +6,10 @@ BONSAM line: fast-range trim, then a 16-level pattern written in scrambled order
 
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
 .param repeats=1
-.param tp={150n + 14*repeats*84n + 3n}
+.param range_settle=100n
+.param calibration={range_settle + 14*repeats*80n + 3n}
+.param tp={100n + 2*(calibration + 20n) + range_settle}
+.param ts={tp + 256n + 20n + 16*80n + range_settle}
 .model sequence d_source(input_file="$ROOT/build/cosim/line.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
@@ -16,27 +19,45 @@ xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
 + rrst cclk code0 code1 code2 code3 code4 code5 code6 half swap cmp
 + bonsam_line
 
-* cell i is sampled at tp + 16i + 15 ns with level (7i + 3) mod 16 of 16
-vinp inp_source 0 pwl(0 0.9 {tp-0.5n} 0.9 {tp+0n} 0.750000 {tp+15.5n} 0.750000 {tp+16n} 0.983333
-+ {tp+31.5n} 0.983333 {tp+32n} 0.683333 {tp+47.5n} 0.683333 {tp+48n} 0.916667
-+ {tp+63.5n} 0.916667 {tp+64n} 1.150000 {tp+79.5n} 1.150000 {tp+80n} 0.850000
-+ {tp+95.5n} 0.850000 {tp+96n} 1.083333 {tp+111.5n} 1.083333 {tp+112n} 0.783333
-+ {tp+127.5n} 0.783333 {tp+128n} 1.016667 {tp+143.5n} 1.016667 {tp+144n} 0.716667
-+ {tp+159.5n} 0.716667 {tp+160n} 0.950000 {tp+175.5n} 0.950000 {tp+176n} 0.650000
-+ {tp+191.5n} 0.650000 {tp+192n} 0.883333 {tp+207.5n} 0.883333 {tp+208n} 1.116667
-+ {tp+223.5n} 1.116667 {tp+224n} 0.816667 {tp+239.5n} 0.816667 {tp+240n} 1.050000
-+ {tp+255.5n} 1.050000 {tp+256n} 0.9)
-vinn inn_source 0 pwl(0 0.9 {tp-0.5n} 0.9 {tp+0n} 1.050000 {tp+15.5n} 1.050000 {tp+16n} 0.816667
-+ {tp+31.5n} 0.816667 {tp+32n} 1.116667 {tp+47.5n} 1.116667 {tp+48n} 0.883333
-+ {tp+63.5n} 0.883333 {tp+64n} 0.650000 {tp+79.5n} 0.650000 {tp+80n} 0.950000
-+ {tp+95.5n} 0.950000 {tp+96n} 0.716667 {tp+111.5n} 0.716667 {tp+112n} 1.016667
-+ {tp+127.5n} 1.016667 {tp+128n} 0.783333 {tp+143.5n} 0.783333 {tp+144n} 1.083333
-+ {tp+159.5n} 1.083333 {tp+160n} 0.850000 {tp+175.5n} 0.850000 {tp+176n} 1.150000
-+ {tp+191.5n} 1.150000 {tp+192n} 0.916667 {tp+207.5n} 0.916667 {tp+208n} 0.683333
-+ {tp+223.5n} 0.683333 {tp+224n} 0.983333 {tp+239.5n} 0.983333 {tp+240n} 0.750000
-+ {tp+255.5n} 0.750000 {tp+256n} 0.9)
-* pattern start, read by the control block
+* cell i is sampled at tp + 16i + 15 ns in the fast range, and at ts + 16i + 15 ns
+* in the slow range, with level (7i + 3) mod 16 of 16 over the 1 V span
+vinp inp_source 0 pwl(0 0.9 {tp-0.5n} 0.9 {tp} 0.750000 {tp+15.5n} 0.750000 {tp+16n} 0.983333 {tp+31.5n} 0.983333
++ {tp+32n} 0.683333 {tp+47.5n} 0.683333 {tp+48n} 0.916667 {tp+63.5n} 0.916667
++ {tp+64n} 1.150000 {tp+79.5n} 1.150000 {tp+80n} 0.850000 {tp+95.5n} 0.850000
++ {tp+96n} 1.083333 {tp+111.5n} 1.083333 {tp+112n} 0.783333 {tp+127.5n} 0.783333
++ {tp+128n} 1.016667 {tp+143.5n} 1.016667 {tp+144n} 0.716667 {tp+159.5n} 0.716667
++ {tp+160n} 0.950000 {tp+175.5n} 0.950000 {tp+176n} 0.650000 {tp+191.5n} 0.650000
++ {tp+192n} 0.883333 {tp+207.5n} 0.883333 {tp+208n} 1.116667 {tp+223.5n} 1.116667
++ {tp+224n} 0.816667 {tp+239.5n} 0.816667 {tp+240n} 1.050000 {tp+255.5n} 1.050000
++ {tp+256n} 0.9 {ts-0.5n} 0.9 {ts} 0.750000 {ts+15.5n} 0.750000 {ts+16n} 0.983333
++ {ts+31.5n} 0.983333 {ts+32n} 0.683333 {ts+47.5n} 0.683333 {ts+48n} 0.916667
++ {ts+63.5n} 0.916667 {ts+64n} 1.150000 {ts+79.5n} 1.150000 {ts+80n} 0.850000
++ {ts+95.5n} 0.850000 {ts+96n} 1.083333 {ts+111.5n} 1.083333 {ts+112n} 0.783333
++ {ts+127.5n} 0.783333 {ts+128n} 1.016667 {ts+143.5n} 1.016667 {ts+144n} 0.716667
++ {ts+159.5n} 0.716667 {ts+160n} 0.950000 {ts+175.5n} 0.950000 {ts+176n} 0.650000
++ {ts+191.5n} 0.650000 {ts+192n} 0.883333 {ts+207.5n} 0.883333 {ts+208n} 1.116667
++ {ts+223.5n} 1.116667 {ts+224n} 0.816667 {ts+239.5n} 0.816667 {ts+240n} 1.050000
++ {ts+255.5n} 1.050000 {ts+256n} 0.9)
+vinn inn_source 0 pwl(0 0.9 {tp-0.5n} 0.9 {tp} 1.050000 {tp+15.5n} 1.050000 {tp+16n} 0.816667 {tp+31.5n} 0.816667
++ {tp+32n} 1.116667 {tp+47.5n} 1.116667 {tp+48n} 0.883333 {tp+63.5n} 0.883333
++ {tp+64n} 0.650000 {tp+79.5n} 0.650000 {tp+80n} 0.950000 {tp+95.5n} 0.950000
++ {tp+96n} 0.716667 {tp+111.5n} 0.716667 {tp+112n} 1.016667 {tp+127.5n} 1.016667
++ {tp+128n} 0.783333 {tp+143.5n} 0.783333 {tp+144n} 1.083333 {tp+159.5n} 1.083333
++ {tp+160n} 0.850000 {tp+175.5n} 0.850000 {tp+176n} 1.150000 {tp+191.5n} 1.150000
++ {tp+192n} 0.916667 {tp+207.5n} 0.916667 {tp+208n} 0.683333 {tp+223.5n} 0.683333
++ {tp+224n} 0.983333 {tp+239.5n} 0.983333 {tp+240n} 0.750000 {tp+255.5n} 0.750000
++ {tp+256n} 0.9 {ts-0.5n} 0.9 {ts} 1.050000 {ts+15.5n} 1.050000 {ts+16n} 0.816667
++ {ts+31.5n} 0.816667 {ts+32n} 1.116667 {ts+47.5n} 1.116667 {ts+48n} 0.883333
++ {ts+63.5n} 0.883333 {ts+64n} 0.650000 {ts+79.5n} 0.650000 {ts+80n} 0.950000
++ {ts+95.5n} 0.950000 {ts+96n} 0.716667 {ts+111.5n} 0.716667 {ts+112n} 1.016667
++ {ts+127.5n} 1.016667 {ts+128n} 0.783333 {ts+143.5n} 0.783333 {ts+144n} 1.083333
++ {ts+159.5n} 1.083333 {ts+160n} 0.850000 {ts+175.5n} 0.850000 {ts+176n} 1.150000
++ {ts+191.5n} 1.150000 {ts+192n} 0.916667 {ts+207.5n} 0.916667 {ts+208n} 0.683333
++ {ts+223.5n} 0.683333 {ts+224n} 0.983333 {ts+239.5n} 0.983333 {ts+240n} 0.750000
++ {ts+255.5n} 0.750000 {ts+256n} 0.9)
+* pattern starts, read by the control block
 vtp pattern_start 0 {tp}
+vts slow_start 0 {ts}
 
 rinp inp_source inp 50
 rinn inn_source inn 50
@@ -48,11 +69,14 @@ cloadn outn 0 1p
 * a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
 * reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
 .option klu reltol=1e-3
-.tran 1n {tp + 256n + 20n + 16*84n + 10n}
+.tran 1n {ts + 256n + 20n + 16*80n + 10n}
 
 .control
 set num_threads=1
-save v(vdd) v(pattern_start) v(inp) v(inn) v(outp) v(outn) v(mark) v(busy) v(wr0)
+* the xspice devices cut the truncation tolerance to 1 for the whole circuit;
+* 7 gave the reads of a tolerance of 1e-4 and a 0.5 ns step within 10 uV (pedestal, tt)
+set xtrtol=7
+save v(vdd) v(pattern_start) v(slow_start) v(inp) v(inn) v(outp) v(outn) v(mark) v(busy) v(wr0)
 save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)
 save v(smp8) v(smp9) v(smp10) v(smp11) v(smp12) v(smp13) v(smp14) v(smp15)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
@@ -66,31 +90,43 @@ let supply = v(vdd)[0]
 let half_vdd = supply / 2
 echo "supply $&supply" > records.txt
 
-* phase check: the pattern must start at tp, after the calibration
-let calibrated = 1e30
-meas tran calibrated when v(busy)=$&half_vdd fall=1
-let first_write = 1e30
-meas tran first_write when v(wr0)=$&half_vdd rise=1 from=$&calibrated
-if (calibrated > 1e29) | (first_write > 1e29)
-  echo "error: the calibration or the pattern write is missing"
+* phase check: each pattern must start where the input has it, after both calibrations
+let fast_done = 1e30
+let slow_done = 1e30
+meas tran fast_done when v(busy)=$&half_vdd fall=1
+meas tran slow_done when v(busy)=$&half_vdd fall=2
+let tp = v(pattern_start)[0]
+let ts = v(slow_start)[0]
+let fast_write = 1e30
+let slow_write = 1e30
+meas tran fast_write when v(wr0)=$&half_vdd rise=1 from=$&slow_done
+let after_fast = tp + 300n
+meas tran slow_write when v(wr0)=$&half_vdd rise=1 from=$&after_fast
+if (fast_done > 1e29) | (slow_done > 1e29) | (fast_write > 1e29) | (slow_write > 1e29)
+  echo "error: a calibration or a pattern write is missing"
   quit 1
 end
-let tp = v(pattern_start)[0]
-if abs(first_write - tp) > 2n
-  echo "error: the pattern starts at $&first_write, not at the deck's tp"
+if (abs(fast_write - tp) > 2n) | (abs(slow_write - ts) > 2n)
+  echo "error: the patterns start at $&fast_write and $&slow_write, not at the deck's tp and ts"
   quit 1
 end
 
-* input at each sampling instant, and the read-back at each mark
+* input at each sampling instant, and the read-back at each mark; fast range
+* first, then the slow range
 let index = 0
-while index < 16
+while index < 32
+  let cell = index % 16
+  let start = tp
+  if index > 15
+    let start = ts
+  end
   let sampled = 1e30
-  meas tran sampled when v(smp$&index)=$&half_vdd fall=last
+  meas tran sampled when v(smp$&cell)=$&half_vdd fall=1 from=$&start
   let count = index + 1
   let taken = 1e30
   meas tran taken when v(mark)=$&half_vdd rise=$&count
   if (sampled > 1e29) | (taken > 1e29)
-    echo "error: cell $&index has no sampling instant or no read mark"
+    echo "error: read $&index has no sampling instant or no read mark"
     quit 1
   end
   let held = 1e30
@@ -102,16 +138,31 @@ while index < 16
   let index = index + 1
 end
 
-* trim code and search results after the calibration
-let last = length(time) - 1
+* search results just after each calibration, and the code of each range's reads
+let fast_done = fast_done + 5n
+let slow_done = slow_done + 5n
+let fast_read = tp + 300n
+let slow_read = ts + 300n
 let bit = 0
 while bit < 7
-  let level = v(code$&bit)[$&last]
+  let level = 1e30
+  meas tran level find v(code$&bit) at=$&fast_read
   echo "bit code_fast $&bit $&level" >> records.txt
-  let level = v(first$&bit)[$&last]
+  let level = 1e30
+  meas tran level find v(code$&bit) at=$&slow_read
+  echo "bit code_slow $&bit $&level" >> records.txt
+  let level = 1e30
+  meas tran level find v(first$&bit) at=$&fast_done
   echo "bit c0_fast $&bit $&level" >> records.txt
-  let level = v(second$&bit)[$&last]
+  let level = 1e30
+  meas tran level find v(second$&bit) at=$&fast_done
   echo "bit c1_fast $&bit $&level" >> records.txt
+  let level = 1e30
+  meas tran level find v(first$&bit) at=$&slow_done
+  echo "bit c0_slow $&bit $&level" >> records.txt
+  let level = 1e30
+  meas tran level find v(second$&bit) at=$&slow_done
+  echo "bit c1_slow $&bit $&level" >> records.txt
   let bit = bit + 1
 end
 .endc

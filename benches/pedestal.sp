@@ -6,7 +6,8 @@ BONSAM line pedestal before and after the trim, in both ranges
 
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
 .param repeats=1
-.param calibration={14*repeats*84n + 3n}
+.param range_settle=100n
+.param calibration={range_settle + 14*repeats*80n + 3n}
 .model sequence d_source(input_file="$ROOT/build/cosim/pedestal.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
@@ -26,15 +27,18 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* 16 reads before the trim at code 64 (fast range), a calibration of each
-* range, then 16 reads in each range
+* 16 fresh reads before the trim at code 64 (fast range), a calibration of
+* each range, then 16 cells written and read in each range
 * a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
 * reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
 .option klu reltol=1e-3
-.tran 1n {1740n + 2*(calibration + 20n) + 2*(256n + 20n + 16*84n) + 20n}
+.tran 1n {100n + 16*80n + 20n + 2*(calibration + 20n) + 2*(range_settle + 256n + 20n + 16*80n) + 20n}
 
 .control
 set num_threads=1
+* the xspice devices cut the truncation tolerance to 1 for the whole circuit;
+* 7 gave the reads of a tolerance of 1e-4 and a 0.5 ns step within 10 uV (pedestal, tt)
+set xtrtol=7
 save v(vdd) v(outp) v(outn) v(mark) v(busy)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(first0) v(first1) v(first2) v(first3) v(first4) v(first5) v(first6)

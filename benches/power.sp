@@ -30,6 +30,9 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
+* the xspice devices cut the truncation tolerance to 1 for the whole circuit;
+* 7 gave the reads of a tolerance of 1e-4 and a 0.5 ns step within 10 uV (pedestal, tt)
+set xtrtol=7
 save v(vdd) i(vdd)
 run
 rusage cputime

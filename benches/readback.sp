@@ -6,7 +6,8 @@ BONSAM line read-back settling, first read after an idle and a 1 V step between 
 
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
 .param repeats=1
-.param tw={150n + 14*repeats*84n + 3n}
+.param range_settle=100n
+.param tw={150n + range_settle + 14*repeats*80n + 3n}
 .model sequence d_source(input_file="$ROOT/build/cosim/readback.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
@@ -38,10 +39,13 @@ cloadn outn 0 1p
 * a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
 * reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
 .option klu reltol=1e-3
-.tran 1n {tw + 48n + 1000n + 2*424n + 2*84n + 64n + 20n + 4*84n + 20n}
+.tran 1n {tw + 48n + 1000n + 2*418n + 2*80n + 64n + 20n + 4*80n + 20n}
 
 .control
 set num_threads=1
+* the xspice devices cut the truncation tolerance to 1 for the whole circuit;
+* 7 gave the reads of a tolerance of 1e-4 and a 0.5 ns step within 10 uV (pedestal, tt)
+set xtrtol=7
 save v(vdd) v(write_start) v(outp) v(outn) v(mark) v(busy) v(wr0)
 run
 rusage cputime

@@ -17,12 +17,15 @@ module bonsam_sequencer #(
   localparam real WRITE_SLOT = 16.0;
   localparam real TRACK = 15.0;
   localparam real WRITE_LAG = 0.3;
-  localparam real RESET = 18.0;
+  localparam real RESET = 15.0;
   localparam real STROBE_GAP = 1.0;
   localparam real SETTLE = 60.0;
-  localparam real READ_SLOT = 84.0;
+  localparam real DECIDE = 3.0;
+  localparam real READ_SLOT = 80.0;
+  localparam real TAIL = READ_SLOT - RESET - STROBE_GAP - SETTLE - DECIDE;
   localparam real LONG_READ = 400.0;
-  localparam real CALIBRATION = 14 * REPEATS * READ_SLOT + 3.0;
+  localparam real RANGE_SETTLE = 100.0;
+  localparam real CALIBRATION = RANGE_SETTLE + 14 * REPEATS * READ_SLOT + 3.0;
 
   logic [15:0] wr, smp, rd;
   logic rrst, cclk, fast, mark, tclk, rst_n, start, write;
@@ -75,8 +78,9 @@ module bonsam_sequencer #(
     write = 1'b0;
   endtask
 
-  // one read: reset, strobe, value taken SETTLE after the strobe, where the
-  // comparator is clocked; the trim logic takes the decision one edge later
+  // one read: reset, strobe, value taken SETTLE after the strobe; a trim
+  // decision also clocks the comparator there and the logic takes it one
+  // edge later, while a plain read leaves the comparator idle as in use
   task automatic read_cell(input int index, input bit measured, input bit decision);
     rrst = 1'b1;
     #(RESET);
@@ -84,17 +88,16 @@ module bonsam_sequencer #(
     #(STROBE_GAP);
     rd[index] = 1'b1;
     #(SETTLE);
-    cclk = 1'b1;
+    cclk = decision;
     mark = measured;
-    #3.0;
+    #(DECIDE);
     cclk = 1'b0;
     mark = 1'b0;
     tclk = decision;
-    #1.0;
+    #(TAIL / 2);
     rd[index] = 1'b0;
-    #1.0;
+    #(TAIL / 2);
     tclk = 1'b0;
-    #(READ_SLOT - RESET - STROBE_GAP - SETTLE - 5.0);
     rrst = 1'b1;
   endtask
 
@@ -127,16 +130,22 @@ module bonsam_sequencer #(
     join
   endtask
 
-  // the logic takes exactly 14 decisions a search pair
+  // the logic takes exactly 14 decisions a search pair; no cell is sampled
+  // within RANGE_SETTLE of a range change, while the write buffer bias moves
   task automatic calibrate(input bit range);
     fast = range;
     start = 1'b1;
     #1.0 tclk = 1'b1;
     #1.0 tclk = 1'b0;
     start = 1'b0;
-    #1.0;
+    #(RANGE_SETTLE - 1.0);
     for (int decision = 0; decision < 14 * REPEATS; decision++)
       decide(decision % 16);
+  endtask
+
+  task automatic change_range(input bit range);
+    fast = range;
+    #(RANGE_SETTLE);
   endtask
 
   task automatic write_cells(input int count);
@@ -149,6 +158,15 @@ module bonsam_sequencer #(
   task automatic read_cells(input int count);
     for (int index = 0; index < count; index++)
       read_cell(index, 1'b1, 1'b0);
+  endtask
+
+  // each cell written while its own read is in reset, as a trim decision reads
+  task automatic read_fresh(input int count);
+    for (int index = 0; index < count; index++)
+      fork
+        read_cell(index, 1'b1, 1'b0);
+        write_cell(index);
+      join
   endtask
 
   // phases start at fixed times, so that the deck's input lines up
@@ -168,17 +186,23 @@ module bonsam_sequencer #(
       LINE: begin
         wait_until(100.0);
         calibrate(1'b1);
-        phase = 150.0 + CALIBRATION;
+        phase = 100.0 + CALIBRATION + 20.0;
         wait_until(phase);
+        calibrate(1'b0);
+        phase += CALIBRATION + 20.0;
+        wait_until(phase);
+        change_range(1'b1);
+        write_cells(16);
+        #20 read_cells(16);
+        change_range(1'b0);
         write_cells(16);
         #20 read_cells(16);
       end
 
       PEDESTAL: begin
         wait_until(100.0);
-        write_cells(16);
-        #20 read_cells(16);
-        phase = 100.0 + 16 * WRITE_SLOT + 20.0 + 16 * READ_SLOT + 20.0;
+        read_fresh(16);
+        phase = 100.0 + 16 * READ_SLOT + 20.0;
         wait_until(phase);
         calibrate(1'b1);
         phase += CALIBRATION + 20.0;
@@ -186,10 +210,10 @@ module bonsam_sequencer #(
         calibrate(1'b0);
         phase += CALIBRATION + 20.0;
         wait_until(phase);
-        fast = 1'b1;
+        change_range(1'b1);
         write_cells(16);
         #20 read_cells(16);
-        fast = 1'b0;
+        change_range(1'b0);
         write_cells(16);
         #20 read_cells(16);
       end

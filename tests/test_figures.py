@@ -67,24 +67,43 @@ def write(tmp_path, text):
     return path
 
 
-def test_line_figures_from_a_record_file(tmp_path):
-    lines = ["supply 1.8"]
-    for index, level in enumerate(LEVELS):
+def line_records(fast_error, slow_error, supply=True):
+    lines = ["supply 1.8"] if supply else []
+    for index, level in enumerate(np.concatenate([LEVELS, LEVELS])):
+        error = fast_error if index == 5 else slow_error if index == 16 + 5 else 0.0
         lines.append(f"sample {index} {index}e-9 {level}")
-        lines.append(f"read {index} {index}e-9 {-level}")
-    for name, code in (("code_fast", 70), ("c0_fast", 71), ("c1_fast", 69)):
+        lines.append(f"read {index} {index}e-9 {-level + error}")
+    codes = {"code_fast": 70, "c0_fast": 71, "c1_fast": 69, "code_slow": 58, "c0_slow": 59, "c1_slow": 57}
+    for name, code in codes.items():
         lines += [f"bit {name} {bit} {1.8 * ((code >> bit) & 1)}" for bit in range(7)]
-    result = figures.line_figures(write(tmp_path, "\n".join(lines)))
+    return "\n".join(lines)
+
+
+def test_line_figures_from_a_record_file(tmp_path):
+    result = figures.line_figures(write(tmp_path, line_records(0.0, 0.0)))
     assert result["error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert (result["code_fast"], result["c0_fast"], result["c1_fast"]) == (70, 71, 69)
+    assert (result["code_slow"], result["c0_slow"], result["c1_slow"]) == (58, 59, 57)
+
+
+@pytest.mark.parametrize("fast_error, slow_error", [(0.002, 0.004), (0.004, 0.002)])
+def test_line_figures_take_the_worse_range_in_both_orders(tmp_path, fast_error, slow_error):
+    result = figures.line_figures(write(tmp_path, line_records(fast_error, slow_error)))
+    assert result["error_mv"] == pytest.approx(4.0, abs=0.05)
+    assert result["error_fast_mv"] == pytest.approx(1000 * fast_error, abs=0.05)
+    assert result["error_slow_mv"] == pytest.approx(1000 * slow_error, abs=0.05)
+
+
+def test_line_figures_need_both_ranges(tmp_path):
+    text = "\n".join(line for line in line_records(0.0, 0.0).splitlines()
+                     if not line.startswith(("read 31 ", "sample 31 ")))
+    with pytest.raises(ValueError):
+        figures.line_figures(write(tmp_path, text))
 
 
 def test_bits_need_a_supply(tmp_path):
-    lines = [f"sample {index} 0 {level}" for index, level in enumerate(LEVELS)]
-    lines += [f"read {index} 0 {-level}" for index, level in enumerate(LEVELS)]
-    lines += [f"bit {name} {bit} 0" for name in ("code_fast", "c0_fast", "c1_fast") for bit in range(7)]
     with pytest.raises(ValueError):
-        figures.line_figures(write(tmp_path, "\n".join(lines)))
+        figures.line_figures(write(tmp_path, line_records(0.0, 0.0, supply=False)))
 
 
 @pytest.mark.parametrize("text", [
