@@ -86,11 +86,30 @@ def line_error(reads, inputs):
     return gain, 1000 * float(np.max(np.abs(error)))
 
 
+def mid_scale(values, trials, halves):
+    """Pedestal at code 64 (V), code step (V) and half step over code step.
+
+    A least-squares fit of decision reads, each on a freshly written cell,
+    against the trial code and the half step that was on during the read.
+    """
+    values, trials, halves = (np.asarray(array, dtype=float) for array in (values, trials, halves))
+    if not len(values) == len(trials) == len(halves) or len(values) < 6:
+        raise ValueError(f"need six or more decisions, each with a code and a half step, got {len(values)}")
+    terms = np.column_stack([np.ones_like(trials), trials - 64, halves])
+    if np.linalg.matrix_rank(terms) < 3:
+        raise ValueError("the trial codes and half steps do not separate pedestal, step and half step")
+    (offset, step, half), *_ = np.linalg.lstsq(terms, values, rcond=None)
+    if not step > 0:
+        raise ValueError(f"code step {1000 * step:.3f} mV: the output does not rise with the code")
+    residual = values - terms @ np.array([offset, step, half])
+    return offset, step, half / step, float(np.sqrt(np.mean(residual ** 2)))
+
+
 def pedestal(before, fast, slow):
-    """Line pedestal figures in mV from zero-input reads."""
+    """Line pedestal figures in mV; before is the fitted pedestal at code 64 in V."""
     spread = lambda values: 1000 * float(np.sqrt(np.mean((values - values.mean()) ** 2)))
     return {
-        "before_mv": 1000 * abs(float(before.mean())),
+        "before_mv": 1000 * abs(float(before)),
         "fast_mv": 1000 * float(fast.mean()),
         "slow_mv": 1000 * float(slow.mean()),
         "after_mv": 1000 * max(abs(float(fast.mean())), abs(float(slow.mean()))),
@@ -139,18 +158,32 @@ def line_figures(path):
 
 
 def pedestal_figures(path):
-    reads, _, bits, supply, _ = load(path)
-    values = series(reads, 48)
+    reads, _, bits, supply, values = load(path)
+    reads = series(reads, 32)
+    before, step, half_ratio, residual = decision_fit(bits, values, supply)
     figures = {name: decode(series(bits[name], 7), supply)
                for name in ("c0_fast", "c1_fast", "code_fast", "c0_slow", "c1_slow", "code_slow")}
-    figures.update(pedestal(values[0:16], values[16:32], values[32:48]))
+    figures.update(pedestal(before, reads[0:16], reads[16:32]))
+    figures.update({"step_mv": 1000 * step, "half_ratio": half_ratio, "fit_residual_mv": 1000 * residual})
     return figures
 
 
+def decision_fit(bits, values, supply):
+    """The mid-scale fit of the 14 decision reads of a calibration."""
+    decisions = pick(values, [f"decision{index}" for index in range(14)])
+    trials = [decode(series(bits[f"trial{index}"], 7), supply) for index in range(14)]
+    halves = [decode(series(bits[f"half{index}"], 1), supply) for index in range(14)]
+    return mid_scale(decisions, trials, halves)
+
+
 def readback_figures(path):
-    reads, _, _, _, _ = load(path)
-    values = series(reads, 10)
-    return readback(*values[0:6], values[6:10])
+    reads, _, bits, supply, values = load(path)
+    reads = series(reads, 10)
+    figures = readback(*reads[0:6], reads[6:10])
+    before, step, _, _ = decision_fit(bits, values, supply)
+    figures["offset_code"] = decode(series(bits["code_fast"], 7), supply)
+    figures["offset_zero_code"] = 64 - before / step
+    return figures
 
 
 def write_stb_figures(path):

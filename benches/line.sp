@@ -69,12 +69,13 @@ cloadn outn 0 1p
 * a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
 * reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
 .option klu reltol=1e-3
-.tran 1n {ts + 256n + 20n + 16*80n + 10n}
+.tran 1n {ts + 256n + 20n + 16*80n + 10n} 0 4n
 
 .control
 set num_threads=1
 * the xspice devices cut the truncation tolerance to 1 for the whole circuit;
-* 7 gave the reads of a tolerance of 1e-4 and a 0.5 ns step within 10 uV (pedestal, tt)
+* 7 with a 4 ns step limit kept the mean of 16 pedestal reads within 10 uV,
+* and each read within 65 uV, of a run at 1e-4 with a 0.5 ns step (tt)
 set xtrtol=7
 save v(vdd) v(pattern_start) v(slow_start) v(inp) v(inn) v(outp) v(outn) v(mark) v(busy) v(wr0)
 save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)

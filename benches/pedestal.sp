@@ -27,19 +27,21 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* 16 fresh reads before the trim at code 64 (fast range), a calibration of
-* each range, then 16 cells written and read in each range
+* a calibration of each range, then 16 cells written and read in each
+* range; the pedestal before the trim is fitted to the fast calibration's
+* decision reads, each taken on a freshly written cell at its trial code
 * a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
 * reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
 .option klu reltol=1e-3
-.tran 1n {100n + 16*80n + 20n + 2*(calibration + 20n) + 2*(range_settle + 256n + 20n + 16*80n) + 20n}
+.tran 1n {100n + 2*(calibration + 20n) + 2*(range_settle + 256n + 20n + 16*80n) + 20n} 0 4n
 
 .control
 set num_threads=1
 * the xspice devices cut the truncation tolerance to 1 for the whole circuit;
-* 7 gave the reads of a tolerance of 1e-4 and a 0.5 ns step within 10 uV (pedestal, tt)
+* 7 with a 4 ns step limit kept the mean of 16 pedestal reads within 10 uV,
+* and each read within 65 uV, of a run at 1e-4 with a 0.5 ns step (tt)
 set xtrtol=7
-save v(vdd) v(outp) v(outn) v(mark) v(busy)
+save v(vdd) v(outp) v(outn) v(mark) v(busy) v(cclk) v(half)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(first0) v(first1) v(first2) v(first3) v(first4) v(first5) v(first6)
 save v(second0) v(second1) v(second2) v(second3) v(second4) v(second5) v(second6)
@@ -50,10 +52,36 @@ let supply = v(vdd)[0]
 let half_vdd = supply / 2
 echo "supply $&supply" > records.txt
 
-* read values at the marks
-let times = vector(48)
+* decision reads of the fast calibration, with the trial code and the half step
 let index = 0
-while index < 48
+while index < 14
+  let count = index + 1
+  let taken = 1e30
+  meas tran taken when v(cclk)=$&half_vdd rise=$&count
+  if taken > 1e29
+    echo "error: decision $&count has no comparator clock"
+    quit 1
+  end
+  let value = 1e30
+  meas tran value find readback at=$&taken
+  echo "value decision$&index $&value" >> records.txt
+  let bit = 0
+  while bit < 7
+    let level = 1e30
+    meas tran level find v(code$&bit) at=$&taken
+    echo "bit trial$&index $&bit $&level" >> records.txt
+    let bit = bit + 1
+  end
+  let level = 1e30
+  meas tran level find v(half) at=$&taken
+  echo "bit half$&index 0 $&level" >> records.txt
+  let index = index + 1
+end
+
+* read values at the marks
+let times = vector(32)
+let index = 0
+while index < 32
   let count = index + 1
   let taken = 1e30
   meas tran taken when v(mark)=$&half_vdd rise=$&count
@@ -79,8 +107,8 @@ if (fast_done > 1e29) | (slow_done > 1e29)
 end
 let fast_done = fast_done + 5n
 let slow_done = slow_done + 5n
-let fast_read = times[16]
-let slow_read = times[32]
+let fast_read = times[0]
+let slow_read = times[16]
 let bit = 0
 while bit < 7
   let level = 1e30

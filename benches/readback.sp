@@ -39,14 +39,16 @@ cloadn outn 0 1p
 * a tolerance of 1e-3 moved the pedestal reads by under 0.1 uV and the pattern
 * reads by under 0.06 mV from those at 1e-4 (typical corner), at 70 % of the time
 .option klu reltol=1e-3
-.tran 1n {tw + 48n + 1000n + 2*418n + 2*80n + 64n + 20n + 4*80n + 20n}
+.tran 1n {tw + 48n + 1000n + 2*418n + 2*80n + 64n + 20n + 4*80n + 20n} 0 4n
 
 .control
 set num_threads=1
 * the xspice devices cut the truncation tolerance to 1 for the whole circuit;
-* 7 gave the reads of a tolerance of 1e-4 and a 0.5 ns step within 10 uV (pedestal, tt)
+* 7 with a 4 ns step limit kept the mean of 16 pedestal reads within 10 uV,
+* and each read within 65 uV, of a run at 1e-4 with a 0.5 ns step (tt)
 set xtrtol=7
-save v(vdd) v(write_start) v(outp) v(outn) v(mark) v(busy) v(wr0)
+save v(vdd) v(write_start) v(outp) v(outn) v(mark) v(busy) v(wr0) v(cclk) v(half)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 run
 rusage cputime
 let readback = v(outp) - v(outn)
@@ -67,6 +69,40 @@ let tw = v(write_start)[0]
 if abs(first_write - tw) > 2n
   echo "error: the writes start at $&first_write, not at the deck's tw"
   quit 1
+end
+
+* decision reads of the calibration, with the trial code and the half step,
+* and the code it settled on
+let index = 0
+while index < 14
+  let count = index + 1
+  let taken = 1e30
+  meas tran taken when v(cclk)=$&half_vdd rise=$&count
+  if taken > 1e29
+    echo "error: decision $&count has no comparator clock"
+    quit 1
+  end
+  let value = 1e30
+  meas tran value find readback at=$&taken
+  echo "value decision$&index $&value" >> records.txt
+  let bit = 0
+  while bit < 7
+    let level = 1e30
+    meas tran level find v(code$&bit) at=$&taken
+    echo "bit trial$&index $&bit $&level" >> records.txt
+    let bit = bit + 1
+  end
+  let level = 1e30
+  meas tran level find v(half) at=$&taken
+  echo "bit half$&index 0 $&level" >> records.txt
+  let index = index + 1
+end
+let bit = 0
+while bit < 7
+  let level = 1e30
+  meas tran level find v(code$&bit) at=$&tw
+  echo "bit code_fast $&bit $&level" >> records.txt
+  let bit = bit + 1
 end
 
 let index = 0

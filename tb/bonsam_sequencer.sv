@@ -160,15 +160,6 @@ module bonsam_sequencer #(
       read_cell(index, 1'b1, 1'b0);
   endtask
 
-  // each cell written while its own read is in reset, as a trim decision reads
-  task automatic read_fresh(input int count);
-    for (int index = 0; index < count; index++)
-      fork
-        read_cell(index, 1'b1, 1'b0);
-        write_cell(index);
-      join
-  endtask
-
   // phases start at fixed times, so that the deck's input lines up
   task automatic wait_until(input real time_ns);
     if ($realtime > time_ns)
@@ -201,11 +192,8 @@ module bonsam_sequencer #(
 
       PEDESTAL: begin
         wait_until(100.0);
-        read_fresh(16);
-        phase = 100.0 + 16 * READ_SLOT + 20.0;
-        wait_until(phase);
         calibrate(1'b1);
-        phase += CALIBRATION + 20.0;
+        phase = 100.0 + CALIBRATION + 20.0;
         wait_until(phase);
         calibrate(1'b0);
         phase += CALIBRATION + 20.0;

@@ -10,6 +10,81 @@ import figures  # noqa: E402
 LEVELS = np.array([((7 * i + 3) % 16 - 7.5) / 15 for i in range(16)])
 
 
+# a search pair at a zero near code 70: trial codes and the half step of each decision
+TRIALS = [64, 96, 80, 72, 68, 70, 71, 64, 96, 80, 72, 68, 70, 69]
+HALVES = [1] * 7 + [0] * 7
+
+
+def decision_reads(pedestal, step, half_ratio):
+    return [pedestal + step * (trial - 64) + half_ratio * step * half for trial, half in zip(TRIALS, HALVES)]
+
+
+def test_mid_scale_known_answer():
+    reads = decision_reads(-0.003, 0.00047, -0.5)
+    before, step, half_ratio, residual = figures.mid_scale(reads, TRIALS, HALVES)
+    assert before == pytest.approx(-0.003, abs=1e-9)
+    assert step == pytest.approx(0.00047, rel=1e-6)
+    assert half_ratio == pytest.approx(-0.5, rel=1e-6)
+    assert residual == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mid_scale_sees_a_cell_spread_as_residual():
+    reads = np.array(decision_reads(0.002, 0.0005, -0.5))
+    reads[3] += 0.0001
+    before, step, _, residual = figures.mid_scale(reads, TRIALS, HALVES)
+    assert before == pytest.approx(0.002, abs=3e-5)
+    assert residual > 1e-5
+
+
+@pytest.mark.parametrize("trials, halves", [
+    ([64] * 14, HALVES),
+    (TRIALS, [0] * 14),
+    (TRIALS[:5], HALVES[:5]),
+])
+def test_mid_scale_refuses_what_it_cannot_fit(trials, halves):
+    reads = decision_reads(0.001, 0.0005, -0.5)[:len(trials)]
+    with pytest.raises(ValueError):
+        figures.mid_scale(reads, trials, halves)
+
+
+def test_mid_scale_refuses_a_falling_output():
+    with pytest.raises(ValueError):
+        figures.mid_scale(decision_reads(0.001, -0.0005, -0.5), TRIALS, HALVES)
+
+
+def pedestal_records(fast, slow):
+    lines = ["supply 1.8"]
+    for index, value in enumerate(decision_reads(0.004, 0.0005, -0.5)):
+        lines.append(f"value decision{index} {value}")
+        lines += [f"bit trial{index} {bit} {1.8 * ((TRIALS[index] >> bit) & 1)}" for bit in range(7)]
+        lines.append(f"bit half{index} 0 {1.8 * HALVES[index]}")
+    for index, value in enumerate(np.concatenate([fast, slow])):
+        lines.append(f"read {index} {index}e-9 {value}")
+    codes = {"c0_fast": 70, "c1_fast": 69, "code_fast": 70, "c0_slow": 60, "c1_slow": 61, "code_slow": 61}
+    for name, code in codes.items():
+        lines += [f"bit {name} {bit} {1.8 * ((code >> bit) & 1)}" for bit in range(7)]
+    return "\n".join(lines)
+
+
+def test_pedestal_figures_from_a_record_file(tmp_path):
+    fast = np.full(16, 0.0002)
+    slow = np.full(16, -0.0004)
+    slow[0] += 0.0016
+    result = figures.pedestal_figures(write(tmp_path, pedestal_records(fast, slow)))
+    assert result["before_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert result["step_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert result["after_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert result["cell0_slow_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert (result["code_fast"], result["code_slow"]) == (70, 61)
+
+
+def test_pedestal_figures_need_every_decision(tmp_path):
+    text = "\n".join(line for line in pedestal_records(np.zeros(16), np.zeros(16)).splitlines()
+                     if not line.startswith("value decision13 "))
+    with pytest.raises(ValueError):
+        figures.pedestal_figures(write(tmp_path, text))
+
+
 def test_line_error_known_answer():
     reads = -0.98 * LEVELS
     reads[5] += 0.004
@@ -26,8 +101,8 @@ def test_line_error_refuses_a_wrong_gain_or_sign(scale):
 
 def test_pedestal_picks_the_worse_range_in_both_orders():
     zeros = np.zeros(16)
-    first = figures.pedestal(zeros, zeros + 0.0003, zeros - 0.0005)
-    second = figures.pedestal(zeros, zeros - 0.0005, zeros + 0.0003)
+    first = figures.pedestal(0.0, zeros + 0.0003, zeros - 0.0005)
+    second = figures.pedestal(0.0, zeros - 0.0005, zeros + 0.0003)
     assert first["after_mv"] == pytest.approx(0.5)
     assert second["after_mv"] == pytest.approx(0.5)
 
@@ -35,7 +110,7 @@ def test_pedestal_picks_the_worse_range_in_both_orders():
 def test_pedestal_spread_and_cell_zero():
     fast = np.array([0.0002, -0.0002] * 8)
     slow = np.zeros(16)
-    result = figures.pedestal(np.full(16, 0.01), fast, slow)
+    result = figures.pedestal(-0.01, fast, slow)
     assert result["before_mv"] == pytest.approx(10.0)
     assert result["spread_mv"] == pytest.approx(0.2)
     assert result["cell0_fast_mv"] == pytest.approx(0.2)
@@ -49,6 +124,22 @@ def test_readback_picks_the_worse_read_in_both_orders():
     assert second["settle_err_mv"] == pytest.approx(0.3)
     assert first["reread_shift_mv"] == pytest.approx(0.2)
     assert first["switch_after_mv"] == pytest.approx(0.1)
+
+
+def test_readback_figures_place_the_zero_between_codes(tmp_path):
+    lines = ["supply 1.8"]
+    # zero 0.2 of a step above code 96: the pedestal at code 64 is -32.2 steps
+    for index, value in enumerate(decision_reads(-32.2 * 0.0005, 0.0005, -0.5)):
+        lines.append(f"value decision{index} {value}")
+        lines += [f"bit trial{index} {bit} {1.8 * ((TRIALS[index] >> bit) & 1)}" for bit in range(7)]
+        lines.append(f"bit half{index} 0 {1.8 * HALVES[index]}")
+    lines += [f"bit code_fast {bit} {1.8 * ((96 >> bit) & 1)}" for bit in range(7)]
+    reads = [0.5, 0.5, -0.5, -0.5, 0.5, 0.0001, 0.0, 0.0, 0.0, 0.0]
+    lines += [f"read {index} {index}e-9 {value}" for index, value in enumerate(reads)]
+    result = figures.readback_figures(write(tmp_path, "\n".join(lines)))
+    assert result["offset_zero_code"] == pytest.approx(96.2, abs=1e-6)
+    assert result["offset_code"] == 96
+    assert result["offset_trim_mv"] == pytest.approx(0.1, abs=1e-9)
 
 
 def test_readback_refuses_a_missing_step():
