@@ -33,6 +33,8 @@ proc vwire {layer x y1 y2 w} {
 
 # kit via procs paint the cut and both metals from a centred box
 proc via {n x y} {
+    set x [grid $x]
+    set y [grid $y]
     set s [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $n]
     set h [expr {$s / 2.0}]
     at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -45,10 +47,17 @@ proc stack {x y a b} {
     if {$a < 3 && $b > 3} { rect m3 [expr {$x - 0.3}] [expr {$y - 0.21}] [expr {$x + 0.3}] [expr {$y + 0.21}] }
 }
 
+# ports are numbered in the schematic's order
+set port_order {vdd vss inp inn rop ron rip rin vcm ibw fast}
+foreach kind {wr smp rd} {
+    for {set k 0} {$k < 16} {incr k} { lappend port_order $kind$k }
+}
+
 proc label_on {name layer x y} {
+    global port_order
     at $x $y $x $y
     label $name c $layer
-    port make
+    port make [expr {[lsearch $port_order $name] + 1}]
 }
 
 # one definition for each device size, placed with its centre at (x, y)
@@ -288,6 +297,8 @@ foreach y [list $yrop $yron $yrip $yrin] { hwire m3 $xr0 $xr1 $y 0.3 }
 
 # a via1 on a 0.23 um source or drain strip, without the kit's metal1 flaps
 proc slim {x y} {
+    set x [grid $x]
+    set y [grid $y]
     at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     paint via1
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
@@ -480,10 +491,533 @@ for {set k 0} {$k < $cells} {incr k} {
     label_on rd$k m3 [expr {$x - 8.8}] -41.3
 }
 
+# write buffer
+
+# One line a device: name, model, W, L, fingers and mult as in the schematic,
+# its nets (drain gate source, or the two ends with the top or top plate
+# first) and its place, a list of segments and how many fingers, bodies or
+# plates go into each. Every drawn finger is W/fingers wide, so a mirror
+# family keeps its unit finger and its ratios.
+set buffer_devices {
+    MT    nfet_01v8_lvt  4     0.5   1  94 {tail ibw vss}    {tail 94}
+    MTX   nfet_01v8_lvt  4     0.5   1  25 {tail gx vss}     {tail 25}
+    MBL1  nfet_01v8_lvt  6     0.5   1  1  {cd1 gx vss}      {bleed 1}
+    MBL2  nfet_01v8_lvt  6     0.5   1  1  {vcmc gx vss}     {bleed 1}
+    MB0   nfet_01v8_lvt  4     0.5   1  5  {ibw ibw vss}     {bias 5}
+    MB0S  nfet_01v8_lvt  4     0.5   1  9  {nsw ibw vss}     {bias 9}
+    ML1   nfet_01v8_lvt  4     0.5   1  2  {vbp ibw vss}     {bias 2}
+    ML2   nfet_01v8_lvt  4     0.5   1  2  {vbpc ibw vss}    {bias 2}
+    MSW   nfet_01v8      2     0.15  1  1  {ibw fastb nsw}   {switch 1}
+    MGP   nfet_01v8      1     0.15  1  1  {ibw fastb gx}    {gate_pass 1}
+    MGD   nfet_01v8      1     0.15  1  1  {gx fastd vss}    {gate_drop 1}
+    MI1N  nfet_01v8      1     0.15  1  1  {fastb fast vss}  {inv1n 1}
+    MI2N  nfet_01v8      1     0.15  1  1  {fastd fastb vss} {inv2n 1}
+    M9    nfet_01v8      3.4   0.25  1  6  {s1 vcmc vss}     {sink 6}
+    M10   nfet_01v8      3.4   0.25  1  6  {s2 vcmc vss}     {sink 6}
+    MC3   nfet_01v8      3.4   0.25  1  1  {cd1s cd1 vss}    {sink 1}
+    MC4   nfet_01v8      3.4   0.25  1  1  {vcms vcmc vss}   {sink 1}
+    MBNC  nfet_01v8      0.42  0.6   1  1  {vbnc vbnc vss}   {nbias 1}
+    M7    nfet_01v8      5     0.25  1  6  {outp vbnc s1}    {ncas_a 3 ncas_d 3}
+    M8    nfet_01v8      5     0.25  1  6  {outn vbnc s2}    {ncas_b 3 ncas_c 3}
+    MC3K  nfet_01v8      5     0.25  1  1  {cd1 vbnc cd1s}   {ncas_k3 1}
+    MC4K  nfet_01v8      5     0.25  1  1  {vcmc vbnc vcms}  {ncas_k4 1}
+    M5    pfet_01v8      5     0.25  1  18 {outp vbpc f1}    {pcas_a 9 pcas_d 9}
+    M6    pfet_01v8      5     0.25  1  18 {outn vbpc f2}    {pcas_b 9 pcas_c 9}
+    MBPK  pfet_01v8      5     0.25  1  1  {vbp vbpc bpx}    {pcas_k 1}
+    MBPC  pfet_01v8      0.5   0.25  1  1  {vbpc vbpc vdd}   {pbias 1}
+    MI1P  pfet_01v8      2     0.15  1  1  {fastb fast vdd}  {inv1p 1}
+    MI2P  pfet_01v8      2     0.15  1  1  {fastd fastb vdd} {inv2p 1}
+    M3    pfet_01v8      3.333 0.5   1  74 {f1 vbp vdd}      {source1 36 source2 38}
+    M4    pfet_01v8      3.333 0.5   1  74 {f2 vbp vdd}      {source1 36 source2 38}
+    MCT   pfet_01v8      3.333 0.5   1  10 {ctail vbp vdd}   {source2 10}
+    MBP   pfet_01v8      3.333 0.5   1  2  {bpx vbp vdd}     {source1 2}
+    ML3   pfet_01v8      3.333 0.5   1  2  {vbnc vbp vdd}    {source1 2}
+    M1    nfet_01v8_lvt  120   0.18  12 1  {f1 gp tail}      {pair 12}
+    M2    nfet_01v8_lvt  120   0.18  12 1  {f2 gn tail}      {pair 12}
+    MC1   pfet_01v8_lvt  100   0.35  10 1  {cd1 ocm ctail}   {cmfb 10}
+    MC2   pfet_01v8_lvt  100   0.35  10 1  {vcmc vcm ctail}  {cmfb 10}
+    RIN1  res_high_po    1.41  18.36 1  1  {gp inp}          {feedback 1}
+    RIN2  res_high_po    1.41  18.36 1  1  {gn inn}          {feedback 1}
+    RF1   res_high_po    1.41  18.36 1  1  {gp outp}         {feedback 1}
+    RF2   res_high_po    1.41  18.36 1  1  {gn outn}         {feedback 1}
+    RC1   res_high_po    0.35  107   1  1  {ocm outp}        {sense 1}
+    RC2   res_high_po    0.35  107   1  1  {ocm outn}        {sense 1}
+    CIN1  cap_mim_m3_1   8.06  8.06  1  1  {gp inp}          {cin1 1}
+    CF1   cap_mim_m3_1   8.06  8.06  1  1  {gp outp}         {cf1 1}
+    CF2   cap_mim_m3_1   8.06  8.06  1  1  {gn outn}         {cf2 1}
+    CIN2  cap_mim_m3_1   8.06  8.06  1  1  {gn inn}          {cin2 1}
+    CC1   cap_mim_m3_1   5     5     1  1  {ocm outp}        {cc1 1}
+    CC2   cap_mim_m3_1   5     5     1  1  {ocm outn}        {cc2 1}
+}
+
+# rows from the bottom up, segments from left to right; the sense resistors
+# stand alone left of the rows over the whole height
+set buffer_rows {
+    tail   {bleed tail}
+    bias   {gate_drop gate_pass switch inv1n inv2n bias}
+    sink   {nbias sink}
+    ncas   {ncas_k3 ncas_a ncas_b ncas_c ncas_d ncas_k4}
+    pcas   {inv1p inv2p pbias pcas_k pcas_a pcas_b pcas_c pcas_d}
+    source {source1}
+    source {source2}
+    input  {cmfb cc1 cin1 cf1 feedback cf2 cin2 cc2 pair}
+}
+set sense_segment sense
+
+# segments whose order is drawn as written; pair and feedback get dummies
+set buffer_patterns {feedback {dummy RIN1 RF1 dummy RF2 RIN2 dummy}}
+set dummy_segments {pair}
+
+# trunks of the channel between the rows and the array, from the right
+set trunk_order {outn outp vcm vdd vss inp inn ibw fast}
+set wide_trunks {vdd vss}
+
+array set dev {}
+array set seg_devices {}
+array set seg_count {}
+foreach {name model w l fingers mult nets place} $buffer_devices {
+    set dev($name) [list $model $w $l $fingers $mult $nets]
+    foreach {seg n} $place {
+        lappend seg_devices($seg) $name
+        set seg_count($seg,$name) $n
+    }
+}
+
+proc is_pfet {model} { return [string match pfet* $model] }
+
+# order of the fingers in a segment
+proc segment_fingers {seg} {
+    global seg_devices seg_count dev buffer_patterns dummy_segments
+    if {[dict exists $buffer_patterns $seg]} { return [dict get $buffer_patterns $seg] }
+    set names $seg_devices($seg)
+    if {[llength $names] == 1} {
+        set name [lindex $names 0]
+        return [lrepeat $seg_count($seg,$name) $name]
+    }
+
+    # odd devices go to the ends, the two largest interleave in pairs ABBA,
+    # and the rest split their pairs between both sides of that block
+    set odd {}
+    set pairs {}
+    foreach name $names {
+        set n $seg_count($seg,$name)
+        if {$n % 2} { lappend odd $name }
+        lappend pairs [list $name [expr {$n / 2}]]
+    }
+    if {[llength $odd] > 2} { error "segment $seg holds more than two odd devices" }
+    set pairs [lsort -integer -decreasing -index 1 $pairs]
+    lassign [lindex $pairs 0] a na
+    lassign [lindex $pairs 1] b nb
+    set block {}
+    set k 0
+    while {$na > 0 || $nb > 0} {
+        set first [expr {$k % 2 ? $b : $a}]
+        set second [expr {$k % 2 ? $a : $b}]
+        foreach name [list $first $second] {
+            if {$name eq $a && $na > 0} { lappend block $a $a; incr na -1 }
+            if {$name eq $b && $nb > 0} { lappend block $b $b; incr nb -1 }
+        }
+        incr k
+    }
+    set left {}
+    set right {}
+    foreach item [lrange $pairs 2 end] {
+        lassign $item name n
+        set half [expr {$n / 2}]
+        for {set i 0} {$i < $half} {incr i} { lappend left $name $name }
+        for {set i $half} {$i < $n} {incr i} { lappend right $name $name }
+    }
+    set fingers [concat [lrange $odd 0 0] $left $block $right [lrange $odd 1 1]]
+    if {$seg in $dummy_segments} { set fingers [concat dummy $fingers dummy] }
+    return $fingers
+}
+
+# nets of the strips between fingers: neighbours share a strip, so each
+# finger is turned to meet the strip on its left. A dummy has all three
+# terminals on the common net, which LVS drops.
+proc segment_strips {seg fingers} {
+    global dev seg_devices
+    set common {}
+    set names $seg_devices($seg)
+    if {[llength $names] > 1} {
+        set common [lrange [lindex $dev([lindex $names 0]) 5] 0 2]
+        foreach name $names {
+            lassign [lindex $dev($name) 5] d g s
+            set keep {}
+            foreach net $common { if {$net eq $d || $net eq $s} { lappend keep $net } }
+            set common $keep
+        }
+        set common [lindex $common end]
+    }
+    set first [lindex $fingers 0]
+    if {$first eq "dummy"} {
+        set left $common
+    } else {
+        lassign [lindex $dev($first) 5] d g s
+        if {$common eq ""} {
+            set left $s
+        } elseif {[llength [lsearch -all $fingers $first]] % 2} {
+            set left [expr {$d eq $common ? $s : $d}]
+        } else {
+            set left $common
+        }
+    }
+    set strips [list $left]
+    set gates {}
+    foreach finger $fingers {
+        if {$finger eq "dummy"} {
+            if {$left ne $common} { error "dummy in $seg beside $left" }
+            set right $common
+            lappend gates $common
+        } else {
+            lassign [lindex $dev($finger) 5] d g s
+            if {$left eq $d} {
+                set right $s
+            } elseif {$left eq $s} {
+                set right $d
+            } else {
+                error "finger $finger in $seg meets strip $left"
+            }
+            lappend gates $g
+        }
+        lappend strips $right
+        set left $right
+    }
+    return [list $strips $gates]
+}
+
+# Each segment is one kit generator cell. Its terminals are kept in local
+# coordinates as {net side x y}: side in lands on a track inside the
+# diffusion, above and below on a track beyond the guard ring.
+array set segment {}
+proc make_segment {seg} {
+    global dev seg_devices segment
+    set fingers [segment_fingers $seg]
+    set first [lindex $seg_devices($seg) 0]
+    lassign $dev($first) model w l nf mult
+    set fw [expr {double($w) / $nf}]
+    foreach name $seg_devices($seg) {
+        lassign $dev($name) m2 w2 l2 nf2
+        if {$m2 ne $model || abs(double($w2) / $nf2 - $fw) > 1e-6 || $l2 != $l} {
+            error "$name does not fit segment $seg"
+        }
+    }
+    set count [llength $fingers]
+    set terminals {}
+    box values 0 0 0 0
+
+    if {[string match res* $model]} {
+        set cell sky130_fd_pr__${model}_[string map {. p} [format %.2f $w]]
+        magic::gencell sky130::$cell buffer_$seg w $w l $l nx $count m 1 guard 1 viagl 100 viagr 100
+        set pitch [expr {$w + 0.48}]
+        set yend [expr {$l / 2.0 + 1.0}]
+        set k 0
+        foreach finger $fingers {
+            set x [expr {($k - ($count - 1) / 2.0) * $pitch}]
+            set nets [expr {$finger eq "dummy" ? {vss vss} : [lindex $dev($finger) 5]}]
+            lappend terminals [list [lindex $nets 0] above $x $yend] [list [lindex $nets 1] below $x [expr {-$yend}]]
+            incr k
+        }
+        set body vss
+        set mode ends
+    } elseif {[string match cap* $model]} {
+        magic::gencell sky130::sky130_fd_pr__$model buffer_$seg w $w l $l
+        lassign $dev($first) m2 w2 l2 nf2 mult2 nets
+        lappend terminals [list [lindex $nets 0] above -0.73 [expr {$l / 2.0 - 0.5}]]
+        lappend terminals [list [lindex $nets 1] below [expr {$w / 2.0 + 0.67}] [expr {-$l / 2.0 + 0.5}]]
+        set body ""
+        set mode plate
+    } else {
+        set pfet [is_pfet $model]
+        set tie [expr {$pfet ? "vdd" : "vss"}]
+        lassign [segment_strips $seg $fingers] strips gates
+        set alternate [expr {$count > 1 && $l < 0.26}]
+        magic::gencell sky130::sky130_fd_pr__$model buffer_$seg w $fw l $l nf $count m 1 \
+            guard 1 botc $alternate viagl 100 viagr 100
+        set shift [expr {$alternate ? 0.0 : ($pfet ? -0.18 : -0.155)}]
+        set reach [expr {$pfet ? 0.32 : 0.275}]
+        set pitch [expr {($count > 1 ? max($l, 0.185) : $l) + 0.29}]
+        set mode [expr {$fw >= 3.0 ? "in" : "below"}]
+        if {$mode eq "below" && $alternate} { error "segment $seg is too narrow" }
+        for {set k 0} {$k <= $count} {incr k} {
+            set x [expr {($k - $count / 2.0) * $pitch}]
+            lappend terminals [list [lindex $strips $k] $mode $x $shift]
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            set x [expr {($k + 0.5 - $count / 2.0) * $pitch}]
+            if {$alternate && $k % 2 == 0} {
+                lappend terminals [list [lindex $gates $k] below $x [expr {$shift - $fw / 2.0 - $reach}]]
+            } else {
+                lappend terminals [list [lindex $gates $k] above $x [expr {$shift + $fw / 2.0 + $reach}]]
+            }
+        }
+        set body $tie
+        set diffusion [list [expr {$shift - $fw / 2.0}] [expr {$shift + $fw / 2.0}]]
+    }
+
+    set def [instance list celldef buffer_$seg]
+    select cell buffer_$seg
+    delete
+    box values 0 0 0 0
+    getcell $def child 0 0 parent 0 0
+    set bb [box values]
+    delete
+    set box {}
+    foreach v $bb { lappend box [magic::i2u $v] }
+    set segment($seg) [dict create def $def model $model box $box terminals $terminals body $body mode $mode]
+    if {$mode eq "in"} { dict set segment($seg) diffusion $diffusion }
+}
+
+# rows: segments side by side, right-aligned to the channel
+
+set track_pitch 0.5
+set segment_gap 1.6
+set xchannel -66.5
+
+proc row_tracks {segs} {
+    global segment
+    set nets [dict create above {} in {} below {}]
+    foreach seg $segs {
+        foreach t [dict get $segment($seg) terminals] {
+            lassign $t net side
+            if {$side eq "in" || $side eq "above" || $side eq "below"} {
+                if {$net ni [dict get $nets $side]} { dict lappend nets $side $net }
+            }
+        }
+    }
+    # every guard ring reaches its body on some track of the row
+    foreach seg $segs {
+        set body [dict get $segment($seg) body]
+        if {$body eq ""} { continue }
+        if {$body in [concat {*}[dict values $nets]]} { continue }
+        set side [expr {[llength [dict get $nets in]] ? "in" : "below"}]
+        dict lappend nets $side $body
+    }
+    return $nets
+}
+
+# local vertical extent of a row: tracks above and below its rings
+proc row_extent {segs nets} {
+    global segment track_pitch
+    set top -1e9
+    set bottom 1e9
+    foreach seg $segs {
+        lassign [dict get $segment($seg) box] x1 y1 x2 y2
+        set top [expr {max($top, $y2)}]
+        set bottom [expr {min($bottom, $y1)}]
+    }
+    set above [expr {$top + 0.7}]
+    set below [expr {$bottom - 0.7}]
+    set top [expr {$above + $track_pitch * max(0, [llength [dict get $nets above]] - 1) + 0.2}]
+    set bottom [expr {$below - $track_pitch * max(0, [llength [dict get $nets below]] - 1) - 0.2}]
+    return [list $bottom $top $below $above]
+}
+
+# in-tracks spread over the diffusion that every in-mode segment shares
+proc in_tracks {segs nets} {
+    global segment
+    set lo -1e9
+    set hi 1e9
+    foreach seg $segs {
+        if {[dict get $segment($seg) mode] ne "in"} { continue }
+        lassign [dict get $segment($seg) diffusion] a b
+        set lo [expr {max($lo, $a + 0.25)}]
+        set hi [expr {min($hi, $b - 0.25)}]
+    }
+    set n [llength $nets]
+    set ys {}
+    if {$n == 1} { return [list [expr {($lo + $hi) / 2.0}]] }
+    set step [expr {($hi - $lo) / ($n - 1)}]
+    if {$step < 0.42} { error "no room for $n tracks in $segs" }
+    for {set k 0} {$k < $n} {incr k} { lappend ys [expr {$hi - $k * $step}] }
+    return $ys
+}
+
+# trunk x of every net, in the channel left of the array
+array set trunk_x {}
+proc trunk {net} {
+    global trunk_x trunk_order xchannel
+    if {![info exists trunk_x($net)]} {
+        set k [lsearch $trunk_order $net]
+        if {$k < 0} {
+            lappend trunk_order $net
+            set k [expr {[llength $trunk_order] - 1}]
+        }
+        set trunk_x($net) [expr {-41.3 - 0.8 * $k}]
+    }
+    return $trunk_x($net)
+}
+array set trunk_span {}
+proc reach_trunk {net y} {
+    global trunk_span
+    if {[info exists trunk_span($net)]} {
+        lassign $trunk_span($net) lo hi
+        set trunk_span($net) [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+    } else {
+        set trunk_span($net) [list $y $y]
+    }
+}
+
+# place one row with its lowest extent at ybase, return its top
+set xleftmost 0.0
+proc draw_row {segs ybase xright} {
+    global segment segment_gap track_pitch xleftmost
+    set nets [row_tracks $segs]
+    lassign [row_extent $segs $nets] bottom top below above
+    set yc [expr {$ybase - $bottom}]
+
+    # segment centres from the right
+    set x $xright
+    set centres {}
+    foreach seg [lreverse $segs] {
+        lassign [dict get $segment($seg) box] x1 y1 x2 y2
+        set cx [expr {$x - $x2}]
+        set centres [linsert $centres 0 $cx]
+        set x [expr {$cx + $x1 - $segment_gap}]
+    }
+    set xleftmost [expr {min($xleftmost, $x)}]
+
+    # track heights
+    set ty [dict create]
+    set k 0
+    foreach net [dict get $nets above] {
+        dict set ty above,$net [expr {$yc + $above + $track_pitch * $k}]
+        incr k
+    }
+    set k 0
+    foreach net [dict get $nets below] {
+        dict set ty below,$net [expr {$yc + $below - $track_pitch * $k}]
+        incr k
+    }
+    if {[llength [dict get $nets in]]} {
+        foreach net [dict get $nets in] y [in_tracks $segs [dict get $nets in]] {
+            dict set ty in,$net [expr {$yc + $y}]
+        }
+    }
+
+    # instances, wells and terminals
+    array set from {}
+    set pwell {}
+    foreach seg $segs cx $centres {
+        set def [dict get $segment($seg) def]
+        getcell $def child 0 0 parent ${cx}um ${yc}um
+        lassign [dict get $segment($seg) box] x1 y1 x2 y2
+        if {[is_pfet [dict get $segment($seg) model]]} {
+            lappend pwell [expr {$cx + $x1}] [expr {$cx + $x2}]
+        }
+        foreach t [dict get $segment($seg) terminals] {
+            lassign $t net side tx tyl
+            set x [expr {$cx + $tx}]
+            set y [expr {$yc + $tyl}]
+            set model [dict get $segment($seg) model]
+            if {[string match cap* $model]} {
+                set track [dict get $ty $side,$net]
+                vwire m4 $x $y $track 0.5
+                stack $x $track 2 4
+            } elseif {$side eq "in"} {
+                set track [dict get $ty in,$net]
+                slim $x $track
+            } else {
+                set track [dict get $ty $side,$net]
+                vwire m1 $x $y $track 0.26
+                slim $x $track
+            }
+            set key $side,$net
+            if {![info exists from($key)] || $x < $from($key)} { set from($key) $x }
+        }
+
+        # guard ring sides to the body track
+        set body [dict get $segment($seg) body]
+        if {$body ne ""} {
+            foreach side {in below above} {
+                if {[dict exists $ty $side,$body]} { break }
+            }
+            set track [dict get $ty $side,$body]
+            foreach rx [list [expr {$cx + $x1 + 0.265}] [expr {$cx + $x2 - 0.265}]] {
+                if {$side ne "in"} { vwire m1 $rx $yc $track 0.26 }
+                slim $rx $track
+                set key $side,$body
+                if {![info exists from($key)] || $rx < $from($key)} { set from($key) $rx }
+            }
+        }
+    }
+
+    # one nwell over the pmos segments of the row, so that neighbours merge
+    if {[llength $pwell]} {
+        set lo [lindex $pwell 0]
+        set hi [lindex $pwell end]
+        set h 0
+        foreach seg $segs {
+            if {[is_pfet [dict get $segment($seg) model]]} {
+                lassign [dict get $segment($seg) box] x1 y1 x2 y2
+                set h [expr {max($h, $y2)}]
+            }
+        }
+        rect nwell $lo [expr {$yc - $h}] $hi [expr {$yc + $h}]
+    }
+
+    # tracks to the trunks
+    foreach key [array names from] {
+        lassign [split $key ,] side net
+        set y [dict get $ty $key]
+        set xt [trunk $net]
+        hwire m2 [expr {$from($key) - 0.13}] [expr {$xt + 0.15}] $y 0.26
+        via 2 $xt $y
+        reach_trunk $net $y
+    }
+    return [expr {$yc + $top}]
+}
+
+foreach {row segs} $buffer_rows {
+    foreach seg $segs { make_segment $seg }
+}
+make_segment $sense_segment
+
+set ybase -36.6
+foreach {row segs} $buffer_rows {
+    set ytop [draw_row $segs $ybase [expr {$xchannel - 1.0}]]
+    puts "row $row: $ybase to $ytop"
+    set ybase [expr {$ytop + 0.6}]
+}
+
+# the sense resistors' end tracks run above and below every row
+set ytop [draw_row [list $sense_segment] -41.2 [expr {$xleftmost - 1.0}]]
+puts "sense resistors: -41.2 to $ytop, rows up to $ybase"
+if {$ybase > $ytop - 2.0} { error "the buffer rows reach the sense resistor track" }
+
+# outputs onto the write bus; outp steps over the outn trunk on metal4
+reach_trunk outp $ywbp
+reach_trunk outn $ywbn
+stack [trunk outp] $ywbp 3 4
+hwire m4 [trunk outp] [expr {$xw0 + 0.25}] $ywbp 0.4
+via 3 [expr {$xw0 + 0.25}] $ywbp
+hwire m3 [trunk outn] $xw0 $ywbn 0.3
+
+# supplies strap across to the array's trunks on metal5
+foreach {net xa y} [list vss $xvss 5.0 vdd $xvdd 35.0 vcm $xvcm 45.0] {
+    reach_trunk $net $y
+    stack [trunk $net] $y 3 5
+    hwire m5 [trunk $net] $xa $y 1.6
+    via 4 $xa $y
+}
+
+# trunks
+foreach net [array names trunk_span] {
+    lassign $trunk_span($net) lo hi
+    set width [expr {$net in $wide_trunks ? 0.6 : 0.3}]
+    vwire m3 [trunk $net] [expr {$lo - 0.2}] [expr {$hi + 0.2}] $width
+}
+foreach net {inp inn ibw fast} {
+    lassign $trunk_span($net) lo hi
+    label_on $net m3 [trunk $net] $hi
+}
+foreach net {outp outn} {
+    lassign $trunk_span($net) lo hi
+    puts "$net run: [expr {$hi - $lo + [trunk $net] - $xw0}] um of trunk and link"
+}
+
 # ports
 
-label_on wbp m3 [expr {$xw0 + 0.3}] $ywbp
-label_on wbn m3 [expr {$xw0 + 0.3}] $ywbn
 label_on rop m3 [expr {$xr1 - 0.3}] $yrop
 label_on ron m3 [expr {$xr1 - 0.3}] $yron
 label_on rip m3 [expr {$xr1 - 0.3}] $yrip
@@ -491,6 +1025,10 @@ label_on rin m3 [expr {$xr1 - 0.3}] $yrin
 label_on vcm m4 $xvcm 20.0
 label_on vdd m4 $xvdd 20.0
 label_on vss m4 $xvss 10.0
+foreach {name layer x y} [list wbp m3 [expr {$xw0 + 1.0}] $ywbp wbn m3 [expr {$xw0 + 1.0}] $ywbn] {
+    at $x $y $x $y
+    label $name c $layer
+}
 foreach {name layer x y} {x0_ap m2 7 5.0 x0_an m2 -7 5.0 x0_bp m5 -4 40.0 x0_bn m5 -10 40.0} {
     at $x $y $x $y
     label $name c $layer
