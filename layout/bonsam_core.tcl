@@ -569,7 +569,7 @@ set buffer_patterns {feedback {dummy RIN1 RF1 dummy RF2 RIN2 dummy}}
 set dummy_segments {pair}
 
 # trunks of the channel between the rows and the array, from the right
-set trunk_order {outn outp vcm vdd vss inp inn ibw fast}
+set trunk_order {outn outp vdd vcm vss inp inn ibw fast}
 set wide_trunks {vdd vss}
 
 array set dev {}
@@ -772,7 +772,7 @@ proc make_segment {seg} {
 
 set track_pitch 0.5
 set segment_gap 1.6
-set xchannel -66.5
+set xchannel -68.5
 
 proc row_tracks {segs} {
     global segment
@@ -843,7 +843,7 @@ proc trunk {net} {
             lappend trunk_order $net
             set k [expr {[llength $trunk_order] - 1}]
         }
-        set trunk_x($net) [expr {-41.3 - 0.8 * $k}]
+        set trunk_x($net) [expr {-41.3 - 0.85 * $k}]
     }
     return $trunk_x($net)
 }
@@ -997,7 +997,7 @@ hwire m3 [trunk outn] $xw0 $ywbn 0.3
 foreach {net xa y} [list vss $xvss 5.0 vdd $xvdd 35.0 vcm $xvcm 45.0] {
     reach_trunk $net $y
     stack [trunk $net] $y 3 5
-    hwire m5 [trunk $net] $xa $y 1.6
+    hwire m5 [expr {[trunk $net] - 0.8}] [expr {$xa + 0.8}] $y 1.6
     via 4 $xa $y
 }
 
@@ -1005,7 +1005,8 @@ foreach {net xa y} [list vss $xvss 5.0 vdd $xvdd 35.0 vcm $xvcm 45.0] {
 foreach net [array names trunk_span] {
     lassign $trunk_span($net) lo hi
     set width [expr {$net in $wide_trunks ? 0.6 : 0.3}]
-    vwire m3 [trunk $net] [expr {$lo - 0.2}] [expr {$hi + 0.2}] $width
+    set mid [expr {($lo + $hi) / 2.0}]
+    vwire m3 [trunk $net] [expr {min($lo - 0.2, $mid - 0.5)}] [expr {max($hi + 0.2, $mid + 0.5)}] $width
 }
 foreach net {inp inn ibw fast} {
     lassign $trunk_span($net) lo hi
@@ -1040,4 +1041,90 @@ select top cell
 cd $out
 writeall force
 gds write bonsam_core.gds
+
+# Own extraction with the parallel fingers of a device merged into one
+# instance (Magic's merge). Magic keeps the junction areas of one finger, or
+# of a whole node, on the merged device, so each one gets the areas and
+# perimeters of its fingers from an unmerged pass, divided by the count. The
+# count is written as mult and m like the schematic's, because the kit scales
+# mismatch by mult. Shorted dummies are left out, as LVS drops them too.
+flatten bonsam_core_flat
+load bonsam_core_flat
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice -o bonsam_core.fingers.spice
+ext2spice merge conservative
+ext2spice -o bonsam_core.merged.spice
+
+proc read_lines {name} {
+    set file [open $name]
+    set lines [split [read $file] \n]
+    close $file
+    file delete $name
+    return $lines
+}
+
+proc split_device {line} {
+    if {![regexp {^(X\S+) (.*) (sky130_fd_pr__\S+) (.*)$} $line -> name nets model values]} { return {} }
+    set parameters [dict create]
+    foreach item $values {
+        lassign [split $item =] key value
+        dict set parameters $key $value
+    }
+    return [list $name $nets $model $parameters]
+}
+
+proc finger_key {nets model parameters} {
+    lassign $nets d g s b
+    return [list $model [dict get $parameters w] [dict get $parameters l] $g $b [lsort [list $d $s]]]
+}
+
+array set junction {}
+foreach line [read_lines bonsam_core.fingers.spice] {
+    set device [split_device $line]
+    if {$device eq "" || ![string match *fet* [lindex $device 2]]} { continue }
+    lassign $device name nets model parameters
+    set key [finger_key $nets $model $parameters]
+    foreach {net area perimeter} [list [lindex $nets 0] ad pd [lindex $nets 2] as ps] {
+        foreach what [list $area $perimeter] {
+            set slot $key,$net,[string index $what 0]
+            if {![info exists junction($slot)]} { set junction($slot) 0.0 }
+            set junction($slot) [expr {$junction($slot) + [dict get $parameters $what]}]
+        }
+    }
+}
+
+set file [open bonsam_core.spice w]
+foreach line [read_lines bonsam_core.merged.spice] {
+    set device [split_device $line]
+    if {$device ne ""} {
+        lassign $device name nets model parameters
+        if {[llength [lsort -unique $nets]] == 1} { continue }
+        if {[dict exists $parameters M]} {
+            set count [dict get $parameters M]
+            dict unset parameters M
+            set key [finger_key $nets $model $parameters]
+            lassign $nets d g s
+            set share [expr {$d eq $s ? 2.0 * $count : double($count)}]
+            foreach {net area perimeter} [list $d ad pd $s as ps] {
+                dict set parameters $area [format %.6g [expr {$junction($key,$net,a) / $share}]]
+                dict set parameters $perimeter [format %.6g [expr {$junction($key,$net,p) / $share}]]
+            }
+            dict set parameters mult $count
+            dict set parameters m $count
+        }
+        set values {}
+        dict for {key value} $parameters { lappend values $key=$value }
+        set line "$name $nets $model [join $values]"
+    }
+    puts $file [string map {bonsam_core_flat bonsam_core} $line]
+}
+close $file
+file delete bonsam_core_flat.ext
 quit -noprompt
