@@ -568,8 +568,11 @@ set sense_segment sense
 set buffer_patterns {feedback {dummy RIN1 RF1 dummy RF2 RIN2 dummy}}
 set dummy_segments {pair}
 
-# trunks of the channel between the rows and the array, from the right
-set trunk_order {outn outp vdd vcm vss inp inn ibw fast}
+# Tracks of a row go in this order, so that the P and N nets of the output
+# and the feedback see mirrored neighbours. Trunks of the channel between the
+# rows and the array go in trunk_order from the right.
+set track_order {ocm vcm cd1 cd1s bpx ctail vbp gp inp f1 s1 outp tail vss vdd outn s2 f2 inn gn vcms vcmc vbnc}
+set trunk_order {vss outn outp vdd vcm inp inn ibw fast}
 set wide_trunks {vdd vss}
 
 array set dev {}
@@ -793,7 +796,19 @@ proc row_tracks {segs} {
         set side [expr {[llength [dict get $nets in]] ? "in" : "below"}]
         dict lappend nets $side $body
     }
+    foreach side {above in below} {
+        dict set nets $side [lsort -command track_rank [dict get $nets $side]]
+    }
     return $nets
+}
+
+proc track_rank {a b} {
+    global track_order
+    set ra [lsearch $track_order $a]
+    set rb [lsearch $track_order $b]
+    if {$ra < 0} { set ra 999 }
+    if {$rb < 0} { set rb 999 }
+    return [expr {$ra - $rb}]
 }
 
 # local vertical extent of a row: tracks above and below its rings
@@ -985,13 +1000,13 @@ set ytop [draw_row [list $sense_segment] -41.2 [expr {$xleftmost - 1.0}]]
 puts "sense resistors: -41.2 to $ytop, rows up to $ybase"
 if {$ybase > $ytop - 2.0} { error "the buffer rows reach the sense resistor track" }
 
-# outputs onto the write bus; outp steps over the outn trunk on metal4
-reach_trunk outp $ywbp
-reach_trunk outn $ywbn
-stack [trunk outp] $ywbp 3 4
-hwire m4 [trunk outp] [expr {$xw0 + 0.25}] $ywbp 0.4
-via 3 [expr {$xw0 + 0.25}] $ywbp
-hwire m3 [trunk outn] $xw0 $ywbn 0.3
+# outputs onto the write bus over the trunks on metal4
+foreach {net y} [list outp $ywbp outn $ywbn] {
+    reach_trunk $net $y
+    stack [trunk $net] $y 3 4
+    hwire m4 [trunk $net] [expr {$xw0 + 0.25}] $y 0.4
+    via 3 [expr {$xw0 + 0.25}] $y
+}
 
 # supplies strap across to the array's trunks on metal5
 foreach {net xa y} [list vss $xvss 5.0 vdd $xvdd 35.0 vcm $xvcm 45.0] {
