@@ -39,17 +39,19 @@ $(TRIM_MODEL): tb/bonsam_trim_cosim.sv rtl/bonsam_trim.sv
 	cd build/cosim/verilator && ngspice vlnggen -- -GREPEATS=$(TRIM_REPEATS) --top-module bonsam_trim_cosim $(addprefix $(CURDIR)/,$^)
 	mv build/cosim/verilator/.so $@
 
-# the folder is remade whole, because Magic writes a cell file for every
-# generated device beside the top cell
+# The folder is remade whole, because Magic writes a cell file for every
+# generated device beside the top cell. bonsam_core.spice is the core's own
+# extracted netlist with merged parallel fingers.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/bonsam_core.mag build/layout/bonsam_core.gds
+LAYOUT := build/layout/bonsam_core.mag build/layout/bonsam_core.gds build/layout/bonsam_core.spice
 
 layout: $(LAYOUT)
 
 $(LAYOUT) &: layout/bonsam_core.tcl
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	@test -s build/layout/bonsam_core.mag && test -s build/layout/bonsam_core.gds
+	@for file in $(LAYOUT); do test -s $$file || exit 1; done
+	@grep -q '^\.ends' build/layout/bonsam_core.spice
 
 line: netlist cosim
 	signoff sim signoff/bonsam.toml line --corner tt

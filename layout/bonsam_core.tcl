@@ -580,10 +580,13 @@ array set seg_devices {}
 array set seg_count {}
 foreach {name model w l fingers mult nets place} $buffer_devices {
     set dev($name) [list $model $w $l $fingers $mult $nets]
+    set drawn 0
     foreach {seg n} $place {
         lappend seg_devices($seg) $name
         set seg_count($seg,$name) $n
+        incr drawn $n
     }
+    if {$drawn != $fingers * $mult} { error "$name places $drawn of [expr {$fingers * $mult}] fingers" }
 }
 
 proc is_pfet {model} { return [string match pfet* $model] }
