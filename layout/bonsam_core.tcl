@@ -551,7 +551,7 @@ set buffer_devices {
 }
 
 # rows from the bottom up, segments from left to right; the sense resistors
-# stand alone left of the rows over the whole height
+# stand alone over the whole height
 set buffer_rows {
     tail   {bleed tail}
     bias   {gate_drop gate_pass switch inv1n inv2n bias}
@@ -877,9 +877,8 @@ proc reach_trunk {net y} {
 }
 
 # place one row with its lowest extent at ybase, return its top
-set xleftmost 0.0
 proc draw_row {segs ybase xright} {
-    global segment segment_gap track_pitch xleftmost
+    global segment segment_gap track_pitch
     set nets [row_tracks $segs]
     lassign [row_extent $segs $nets] bottom top below above
     set yc [expr {$ybase - $bottom}]
@@ -893,7 +892,6 @@ proc draw_row {segs ybase xright} {
         set centres [linsert $centres 0 $cx]
         set x [expr {$cx + $x1 - $segment_gap}]
     }
-    set xleftmost [expr {min($xleftmost, $x)}]
 
     # track heights
     set ty [dict create]
@@ -991,15 +989,19 @@ foreach {row segs} $buffer_rows {
 }
 make_segment $sense_segment
 
+# The sense resistors stand between the rows and the channel, so that their
+# output tracks stay short. Their end tracks run above and below every row.
+lassign [dict get $segment($sense_segment) box] x1 y1 x2 y2
+set xrows [expr {$xchannel - 1.0 - ($x2 - $x1) - $segment_gap}]
+
 set ybase -36.6
 foreach {row segs} $buffer_rows {
-    set ytop [draw_row $segs $ybase [expr {$xchannel - 1.0}]]
+    set ytop [draw_row $segs $ybase $xrows]
     puts "row $row: $ybase to $ytop"
     set ybase [expr {$ytop + 0.6}]
 }
 
-# the sense resistors' end tracks run above and below every row
-set ytop [draw_row [list $sense_segment] -41.2 [expr {$xleftmost - 1.0}]]
+set ytop [draw_row [list $sense_segment] -41.2 [expr {$xchannel - 1.0}]]
 puts "sense resistors: -41.2 to $ytop, rows up to $ybase"
 if {$ybase > $ytop - 2.0} { error "the buffer rows reach the sense resistor track" }
 
