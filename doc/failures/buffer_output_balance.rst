@@ -12,5 +12,9 @@ outp stepped onto metal4 to reach the bus.
 
 Fix: the tracks of every row follow one order in which the P and N nets have
 mirrored neighbours, the trunks run vss, outn, outp, vdd from the array, and
-both outputs reach the bus on metal4. At commit 88ac39b the pair carries
+both outputs reach the bus on metal4. At commit 88ac39b the pair carried
 333.5 fF and 334.3 fF (0.25 %), and the output runs are 72.6 um and 73.0 um.
+The sense resistors were then moved beside the channel, which shortened
+their output tracks by about 120 um, and at commit 0010b99 the pair carries
+321.0 fF and 321.5 fF (0.17 %). The array alone, extracted the same way,
+carries 224.4 fF and 221.3 fF.
