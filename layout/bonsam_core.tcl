@@ -703,8 +703,8 @@ proc make_segment {seg} {
     lassign $dev($first) model w l nf mult
     set fw [expr {double($w) / $nf}]
     foreach name $seg_devices($seg) {
-        lassign $dev($name) m2 w2 l2 nf2
-        if {$m2 ne $model || abs(double($w2) / $nf2 - $fw) > 1e-6 || $l2 != $l} {
+        lassign $dev($name) their_model their_w their_l their_nf
+        if {$their_model ne $model || abs(double($their_w) / $their_nf - $fw) > 1e-6 || $their_l != $l} {
             error "$name does not fit segment $seg"
         }
     }
@@ -715,6 +715,8 @@ proc make_segment {seg} {
     if {[string match res* $model]} {
         set cell sky130_fd_pr__${model}_[string map {. p} [format %.2f $w]]
         magic::gencell sky130::$cell buffer_$seg w $w l $l nx $count m 1 guard 1 viagl 100 viagr 100
+
+        # bodies 0.48 um apart, end contacts centred 1 um beyond the body
         set pitch [expr {$w + 0.48}]
         set yend [expr {$l / 2.0 + 1.0}]
         set k 0
@@ -728,7 +730,10 @@ proc make_segment {seg} {
         set mode ends
     } elseif {[string match cap* $model]} {
         magic::gencell sky130::sky130_fd_pr__$model buffer_$seg w $w l $l
-        lassign $dev($first) m2 w2 l2 nf2 mult2 nets
+
+        # the plate sits 0.73 um left of the cell origin, and the bottom plate
+        # comes up to metal4 in a strip 0.67 um right of its edge
+        set nets [lindex $dev($first) 5]
         lappend terminals [list [lindex $nets 0] above -0.73 [expr {$l / 2.0 - 0.5}]]
         lappend terminals [list [lindex $nets 1] below [expr {$w / 2.0 + 0.67}] [expr {-$l / 2.0 + 0.5}]]
         set body ""
@@ -740,6 +745,10 @@ proc make_segment {seg} {
         set alternate [expr {$count > 1 && $l < 0.26}]
         magic::gencell sky130::sky130_fd_pr__$model buffer_$seg w $fw l $l nf $count m 1 \
             guard 1 botc $alternate viagl 100 viagr 100
+
+        # Below 0.26 um the generator puts gate contacts top and bottom in
+        # turn. Otherwise they are top only, and the generator then centres
+        # the cell rather than the diffusion, which sits lower by this shift.
         set shift [expr {$alternate ? 0.0 : ($pfet ? -0.18 : -0.155)}]
         set reach [expr {$pfet ? 0.32 : 0.275}]
         set pitch [expr {($count > 1 ? max($l, 0.185) : $l) + 0.29}]
