@@ -1,5 +1,4 @@
 write path bandwidth and slow-range current
-.include $ROOT/spice/bonsam_array.spice
 
 * supplies, with a probed branch for the write buffer
 vdd vdd 0 {vdd}
@@ -17,16 +16,14 @@ rsn sn inn 50
 vfast fsrc 0 dc {vdd} pwl(0 {vdd} 300n {vdd} 300.2n 0)
 rfast fsrc fast 300
 
-xw vdd_wb 0 inp inn wbp wbn vcm ibw fast bonsam_wbuf
-
 * cell 0 tracking and 15 idle cells, read buses at vcm as under the readout reset
 vstrobe son 0 {vdd}
 rwr0 son wr0 300
 rsmp0 son smp0 300
-xa vdd 0 wbp wbn vcm vcm vcm vcm vcm
+xc vdd_wb 0 inp inn vcm vcm vcm vcm vcm ibw fast
 + wr0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + smp0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_core
 
 .control
 set num_threads=1
@@ -49,10 +46,10 @@ let supply = v(vdd)[0]
 set supply = $&supply
 
 * bandwidth to the cell 0 capacitors
-save v(xa.x0.ap) v(xa.x0.bp) v(xa.x0.an) v(xa.x0.bn)
+save v(xc.x0.ap) v(xc.x0.bp) v(xc.x0.an) v(xc.x0.bn)
 alter vfast dc=$supply
 ac dec 40 100k 10g
-let vcell = v(xa.x0.ap)-v(xa.x0.bp)-v(xa.x0.an)+v(xa.x0.bn)
+let vcell = v(xc.x0.ap)-v(xc.x0.bp)-v(xc.x0.an)+v(xc.x0.bn)
 let rel = db(vcell/vcell[0])
 let bw = -1
 meas ac bw when rel=-3.0103
@@ -66,7 +63,7 @@ end
 
 alter vfast dc=0
 ac dec 40 100k 10g
-let vcell = v(xa.x0.ap)-v(xa.x0.bp)-v(xa.x0.an)+v(xa.x0.bn)
+let vcell = v(xc.x0.ap)-v(xc.x0.bp)-v(xc.x0.an)+v(xc.x0.bn)
 let rel = db(vcell/vcell[0])
 let bw = -1
 meas ac bw when rel=-3.0103

@@ -1059,9 +1059,18 @@ foreach {name layer x y} [list wbp m3 [expr {$xw0 + 1.0}] $ywbp wbn m3 [expr {$x
     at $x $y $x $y
     label $name c $layer
 }
-foreach {name layer x y} {x0_ap m2 7 5.0 x0_an m2 -7 5.0 x0_bp m5 -4 40.0 x0_bn m5 -10 40.0} {
-    at $x $y $x $y
-    label $name c $layer
+# inner nets named as the flattened schematic has them, for the testbench probes
+for {set k 0} {$k < 16} {incr k} {
+    set x [expr {28 * $k}]
+    foreach {side layer dx y} {ap m2 7 5.0 an m2 -7 5.0 bp m5 -4 40.0 bn m5 -10 40.0} {
+        at [expr {$x + $dx}] $y [expr {$x + $dx}] $y
+        label x${k}_$side c $layer
+    }
+}
+foreach net {gp gn ocm vbp} {
+    lassign $trunk_span($net) lo hi
+    at [trunk $net] $lo [trunk $net] $lo
+    label xwrite_$net c m3
 }
 
 # output
