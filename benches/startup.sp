@@ -1,5 +1,4 @@
 BONSAM write buffer and readout amplifier common mode after a supply ramp from zero
-.include spice/bonsam_array.spice
 .include spice/bonsam_line.spice
 
 * supply, reference and bias currents ramp up together in 1 us
@@ -31,10 +30,10 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(vcm) v(outp) v(outn) v(xline.wbp) v(xline.wbn)
+save v(vcm) v(outp) v(outn) v(xline.xcore.wbp) v(xline.xcore.wbn)
 run
 rusage cputime
-let write_cm = (v(xline.wbp) + v(xline.wbn)) / 2 - v(vcm)
+let write_cm = (v(xline.xcore.wbp) + v(xline.xcore.wbn)) / 2 - v(vcm)
 let read_cm = (v(outp) + v(outn)) / 2 - v(vcm)
 let write_err = 1e30
 let read_err = 1e30
