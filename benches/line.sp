@@ -1,5 +1,4 @@
 BONSAM line: trim of both ranges, then a 16-level pattern written in scrambled order and read back in each range
-.include spice/bonsam_array.spice
 .include spice/bonsam_line.spice
 .include benches/line_drive.spice
 .include benches/line_bias.spice

@@ -1,5 +1,4 @@
 BONSAM line output noise, an estimate from .noise in track and in read, with the read reset kT/C
-.include spice/bonsam_array.spice
 .include spice/bonsam_line.spice
 .include benches/line_bias.spice
 
@@ -25,9 +24,11 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* differential voltage on the cell 0 capacitors
-eside_p held m xline.xarray.x0.ap xline.xarray.x0.bp 1
-eside_n m 0 xline.xarray.x0.bn xline.xarray.x0.an 1
+* differential voltage on the cell 0 capacitors; the plate nets carry the
+* flattened names of the core's extracted netlist, because the core sits
+* inside the line and its probes are not renamed there
+eside_p held m xline.xcore.x0_ap xline.xcore.x0_bp 1
+eside_n m 0 xline.xcore.x0_bn xline.xcore.x0_an 1
 
 .control
 set num_threads=1

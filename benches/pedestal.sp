@@ -1,5 +1,4 @@
 BONSAM line pedestal before and after the trim, in both ranges
-.include spice/bonsam_array.spice
 .include spice/bonsam_line.spice
 .include benches/line_drive.spice
 .include benches/line_bias.spice

@@ -1,5 +1,4 @@
 BONSAM line supply power while sampling in the fast range
-.include spice/bonsam_array.spice
 .include spice/bonsam_line.spice
 .include benches/line_drive.spice
 .include benches/line_bias.spice

@@ -1,11 +1,11 @@
 read_stb readout amplifier loop margins in the read configuration
-.include $ROOT/spice/bonsam_array.spice
 
 .param dmv=0 dmi=0 cmi=0 cshort=1e-18
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
+ibw vdd ibw 50u
 ibr vdd ibr 10u
 ibt vdd ibt 10u
 
@@ -16,15 +16,12 @@ rhi hi rd0 300
 rlo lo slo 300
 rc6 hi c6 300
 
-* idle write bus
-rwp vcm wbp 100
-rwn vcm wbn 100
-
-xarr vdd 0 wbp wbn ropx ronx rip rin vcm
+* core with its write buffer idle at vcm, fast range
+xcore vdd 0 vcm vcm ropx ronx rip rin vcm ibw hi
 + slo slo slo slo slo slo slo slo slo slo slo slo slo slo slo slo
 + slo slo slo slo slo slo slo slo slo slo slo slo slo slo slo slo
 + rd0 slo slo slo slo slo slo slo slo slo slo slo slo slo slo slo
-+ bonsam_array
++ bonsam_core
 xra vdd 0 rip rin rop ron vcm ibr slo itp itn bonsam_readamp
 xdac vdd 0 itp itn slo slo slo slo slo slo c6 slo ibt vcm bonsam_trimdac
 

@@ -1,5 +1,4 @@
 BONSAM line read-back settling, first read after an idle and a 1 V step between two reads
-.include spice/bonsam_array.spice
 .include spice/bonsam_line.spice
 .include benches/line_drive.spice
 .include benches/line_bias.spice
