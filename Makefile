@@ -10,7 +10,7 @@ TRIM_MODEL := build/cosim/trim.so
 
 .PHONY: all netlist cosim line layout test clean
 
-all: netlist cosim line
+all: netlist cosim layout line
 
 netlist: $(NETLISTS)
 
@@ -53,13 +53,13 @@ $(LAYOUT) &: layout/bonsam_core.tcl
 	@for file in $(LAYOUT); do test -s $$file || exit 1; done
 	@grep -q '^\.ends' build/layout/bonsam_core.spice
 
-line: netlist cosim
+line: netlist cosim layout
 	signoff sim signoff/bonsam.toml line --corner tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs, and any FAIL or ERROR fails the target
-test: netlist cosim
+test: netlist cosim layout
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
