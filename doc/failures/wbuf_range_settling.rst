@@ -1,0 +1,27 @@
+Bias transients after a range change
+====================================
+
+The first cut changed range by adding MB0S to the reference diode, so every bias node
+of the write buffer moved, and vbp (1.8 pF behind a 7 uA diode in the slow range)
+settled with a time constant of 10 to 20 ns. In range_settle, which writes zero into
+the 16 cells 15 ns to 255 ns after fast changes, the first cell differed from the last
+by up to 2.46 mV, and the cells stayed outside 0.05 mV for 63 to 95 ns (4 mismatch
+samples at each corner, schematic of commit 0c32447).
+
+The reference and every mirror ratio now stay fixed, and the fast range adds the legs
+MTF, M3F, M4F, M9F and M10F through switches at their drains. The DC levels of vbp,
+vbpc, vbnc and ibw are then the same in both ranges, and vcmc differs by 3 mV. A leg
+that opens still goes into triode, and the change of its channel charge kicks its
+gate node. In the first version of this change the extra branch sinks were copies of
+the tail unit on ibw, so MTF and M9F moved ibw by up to 30 mV and the output common
+mode by up to 200 mV for about 20 ns, and the first cell was up to 0.37 mV off (ss_hot,
+2 to 3 mismatch samples, runs outside the project that were not kept). The extra sinks
+are now cmfb units in the ratio of the two branch currents, and the vbp reference
+carries 160 uA instead of 20 uA, so the kick of M3F and M4F on vbp decays with a time
+constant of about 4 ns.
+
+range_settle now gives at most 0.061 mV for the first cell, 15 ns after the change,
+and at most 0.017 mV for every cell from 31 ns on (4 mismatch samples at each corner,
+schematic, signoff sim on commit b0cce43). The first cell still follows the cascode
+bias vbpc, which the folding node pulls by up to 0.18 V while the legs switch, so no
+cell may be sampled within 31 ns of a change of range.
