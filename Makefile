@@ -8,7 +8,7 @@ TRIM_REPEATS ?= 1
 SCHEDULES := $(addprefix build/cosim/,line.vec pedestal.vec readback.vec power.vec)
 TRIM_MODEL := build/cosim/trim.so
 
-.PHONY: all netlist cosim line layout test clean
+.PHONY: all netlist cosim line layout crossed test clean
 
 all: netlist cosim layout line
 
@@ -55,6 +55,14 @@ $(LAYOUT) &: layout/bonsam_core.tcl
 
 line: netlist cosim layout
 	signoff sim signoff/bonsam.toml line --corner tt
+
+# block testbenches at corners that cross the specification's ranges beyond
+# the locked four; outside CI, results are kept in doc/crossed_corners.rst
+CROSSED := ss_cold_high,ff_hot_low,ss_hot_lowrc,ff_cold_highrc,sf_cold,fs_hot
+CROSSED_BENCHES := write_ac write_stb write_dc range_settle read_stb trim_dac comparator startup
+
+crossed: netlist cosim layout
+	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/signoff/crossed
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
