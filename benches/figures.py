@@ -187,14 +187,11 @@ def readback_figures(path):
 
 
 def write_stb_figures(path):
-    """Worse margin of the two ranges, and steering at the worse end of the span."""
+    """Worse margin of the two ranges."""
     *_, values = load(path)
     dm = pick(values, ["pm_dm_fast_deg", "pm_dm_slow_deg"])
     cm = pick(values, ["pm_cm_fast_deg", "pm_cm_slow_deg"])
-    fast = pick(values, ["steer_fast_up_pct", "steer_fast_down_pct"])
-    slow = pick(values, ["steer_slow_up_pct", "steer_slow_down_pct"])
-    return {"pm_dm_deg": float(dm.min()), "pm_cm_deg": float(cm.min()),
-            "steer_fast_pct": float(fast.max()), "steer_slow_pct": float(slow.max())}
+    return {"pm_dm_deg": float(dm.min()), "pm_cm_deg": float(cm.min())}
 
 
 def comparator_figures(path):

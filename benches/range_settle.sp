@@ -1,5 +1,4 @@
-BONSAM write buffer and array, zero written into every cell after a change of range
-.include $ROOT/spice/bonsam_array.spice
+BONSAM core, zero written into every cell after a change of range
 
 vdd vdd 0 {vdd}
 vcm_source vcm_source 0 0.9
@@ -20,8 +19,6 @@ rinn inn_source inn 50
 .param start=1
 vfast fast_source 0 pwl(0 {start*vdd} 20n {start*vdd} 20.15n {(1-start)*vdd})
 rfast fast_source fast 200
-
-xw vdd 0 inp inn wbp wbn vcm ibw fast bonsam_wbuf
 
 * Cell k tracks from 20 + 16k ns and is sampled 15 ns later, where smp falls
 * through half its swing, and wr falls 0.3 ns after smp. Read buses at vcm as
@@ -90,10 +87,13 @@ vwr15 wr15_source 0 pwl(0 0 260n 0 260.15n {vdd} 275.225n {vdd} 275.375n 0)
 vsmp15 smp15_source 0 pwl(0 0 260n 0 260.15n {vdd} 274.925n {vdd} 275.075n 0)
 rwr15 wr15_source wr15 200
 rsmp15 smp15_source smp15 200
-xa vdd 0 wbp wbn vcm vcm vcm vcm vcm
+xc vdd 0 inp inn vcm vcm vcm vcm vcm ibw fast
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
 + smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_core
+
+* the plates carry the flattened names of the core's extracted netlist, because
+* the cell number is filled in at run time
 
 .control
 set num_threads=1
@@ -107,10 +107,10 @@ foreach start 1 0
   end
   alterparam start=$start
   reset
-  save xa.x0.ap xa.x0.bp xa.x0.an xa.x0.bn xa.x1.ap xa.x1.bp xa.x1.an xa.x1.bn xa.x2.ap xa.x2.bp xa.x2.an xa.x2.bn xa.x3.ap xa.x3.bp xa.x3.an xa.x3.bn xa.x4.ap xa.x4.bp xa.x4.an xa.x4.bn xa.x5.ap xa.x5.bp xa.x5.an xa.x5.bn xa.x6.ap xa.x6.bp xa.x6.an xa.x6.bn xa.x7.ap xa.x7.bp xa.x7.an xa.x7.bn xa.x8.ap xa.x8.bp xa.x8.an xa.x8.bn xa.x9.ap xa.x9.bp xa.x9.an xa.x9.bn xa.x10.ap xa.x10.bp xa.x10.an xa.x10.bn xa.x11.ap xa.x11.bp xa.x11.an xa.x11.bn xa.x12.ap xa.x12.bp xa.x12.an xa.x12.bn xa.x13.ap xa.x13.bp xa.x13.an xa.x13.bn xa.x14.ap xa.x14.bp xa.x14.an xa.x14.bn xa.x15.ap xa.x15.bp xa.x15.an xa.x15.bn
+  save xc.x0_ap xc.x0_bp xc.x0_an xc.x0_bn xc.x1_ap xc.x1_bp xc.x1_an xc.x1_bn xc.x2_ap xc.x2_bp xc.x2_an xc.x2_bn xc.x3_ap xc.x3_bp xc.x3_an xc.x3_bn xc.x4_ap xc.x4_bp xc.x4_an xc.x4_bn xc.x5_ap xc.x5_bp xc.x5_an xc.x5_bn xc.x6_ap xc.x6_bp xc.x6_an xc.x6_bn xc.x7_ap xc.x7_bp xc.x7_an xc.x7_bn xc.x8_ap xc.x8_bp xc.x8_an xc.x8_bn xc.x9_ap xc.x9_bp xc.x9_an xc.x9_bn xc.x10_ap xc.x10_bp xc.x10_an xc.x10_bn xc.x11_ap xc.x11_bp xc.x11_an xc.x11_bn xc.x12_ap xc.x12_bp xc.x12_an xc.x12_bn xc.x13_ap xc.x13_bp xc.x13_an xc.x13_bn xc.x14_ap xc.x14_bp xc.x14_an xc.x14_bn xc.x15_ap xc.x15_bp xc.x15_an xc.x15_bn
   tran 0.5n 280n
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let stored = v(xa.x{$cell}.ap) - v(xa.x{$cell}.bp) - v(xa.x{$cell}.an) + v(xa.x{$cell}.bn)
+    let stored = v(xc.x{$cell}_ap) - v(xc.x{$cell}_bp) - v(xc.x{$cell}_an) + v(xc.x{$cell}_bn)
     let instant = 35n + 16n * $cell
     let value = 1e30
     meas tran value find stored at=$&instant

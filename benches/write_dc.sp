@@ -1,5 +1,4 @@
 BONSAM write buffer transfer over the 1 V differential span in both ranges
-.include $ROOT/spice/bonsam_array.spice
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
@@ -17,19 +16,12 @@ rfast fsrc fast 300
 
 xw vdd 0 inp inn wbp wbn vcm ibw fast bonsam_wbuf
 
-* cell 0 tracking and 15 idle cells, read buses at vcm as under the readout reset
-vstrobe son 0 {vdd}
-rwr0 son wr0 300
-rsmp0 son smp0 300
-xa vdd 0 wbp wbn vcm vcm vcm vcm vcm
-+ wr0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ smp0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_array
-
-* Each side's folding branch is its NMOS cascode (M7, M8), and the output sinks
-* the branch current less that of its PMOS cascode (M5, M6). A dc sweep of this
-* circuit restarts gmin stepping at every point, so it runs as a few operating
-* points: the middle and the last 50 mV at both ends of the span.
+* The array draws no dc current and the tracked cell holds the bus less vcm,
+* so the buffer is simulated alone, from its schematic, where the device
+* currents can be read. Each side's folding branch is its NMOS cascode (M7,
+* M8), and the output sinks the branch current less that of its PMOS cascode
+* (M5, M6). A dc sweep restarts gmin stepping at every point, so it runs as a
+* few operating points: the middle and the last 50 mV at both ends of the span.
 .control
 set num_threads=1
 let supply = @vfast[dc]
@@ -41,12 +33,14 @@ foreach range 1 0
     alter vdiff dc=$step
     op
     let vin = v(inp) - v(inn)
-    let vcell = v(xa.x0.ap) - v(xa.x0.bp) - v(xa.x0.an) + v(xa.x0.bn)
+    let vcell = v(wbp) - v(wbn)
     let branch_p = @m.xw.xm7.msky130_fd_pr__nfet_01v8[id]
     let branch_n = @m.xw.xm8.msky130_fd_pr__nfet_01v8[id]
     let sink_p = branch_p - @m.xw.xm5.msky130_fd_pr__pfet_01v8[id]
     let sink_n = branch_n - @m.xw.xm6.msky130_fd_pr__pfet_01v8[id]
-    echo "point $range $step $&vin $&vcell $&branch_p $&branch_n $&sink_p $&sink_n" >> records.txt
+    let pair_p = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+    let pair_n = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "point $range $step $&vin $&vcell $&branch_p $&branch_n $&sink_p $&sink_n $&pair_p $&pair_n" >> records.txt
     destroy
   end
 end

@@ -1,10 +1,10 @@
 """Figures of the write buffer DC and range-change testbenches.
 
-write_dc records "point RANGE STEP VIN VCELL BRANCH_P BRANCH_N SINK_P SINK_N"
-for each operating point: RANGE 1 fast or 0 slow, STEP the differential source
-level, VIN the differential input at the buffer pins and VCELL the differential
-cell 0 voltage (V), the folding-branch current and the current that the output
-sinks on each side (A). range_settle records "value NAME NUMBER" with the
+write_dc records "point RANGE STEP VIN VCELL BRANCH_P BRANCH_N SINK_P SINK_N PAIR_P
+PAIR_N" for each operating point: RANGE 1 fast or 0 slow, STEP the differential
+source level, VIN the differential input at the buffer pins and VCELL the
+differential cell 0 voltage (V), the folding-branch current, the current that
+the output sinks and the input pair current on each side (A). range_settle records "value NAME NUMBER" with the
 stored differential value of each cell (V), named DIRECTION_CELL.
 """
 
@@ -35,7 +35,7 @@ def read_points(path):
         if not fields or fields[0] == "supply":
             continue
         try:
-            if fields[0] != "point" or len(fields) != 9:
+            if fields[0] != "point" or len(fields) != 11:
                 raise ValueError
             name = RANGES[int(fields[1])]
             values = np.array([float(field) for field in fields[3:]])
@@ -55,7 +55,8 @@ def read_points(path):
 def transfer(table):
     """Gain, its change at the span ends, branch ratio and loop gain of one range.
 
-    table maps each source step to (vin, vcell, branch_p, branch_n, sink_p, sink_n).
+    table maps each source step to (vin, vcell, branch_p, branch_n, sink_p, sink_n,
+    pair_p, pair_n).
     The gain is the slope between the points 50 mV either side of the middle, and
     the end gains are the slopes over the last 50 mV of each end.
     """
@@ -77,9 +78,13 @@ def transfer(table):
     sink = float(rows[:, 4:6].max())
     if sink <= 0:
         raise ValueError("no output sinks current at the span ends")
+    pair = rows[:, 6:8]
+    if np.any(pair <= 0):
+        raise ValueError("an input transistor carries no current")
+    steer = np.abs(pair[:, 0] - pair[:, 1]) / pair.sum(axis=1)
     return {"gain": gain, "gain_change_pct": 100 * change,
             "branch_ratio": branch / sink, "branch_ua": 1e6 * branch, "sink_ua": 1e6 * sink,
-            "effective_loop_gain": -gain / (1 + gain)}
+            "effective_loop_gain": -gain / (1 + gain), "steer_pct": 100 * float(steer.max())}
 
 
 def write_dc_figures(path):

@@ -1,5 +1,4 @@
-write buffer loop stability and input-pair steering
-.include $ROOT/spice/bonsam_array.spice
+write buffer loop stability on the drawn core
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -16,31 +15,30 @@ rsn sn inn 50
 vfast fsrc 0 {vdd}
 rfast fsrc fast 300
 
-xw vdd 0 inp inn wbp wbn vcm ibw fast bonsam_wbuf
-
 * cell 0 tracking and 15 idle cells, read buses at vcm as under the readout reset
 vstrobe son 0 {vdd}
 rwr0 son wr0 300
 rsmp0 son smp0 300
-xa vdd 0 wbp wbn vcm vcm vcm vcm vcm
+xc vdd 0 inp inn vcm vcm vcm vcm vcm ibw fast
 + wr0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + smp0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_core
 
 * The loops are opened in the arithmetic rather than in the circuit, so bias and loading stay
 * as in the line. Ac currents go in turn into the loop input node (gp and gn for the differential
 * loop, ocm for the common-mode loop) and into the outputs. The 2x2 impedance matrix of the two
 * nodes is inverted, and the return ratio of the forward transadmittance is
-* T = (Yog - Ygo)(-Ygo)/(Ygg Yoo - Ygo^2). The write buffer must keep the net names gp, gn and ocm.
-igp 0 xw.gp dc 0 ac 0 0
-ign 0 xw.gn dc 0 ac 0 180
-icm 0 xw.ocm dc 0 ac 0 0
-iop 0 wbp dc 0 ac 0 0
-ion 0 wbn dc 0 ac 0 180
+* T = (Yog - Ygo)(-Ygo)/(Ygg Yoo - Ygo^2). The core labels gp, gn and ocm of its buffer in the
+* drawing, so that these nodes keep their names in the extracted netlist.
+igp 0 xc.xwrite.gp dc 0 ac 0 0
+ign 0 xc.xwrite.gn dc 0 ac 0 180
+icm 0 xc.xwrite.ocm dc 0 ac 0 0
+iop 0 xc.wbp dc 0 ac 0 0
+ion 0 xc.wbn dc 0 ac 0 180
 
 .control
 set num_threads=1
-save vdd wbp wbn xw.gp xw.gn xw.ocm
+save vdd xc.wbp xc.wbn xc.xwrite.gp xc.xwrite.gn xc.xwrite.ocm
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -52,8 +50,8 @@ alter vfast dc=$supply
 alter igp acmag=0.5
 alter ign acmag=0.5
 ac dec 20 1k 10g
-let zgg = v(xw.gp)-v(xw.gn)
-let zog = v(wbp)-v(wbn)
+let zgg = v(xc.xwrite.gp)-v(xc.xwrite.gn)
+let zog = v(xc.wbp)-v(xc.wbn)
 set gate = $curplot
 alter igp acmag=0
 alter ign acmag=0
@@ -63,8 +61,8 @@ alter ion acphase=180
 ac dec 20 1k 10g
 alter iop acmag=0
 alter ion acmag=0
-let zgo = v(xw.gp)-v(xw.gn)
-let zoo = v(wbp)-v(wbn)
+let zgo = v(xc.xwrite.gp)-v(xc.xwrite.gn)
+let zoo = v(xc.wbp)-v(xc.wbn)
 let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
 let ygg = zoo/det
 let yoo = {$gate}.zgg/det
@@ -87,8 +85,8 @@ set lg_fast = $&lg
 * common-mode loop
 alter icm acmag=1
 ac dec 20 1k 10g
-let zgg = v(xw.ocm)
-let zog = (v(wbp)+v(wbn))/2
+let zgg = v(xc.xwrite.ocm)
+let zog = (v(xc.wbp)+v(xc.wbn))/2
 set gate = $curplot
 alter icm acmag=0
 alter iop acmag=0.5
@@ -97,8 +95,8 @@ alter ion acphase=0
 ac dec 20 1k 10g
 alter iop acmag=0
 alter ion acmag=0
-let zgo = v(xw.ocm)
-let zoo = (v(wbp)+v(wbn))/2
+let zgo = v(xc.xwrite.ocm)
+let zoo = (v(xc.wbp)+v(xc.wbn))/2
 let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
 let ygg = zoo/det
 let yoo = {$gate}.zgg/det
@@ -116,24 +114,6 @@ end
 let pm = 180+ph
 set pm_cm_fast = $&pm
 
-* steering at both ends of the 1 V differential span (0.25 V a side)
-alter vinp dc=1.15
-alter vinn dc=0.65
-op
-let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let share = 100*abs(i1-i2)/(i1+i2)
-set steer_fast_up = $&share
-alter vinp dc=0.65
-alter vinn dc=1.15
-op
-let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let share = 100*abs(i1-i2)/(i1+i2)
-set steer_fast_down = $&share
-alter vinp dc=0.9
-alter vinn dc=0.9
-
 * slow range
 alter vfast dc=0
 
@@ -141,8 +121,8 @@ alter vfast dc=0
 alter igp acmag=0.5
 alter ign acmag=0.5
 ac dec 20 1k 10g
-let zgg = v(xw.gp)-v(xw.gn)
-let zog = v(wbp)-v(wbn)
+let zgg = v(xc.xwrite.gp)-v(xc.xwrite.gn)
+let zog = v(xc.wbp)-v(xc.wbn)
 set gate = $curplot
 alter igp acmag=0
 alter ign acmag=0
@@ -152,8 +132,8 @@ alter ion acphase=180
 ac dec 20 1k 10g
 alter iop acmag=0
 alter ion acmag=0
-let zgo = v(xw.gp)-v(xw.gn)
-let zoo = v(wbp)-v(wbn)
+let zgo = v(xc.xwrite.gp)-v(xc.xwrite.gn)
+let zoo = v(xc.wbp)-v(xc.wbn)
 let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
 let ygg = zoo/det
 let yoo = {$gate}.zgg/det
@@ -176,8 +156,8 @@ set lg_slow = $&lg
 * common-mode loop
 alter icm acmag=1
 ac dec 20 1k 10g
-let zgg = v(xw.ocm)
-let zog = (v(wbp)+v(wbn))/2
+let zgg = v(xc.xwrite.ocm)
+let zog = (v(xc.wbp)+v(xc.wbn))/2
 set gate = $curplot
 alter icm acmag=0
 alter iop acmag=0.5
@@ -186,8 +166,8 @@ alter ion acphase=0
 ac dec 20 1k 10g
 alter iop acmag=0
 alter ion acmag=0
-let zgo = v(xw.ocm)
-let zoo = (v(wbp)+v(wbn))/2
+let zgo = v(xc.xwrite.ocm)
+let zoo = (v(xc.wbp)+v(xc.wbn))/2
 let det = {$gate}.zgg*zoo - zgo*{$gate}.zog
 let ygg = zoo/det
 let yoo = {$gate}.zgg/det
@@ -205,38 +185,16 @@ end
 let pm = 180+ph
 set pm_cm_slow = $&pm
 
-* steering at both ends of the 1 V differential span (0.25 V a side)
-alter vinp dc=1.15
-alter vinn dc=0.65
-op
-let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let share = 100*abs(i1-i2)/(i1+i2)
-set steer_slow_up = $&share
-alter vinp dc=0.65
-alter vinn dc=1.15
-op
-let i1 = @m.xw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let i2 = @m.xw.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let share = 100*abs(i1-i2)/(i1+i2)
-set steer_slow_down = $&share
-alter vinp dc=0.9
-alter vinn dc=0.9
-
-* the worse range and end are picked by benches/figures.py
+* the worse range is picked by benches/figures.py
 echo "value pm_dm_fast_deg $pm_dm_fast" > records.txt
 echo "value pm_dm_slow_deg $pm_dm_slow" >> records.txt
 echo "value pm_cm_fast_deg $pm_cm_fast" >> records.txt
 echo "value pm_cm_slow_deg $pm_cm_slow" >> records.txt
-echo "value steer_fast_up_pct $steer_fast_up" >> records.txt
-echo "value steer_fast_down_pct $steer_fast_down" >> records.txt
-echo "value steer_slow_up_pct $steer_slow_up" >> records.txt
-echo "value steer_slow_down_pct $steer_slow_down" >> records.txt
 echo "pm_dm_fast_deg = $pm_dm_fast"
 echo "pm_dm_slow_deg = $pm_dm_slow"
 echo "pm_cm_fast_deg = $pm_cm_fast"
 echo "pm_cm_slow_deg = $pm_cm_slow"
-echo "loop_gain_fast = $lg_fast"
-echo "loop_gain_slow = $lg_slow"
+echo "return_ratio_fast = $lg_fast"
+echo "return_ratio_slow = $lg_slow"
 .endc
 .end

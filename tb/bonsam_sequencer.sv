@@ -24,7 +24,7 @@ module bonsam_sequencer #(
   localparam real READ_SLOT = 80.0;
   localparam real TAIL = READ_SLOT - RESET - STROBE_GAP - SETTLE - DECIDE;
   localparam real LONG_READ = 400.0;
-  localparam real RANGE_SETTLE = 100.0;
+  localparam real RANGE_SETTLE = 20.0;
   localparam real CALIBRATION = RANGE_SETTLE + 14 * REPEATS * READ_SLOT + 3.0;
 
   logic [15:0] wr, smp, rd;
@@ -130,8 +130,9 @@ module bonsam_sequencer #(
     join
   endtask
 
-  // the logic takes exactly 14 decisions a search pair; no cell is sampled
-  // within RANGE_SETTLE of a range change, while the write buffer bias moves
+  // the logic takes exactly 14 decisions a search pair; the first sampling
+  // instant after a range change comes RANGE_SETTLE + TRACK later, because
+  // the write buffer needs 31 ns to settle its legs
   task automatic calibrate(input bit range);
     fast = range;
     start = 1'b1;

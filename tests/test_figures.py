@@ -224,9 +224,7 @@ def write_values(tmp_path, values):
     return write(tmp_path, "\n".join(lines))
 
 
-STB = {"pm_dm_fast_deg": 71.3, "pm_dm_slow_deg": 66.0, "pm_cm_fast_deg": 80.0, "pm_cm_slow_deg": 85.9,
-       "steer_fast_up_pct": 13.8, "steer_fast_down_pct": 12.0, "steer_slow_up_pct": 28.0,
-       "steer_slow_down_pct": 29.7}
+STB = {"pm_dm_fast_deg": 71.3, "pm_dm_slow_deg": 66.0, "pm_cm_fast_deg": 80.0, "pm_cm_slow_deg": 85.9}
 
 
 @pytest.mark.parametrize("swapped", [False, True])
@@ -234,11 +232,10 @@ def test_write_stb_picks_the_worse_range_in_both_orders(tmp_path, swapped):
     values = dict(STB)
     if swapped:
         values["pm_dm_fast_deg"], values["pm_dm_slow_deg"] = values["pm_dm_slow_deg"], values["pm_dm_fast_deg"]
-        values["steer_slow_up_pct"], values["steer_slow_down_pct"] = 29.7, 28.0
+        values["pm_cm_fast_deg"], values["pm_cm_slow_deg"] = values["pm_cm_slow_deg"], values["pm_cm_fast_deg"]
     result = figures.write_stb_figures(write_values(tmp_path, values))
     assert result["pm_dm_deg"] == pytest.approx(66.0)
     assert result["pm_cm_deg"] == pytest.approx(80.0)
-    assert result["steer_slow_pct"] == pytest.approx(29.7)
 
 
 def test_write_stb_missing_margin_fails(tmp_path):

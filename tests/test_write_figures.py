@@ -9,7 +9,7 @@ import write_figures  # noqa: E402
 STEPS = write_figures.STEPS
 
 
-def transfer_lines(range_flag, gain, low_end=0.0, high_end=0.0, branch=100e-6, sink=50e-6):
+def transfer_lines(range_flag, gain, low_end=0.0, high_end=0.0, branch=100e-6, sink=50e-6, steer=0.3):
     """Points of a buffer whose slope beyond 0.4 V changes by low_end and high_end (fractions)."""
     lines = []
     for step in STEPS:
@@ -21,8 +21,9 @@ def transfer_lines(range_flag, gain, low_end=0.0, high_end=0.0, branch=100e-6, s
         else:
             vcell = gain * vin
         out = sink * abs(step) / 0.5
+        share = steer * step / 0.5
         lines.append(f"point {range_flag} {step} {vin} {vcell} {branch} {branch} {-out if step > 0 else out} "
-                     f"{out if step > 0 else -out}")
+                     f"{out if step > 0 else -out} {1e-3 * (1 + share)} {1e-3 * (1 - share)}")
     return lines
 
 
@@ -64,14 +65,23 @@ def test_a_non_inverting_buffer_fails(tmp_path):
         write_figures.write_dc_figures(write_records(tmp_path, lines))
 
 
+@pytest.mark.parametrize("fast, slow", [(0.25, 0.4), (0.4, 0.25)])
+def test_steering_of_each_range_in_both_orders(tmp_path, fast, slow):
+    lines = transfer_lines(1, -0.95, steer=fast) + transfer_lines(0, -0.9, steer=slow)
+    figures = write_figures.write_dc_figures(write_records(tmp_path, lines))
+    assert figures["steer_pct_fast"] == pytest.approx(100 * fast, rel=1e-9)
+    assert figures["steer_pct_slow"] == pytest.approx(100 * slow, rel=1e-9)
+
+
 def test_missing_point_fails(tmp_path):
     lines = transfer_lines(1, -0.95) + transfer_lines(0, -0.9)[1:]
     with pytest.raises(ValueError):
         write_figures.write_dc_figures(write_records(tmp_path, lines))
 
 
-@pytest.mark.parametrize("bad", ["point 1 0.05 0.0495 x 1e-4 1e-4 0 0", "point 1 0.05", "dot 1 2 3",
-                                 "point 1 0.05 0.0495 1e30 1e-4 1e-4 0 0"])
+@pytest.mark.parametrize("bad", ["point 1 0.05 0.0495 x 1e-4 1e-4 0 0 1e-3 1e-3", "point 1 0.05", "dot 1 2 3",
+                                 "point 1 0.05 0.0495 1e30 1e-4 1e-4 0 0 1e-3 1e-3",
+                                 "point 1 0.05 0.0495 0.04 1e-4 1e-4 0 0 1e-3 0"])
 def test_garbled_or_failed_point_fails(tmp_path, bad):
     lines = transfer_lines(1, -0.95) + transfer_lines(0, -0.9) + [bad]
     with pytest.raises(ValueError):
