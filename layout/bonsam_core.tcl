@@ -499,68 +499,74 @@ for {set k 0} {$k < $cells} {incr k} {
 # plates go into each. Every drawn finger is W/fingers wide, so a mirror
 # family keeps its unit finger and its ratios.
 set buffer_devices {
-    MT    nfet_01v8_lvt  4     0.5   1  94 {tail ibw vss}    {tail 94}
-    MTX   nfet_01v8_lvt  4     0.5   1  25 {tail gx vss}     {tail 25}
-    MBL1  nfet_01v8_lvt  6     0.5   1  1  {cd1 gx vss}      {bleed 1}
-    MBL2  nfet_01v8_lvt  6     0.5   1  1  {vcmc gx vss}     {bleed 1}
-    MB0   nfet_01v8_lvt  4     0.5   1  5  {ibw ibw vss}     {bias 5}
-    MB0S  nfet_01v8_lvt  4     0.5   1  9  {nsw ibw vss}     {bias 9}
-    ML1   nfet_01v8_lvt  4     0.5   1  2  {vbp ibw vss}     {bias 2}
-    ML2   nfet_01v8_lvt  4     0.5   1  2  {vbpc ibw vss}    {bias 2}
-    MSW   nfet_01v8      2     0.15  1  1  {ibw fastb nsw}   {switch 1}
-    MGP   nfet_01v8      1     0.15  1  1  {ibw fastb gx}    {gate_pass 1}
-    MGD   nfet_01v8      1     0.15  1  1  {gx fastd vss}    {gate_drop 1}
-    MI1N  nfet_01v8      1     0.15  1  1  {fastb fast vss}  {inv1n 1}
-    MI2N  nfet_01v8      1     0.15  1  1  {fastd fastb vss} {inv2n 1}
-    M9    nfet_01v8      3.4   0.25  1  6  {s1 vcmc vss}     {sink 6}
-    M10   nfet_01v8      3.4   0.25  1  6  {s2 vcmc vss}     {sink 6}
-    MC3   nfet_01v8      3.4   0.25  1  1  {cd1s cd1 vss}    {sink 1}
-    MC4   nfet_01v8      3.4   0.25  1  1  {vcms vcmc vss}   {sink 1}
-    MBNC  nfet_01v8      0.42  0.6   1  1  {vbnc vbnc vss}   {nbias 1}
-    M7    nfet_01v8      5     0.25  1  6  {outp vbnc s1}    {ncas_a 3 ncas_d 3}
-    M8    nfet_01v8      5     0.25  1  6  {outn vbnc s2}    {ncas_b 3 ncas_c 3}
-    MC3K  nfet_01v8      5     0.25  1  1  {cd1 vbnc cd1s}   {ncas_k3 1}
-    MC4K  nfet_01v8      5     0.25  1  1  {vcmc vbnc vcms}  {ncas_k4 1}
-    M5    pfet_01v8      5     0.25  1  18 {outp vbpc f1}    {pcas_a 9 pcas_d 9}
-    M6    pfet_01v8      5     0.25  1  18 {outn vbpc f2}    {pcas_b 9 pcas_c 9}
-    MBPK  pfet_01v8      5     0.25  1  1  {vbp vbpc bpx}    {pcas_k 1}
-    MBPC  pfet_01v8      0.5   0.25  1  1  {vbpc vbpc vdd}   {pbias 1}
-    MI1P  pfet_01v8      2     0.15  1  1  {fastb fast vdd}  {inv1p 1}
-    MI2P  pfet_01v8      2     0.15  1  1  {fastd fastb vdd} {inv2p 1}
-    M3    pfet_01v8      3.333 0.5   1  74 {f1 vbp vdd}      {source1 36 source2 38}
-    M4    pfet_01v8      3.333 0.5   1  74 {f2 vbp vdd}      {source1 36 source2 38}
-    MCT   pfet_01v8      3.333 0.5   1  10 {ctail vbp vdd}   {source2 10}
-    MBP   pfet_01v8      3.333 0.5   1  2  {bpx vbp vdd}     {source1 2}
-    ML3   pfet_01v8      3.333 0.5   1  2  {vbnc vbp vdd}    {source1 2}
-    M1    nfet_01v8_lvt  120   0.18  12 1  {f1 gp tail}      {pair 12}
-    M2    nfet_01v8_lvt  120   0.18  12 1  {f2 gn tail}      {pair 12}
-    MC1   pfet_01v8_lvt  100   0.35  10 1  {cd1 ocm ctail}   {cmfb 10}
-    MC2   pfet_01v8_lvt  100   0.35  10 1  {vcmc vcm ctail}  {cmfb 10}
-    RIN1  res_high_po    1.41  18.36 1  1  {gp inp}          {feedback 1}
-    RIN2  res_high_po    1.41  18.36 1  1  {gn inn}          {feedback 1}
-    RF1   res_high_po    1.41  18.36 1  1  {gp outp}         {feedback 1}
-    RF2   res_high_po    1.41  18.36 1  1  {gn outn}         {feedback 1}
-    RC1   res_high_po    0.35  107   1  1  {ocm outp}        {sense 1}
-    RC2   res_high_po    0.35  107   1  1  {ocm outn}        {sense 1}
-    CIN1  cap_mim_m3_1   8.06  8.06  1  1  {gp inp}          {cin1 1}
-    CF1   cap_mim_m3_1   8.06  8.06  1  1  {gp outp}         {cf1 1}
-    CF2   cap_mim_m3_1   8.06  8.06  1  1  {gn outn}         {cf2 1}
-    CIN2  cap_mim_m3_1   8.06  8.06  1  1  {gn inn}          {cin2 1}
-    CC1   cap_mim_m3_1   5     5     1  1  {ocm outp}        {cc1 1}
-    CC2   cap_mim_m3_1   5     5     1  1  {ocm outn}        {cc2 1}
+    MT    nfet_01v8_lvt  4     0.5   1  78  {tail ibw vss}     {tail_a 39 tail_b 39}
+    MTF   nfet_01v8_lvt  4     0.5   1  118 {tailf ibw vss}    {tail_a 59 tail_b 59}
+    MB0   nfet_01v8_lvt  4     0.5   1  5   {ibw ibw vss}      {bias 5}
+    ML1   nfet_01v8_lvt  4     0.5   1  16  {vbp ibw vss}      {bias 16}
+    ML2   nfet_01v8_lvt  4     0.5   1  4   {vbpc ibw vss}     {bias 4}
+    MST   nfet_01v8      20    0.15  4  1   {tail fastd tailf} {tail_switch 4}
+    MI1N  nfet_01v8      4     0.15  1  1   {fastb fast vss}   {inv1n 1}
+    MI2N  nfet_01v8      4     0.15  1  1   {fastd fastb vss}  {inv2n 1}
+    M9    nfet_01v8      3.4   0.25  1  4   {s1 vcmc vss}      {sink 4}
+    M10   nfet_01v8      3.4   0.25  1  4   {s2 vcmc vss}      {sink 4}
+    M9F   nfet_01v8      3.4   0.25  1  15  {s1f vcmc vss}     {sink 15}
+    M10F  nfet_01v8      3.4   0.25  1  15  {s2f vcmc vss}     {sink 15}
+    MC3   nfet_01v8      3.4   0.25  1  1   {cd1s cd1 vss}     {sink_cmfb 1}
+    MC4   nfet_01v8      3.4   0.25  1  1   {vcms vcmc vss}    {sink_cmfb 1}
+    MS9   nfet_01v8      20    0.15  4  1   {s1 fastd s1f}     {sink_switch_a 4}
+    MS10  nfet_01v8      20    0.15  4  1   {s2 fastd s2f}     {sink_switch_b 4}
+    MBNC  nfet_01v8      0.84  0.6   1  1   {vbnc vbnc vss}    {nbias 1}
+    M7    nfet_01v8      5     0.25  1  12  {outp vbnc s1}     {ncas_a 6 ncas_d 6}
+    M8    nfet_01v8      5     0.25  1  12  {outn vbnc s2}     {ncas_b 6 ncas_c 6}
+    MC3K  nfet_01v8      5     0.25  1  1   {cd1 vbnc cd1s}    {ncas_k3 1}
+    MC4K  nfet_01v8      5     0.25  1  1   {vcmc vbnc vcms}   {ncas_k4 1}
+    M5    pfet_01v8      5     0.25  1  48  {outp vbpc f1}     {pcas_a 24 pcas_d 24}
+    M6    pfet_01v8      5     0.25  1  48  {outn vbpc f2}     {pcas_b 24 pcas_c 24}
+    MBPK  pfet_01v8      5     0.25  1  5   {vbp vbpc bpx}     {pcas_k 5}
+    MBPC  pfet_01v8      1     0.22  1  1   {vbpc vbpc vdd}    {pbias 1}
+    MI1P  pfet_01v8      8     0.15  1  1   {fastb fast vdd}   {inv1p 1}
+    MI2P  pfet_01v8      8     0.15  1  1   {fastd fastb vdd}  {inv2p 1}
+    MS3   pfet_01v8      120   0.15  24 1   {f1 fastb f1f}     {top_switch_a 12 top_switch_d 12}
+    MS4   pfet_01v8      120   0.15  24 1   {f2 fastb f2f}     {top_switch_b 12 top_switch_c 12}
+    M3    pfet_01v8      4     0.25  1  45  {f1 vbp vdd}       {source1 21 source2 24}
+    M4    pfet_01v8      4     0.25  1  45  {f2 vbp vdd}       {source1 21 source2 24}
+    M3F   pfet_01v8      4     0.25  1  100 {f1f vbp vdd}      {source1 50 source2 50}
+    M4F   pfet_01v8      4     0.25  1  100 {f2f vbp vdd}      {source1 50 source2 50}
+    MCT   pfet_01v8      4     0.25  1  6   {ctail vbp vdd}    {source2 6}
+    MBP   pfet_01v8      4     0.25  1  16  {bpx vbp vdd}      {source1 8 source2 8}
+    ML3   pfet_01v8      4     0.25  1  4   {vbnc vbp vdd}     {source1 4}
+    M1    nfet_01v8_lvt  200   0.25  20 1   {f1 gp tail}       {pair 20}
+    M2    nfet_01v8_lvt  200   0.25  20 1   {f2 gn tail}       {pair 20}
+    MC1   pfet_01v8_lvt  200   0.35  20 1   {cd1 ocm ctail}    {cmfb 20}
+    MC2   pfet_01v8_lvt  200   0.35  20 1   {vcmc vcm ctail}   {cmfb 20}
+    RIN1  res_high_po    1.41  18.35 1  1   {gp inp}           {feedback 1}
+    RIN2  res_high_po    1.41  18.35 1  1   {gn inn}           {feedback 1}
+    RF1   res_high_po    1.41  18.35 1  1   {gp outp}          {feedback 1}
+    RF2   res_high_po    1.41  18.35 1  1   {gn outn}          {feedback 1}
+    RC1   res_high_po    0.35  214   1  1   {ocm outp}         {sense 1}
+    RC2   res_high_po    0.35  214   1  1   {ocm outn}         {sense 1}
+    CIN1  cap_mim_m3_1   11    11    1  1   {gp inp}           {cin1 1}
+    CF1   cap_mim_m3_1   11    11    1  1   {gp outp}          {cf1 1}
+    CF2   cap_mim_m3_1   11    11    1  1   {gn outn}          {cf2 1}
+    CIN2  cap_mim_m3_1   11    11    1  1   {gn inn}           {cin2 1}
+    CC1   cap_mim_m3_1   5     5     1  1   {ocm outp}         {cc1 1}
+    CC2   cap_mim_m3_1   5     5     1  1   {ocm outn}         {cc2 1}
 }
 
 # rows from the bottom up, segments from left to right; the sense resistors
 # stand alone over the whole height
 set buffer_rows {
-    tail   {bleed tail}
-    bias   {gate_drop gate_pass switch inv1n inv2n bias}
-    sink   {nbias sink}
+    tail   {tail_a}
+    tail   {tail_b}
+    bias   {inv1n inv2n tail_switch bias}
+    sink   {nbias sink_switch_a sink_switch_b sink_cmfb sink}
     ncas   {ncas_k3 ncas_a ncas_b ncas_c ncas_d ncas_k4}
-    pcas   {inv1p inv2p pbias pcas_k pcas_a pcas_b pcas_c pcas_d}
+    pcas   {pcas_k pcas_a pcas_b pcas_c pcas_d}
+    switch {inv1p inv2p pbias top_switch_a top_switch_b top_switch_c top_switch_d}
     source {source1}
     source {source2}
-    input  {cmfb cc1 cin1 cf1 feedback cf2 cin2 cc2 pair}
+    input  {cin1 cf1 feedback cf2 cin2 pair}
+    cmfb   {cc1 cmfb cc2}
 }
 set sense_segment sense
 
@@ -571,7 +577,7 @@ set dummy_segments {pair}
 # Tracks of a row go in this order, so that the P and N nets of the output
 # and the feedback see mirrored neighbours. Trunks of the channel between the
 # rows and the array go in trunk_order from the right.
-set track_order {ocm vcm cd1 cd1s bpx ctail vbp gp inp f1 s1 outp tail vss vdd outn s2 f2 inn gn vcms vcmc vbnc}
+set track_order {ocm vcm cd1 cd1s bpx ctail vbp gp inp f1f f1 s1f s1 outp tail vss vdd outn s2 s2f f2 f2f inn gn vcms vcmc vbnc}
 set trunk_order {vss outn outp vdd vcm inp inn ibw fast}
 set wide_trunks {vdd vss}
 
@@ -602,7 +608,8 @@ proc segment_fingers {seg} {
     }
 
     # odd devices go to the ends, the two largest interleave in pairs ABBA,
-    # and the rest split their pairs between both sides of that block
+    # and the rest split their pairs between both sides of that block in
+    # mirrored order
     set odd {}
     set pairs {}
     foreach name $names {
@@ -631,7 +638,9 @@ proc segment_fingers {seg} {
         lassign $item name n
         set half [expr {$n / 2}]
         for {set i 0} {$i < $half} {incr i} { lappend left $name $name }
-        for {set i $half} {$i < $n} {incr i} { lappend right $name $name }
+        set mine {}
+        for {set i $half} {$i < $n} {incr i} { lappend mine $name $name }
+        set right [concat $mine $right]
     }
     set fingers [concat [lrange $odd 0 0] $left $block $right [lrange $odd 1 1]]
     if {$seg in $dummy_segments} { set fingers [concat dummy $fingers dummy] }
@@ -1085,7 +1094,9 @@ gds write bonsam_core.gds
 # of a whole node, on the merged device, so each one gets the areas and
 # perimeters of its fingers from an unmerged pass, divided by the count. The
 # count is written as mult and m like the schematic's, because the kit scales
-# mismatch by mult. Shorted dummies are left out, as LVS drops them too.
+# mismatch by mult. Dummies with every terminal on one net are left out.
+# The input pair's dummies have their body on vss, so they stay in and load
+# the tail with their junctions, although LVS drops them.
 flatten bonsam_core_flat
 load bonsam_core_flat
 extract do local
