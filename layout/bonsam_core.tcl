@@ -559,7 +559,7 @@ set buffer_rows {
     tail   {tail_a}
     tail   {tail_b}
     bias   {inv1n inv2n tail_switch bias}
-    sink   {nbias sink_switch_a sink_switch_b sink_cmfb sink}
+    sink   {nbias sink_cmfb sink_switch_a sink sink_switch_b}
     ncas   {ncas_k3 ncas_a ncas_b ncas_c ncas_d ncas_k4}
     pcas   {pcas_k pcas_a pcas_b pcas_c pcas_d}
     switch {inv1p inv2p pbias top_switch_a top_switch_b top_switch_c top_switch_d}
@@ -607,9 +607,10 @@ proc segment_fingers {seg} {
         return [lrepeat $seg_count($seg,$name) $name]
     }
 
-    # odd devices go to the ends, the two largest interleave in pairs ABBA,
-    # and the rest split their pairs between both sides of that block in
-    # mirrored order
+    # Odd devices go to the ends. The pairs of every device are spread evenly
+    # over one half and mirrored into the other, so that each device has its
+    # centroid in the middle; a pair left over from an odd pair count goes in
+    # between.
     set odd {}
     set pairs {}
     foreach name $names {
@@ -619,30 +620,32 @@ proc segment_fingers {seg} {
     }
     if {[llength $odd] > 2} { error "segment $seg holds more than two odd devices" }
     set pairs [lsort -integer -decreasing -index 1 $pairs]
-    lassign [lindex $pairs 0] a na
-    lassign [lindex $pairs 1] b nb
-    set block {}
-    set k 0
-    while {$na > 0 || $nb > 0} {
-        set first [expr {$k % 2 ? $b : $a}]
-        set second [expr {$k % 2 ? $a : $b}]
-        foreach name [list $first $second] {
-            if {$name eq $a && $na > 0} { lappend block $a $a; incr na -1 }
-            if {$name eq $b && $nb > 0} { lappend block $b $b; incr nb -1 }
-        }
-        incr k
-    }
-    set left {}
-    set right {}
-    foreach item [lrange $pairs 2 end] {
+    set size 0
+    set middle {}
+    foreach item $pairs {
         lassign $item name n
-        set half [expr {$n / 2}]
-        for {set i 0} {$i < $half} {incr i} { lappend left $name $name }
-        set mine {}
-        for {set i $half} {$i < $n} {incr i} { lappend mine $name $name }
-        set right [concat $mine $right]
+        incr size [expr {$n / 2}]
+        if {$n % 2} { lappend middle $name $name }
     }
-    set fingers [concat [lrange $odd 0 0] $left $block $right [lrange $odd 1 1]]
+    array set placed {}
+    set half {}
+    for {set slot 1} {$slot <= $size} {incr slot} {
+        set best ""
+        foreach item $pairs {
+            lassign $item name n
+            if {![info exists placed($name)]} { set placed($name) 0 }
+            if {$placed($name) >= $n / 2} { continue }
+            set lag [expr {double($slot) * ($n / 2) / $size - $placed($name)}]
+            if {$best eq "" || $lag > $most + 1e-9} {
+                set best $name
+                set most $lag
+            }
+        }
+        incr placed($best)
+        lappend half $best $best
+    }
+    set block [concat $half $middle [lreverse $half]]
+    set fingers [concat [lrange $odd 0 0] $block [lrange $odd 1 1]]
     if {$seg in $dummy_segments} { set fingers [concat dummy $fingers dummy] }
     return $fingers
 }
@@ -1052,7 +1055,7 @@ foreach net {inp inn ibw fast} {
 }
 foreach net {outp outn} {
     lassign $trunk_span($net) lo hi
-    puts "$net run: [expr {$hi - $lo + [trunk $net] - $xw0}] um of trunk and link"
+    puts "$net run: [expr {$hi - $lo + $xw0 - [trunk $net]}] um of trunk and link"
 }
 
 # ports
