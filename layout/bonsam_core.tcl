@@ -497,7 +497,8 @@ for {set k 0} {$k < $cells} {incr k} {
 # its nets (drain gate source, or the two ends with the top or top plate
 # first) and its place, a list of segments and how many fingers, bodies or
 # plates go into each. Every drawn finger is W/fingers wide, so a mirror
-# family keeps its unit finger and its ratios.
+# family keeps its unit finger and its ratios. A resistor's fingers are equal
+# pieces in series, which LVS merges again.
 set buffer_devices {
     MT    nfet_01v8_lvt  4     0.5   1  78  {tail ibw vss}     {tail_a 39 tail_b 39}
     MTF   nfet_01v8_lvt  4     0.5   1  118 {tailf ibw vss}    {tail_a 59 tail_b 59}
@@ -543,8 +544,8 @@ set buffer_devices {
     RIN2  res_high_po    1.41  18.35 1  1   {gn inn}           {feedback 1}
     RF1   res_high_po    1.41  18.35 1  1   {gp outp}          {feedback 1}
     RF2   res_high_po    1.41  18.35 1  1   {gn outn}          {feedback 1}
-    RC1   res_high_po    0.35  214   1  1   {ocm outp}         {sense 1}
-    RC2   res_high_po    0.35  214   1  1   {ocm outn}         {sense 1}
+    RC1   res_high_po    0.35  214   2  1   {outp ocm}         {sense 2}
+    RC2   res_high_po    0.35  214   2  1   {ocm outn}         {sense 2}
     CIN1  cap_mim_m3_1   11    11    1  1   {gp inp}           {cin1 1}
     CF1   cap_mim_m3_1   11    11    1  1   {gp outp}          {cf1 1}
     CF2   cap_mim_m3_1   11    11    1  1   {gn outn}          {cf2 1}
@@ -571,7 +572,10 @@ set buffer_rows {
 set sense_segment sense
 
 # segments whose order is drawn as written; pair and feedback get dummies
-set buffer_patterns {feedback {dummy RIN1 RF1 dummy RF2 RIN2 dummy}}
+set buffer_patterns {
+    feedback {dummy RIN1 RF1 dummy RF2 RIN2 dummy}
+    sense {RC1 RC1 RC2 RC2}
+}
 set dummy_segments {pair}
 
 # Tracks of a row go in this order, so that the P and N nets of the output
@@ -596,6 +600,7 @@ foreach {name model w l fingers mult nets place} $buffer_devices {
 }
 
 proc is_pfet {model} { return [string match pfet* $model] }
+proc is_local {net} { return [string match *.* $net] }
 
 # order of the fingers in a segment
 proc segment_fingers {seg} {
@@ -713,10 +718,14 @@ proc make_segment {seg} {
     set fingers [segment_fingers $seg]
     set first [lindex $seg_devices($seg) 0]
     lassign $dev($first) model w l nf mult
-    set fw [expr {double($w) / $nf}]
+    set resistor [string match res* $model]
+    set fw [expr {$resistor ? double($w) : double($w) / $nf}]
+    set fl [expr {$resistor ? double($l) / $nf : double($l)}]
     foreach name $seg_devices($seg) {
         lassign $dev($name) their_model their_w their_l their_nf
-        if {$their_model ne $model || abs(double($their_w) / $their_nf - $fw) > 1e-6 || $their_l != $l} {
+        set their_fw [expr {$resistor ? double($their_w) : double($their_w) / $their_nf}]
+        set their_fl [expr {$resistor ? double($their_l) / $their_nf : double($their_l)}]
+        if {$their_model ne $model || abs($their_fw - $fw) > 1e-6 || abs($their_fl - $fl) > 1e-6} {
             error "$name does not fit segment $seg"
         }
     }
@@ -726,16 +735,38 @@ proc make_segment {seg} {
 
     if {[string match res* $model]} {
         set cell sky130_fd_pr__${model}_[string map {. p} [format %.2f $w]]
-        magic::gencell sky130::$cell buffer_$seg w $w l $l nx $count m 1 guard 1 viagl 100 viagr 100
+        magic::gencell sky130::$cell buffer_$seg w $w l $fl nx $count m 1 guard 1 viagl 100 viagr 100
 
-        # bodies 0.48 um apart, end contacts centred 1 um beyond the body
+        # Bodies 0.48 um apart, end contacts centred 1 um beyond the body.
+        # Pieces of one resistor follow each other, and both of its ends are
+        # at the bottom when the count is even. The joints are local nets.
         set pitch [expr {$w + 0.48}]
-        set yend [expr {$l / 2.0 + 1.0}]
+        set yend [expr {$fl / 2.0 + 1.0}]
         set k 0
+        array set piece {}
         foreach finger $fingers {
             set x [expr {($k - ($count - 1) / 2.0) * $pitch}]
-            set nets [expr {$finger eq "dummy" ? {vss vss} : [lindex $dev($finger) 5]}]
-            lappend terminals [list [lindex $nets 0] above $x $yend] [list [lindex $nets 1] below $x [expr {-$yend}]]
+            if {$finger eq "dummy"} {
+                lappend terminals [list vss above $x $yend] [list vss below $x [expr {-$yend}]]
+            } else {
+                set pieces [lindex $dev($finger) 3]
+                if {![info exists piece($finger)]} { set piece($finger) 0 }
+                foreach j [list $piece($finger) [expr {$piece($finger) + 1}]] {
+                    if {$j == 0} {
+                        set net [lindex $dev($finger) 5 0]
+                    } elseif {$j == $pieces} {
+                        set net [lindex $dev($finger) 5 1]
+                    } else {
+                        set net $finger.$j
+                    }
+                    if {($pieces - $j) % 2} {
+                        lappend terminals [list $net above $x $yend]
+                    } else {
+                        lappend terminals [list $net below $x [expr {-$yend}]]
+                    }
+                }
+                incr piece($finger)
+            }
             incr k
         }
         set body vss
@@ -934,6 +965,7 @@ proc draw_row {segs ybase xright} {
 
     # instances, wells and terminals
     array set from {}
+    array set to {}
     set pwell {}
     foreach seg $segs cx $centres {
         set def [dict get $segment($seg) def]
@@ -957,10 +989,11 @@ proc draw_row {segs ybase xright} {
             } else {
                 set track [dict get $ty $side,$net]
                 vwire m1 $x $y $track 0.26
-                slim $x $track
+                if {![is_local $net]} { slim $x $track }
             }
             set key $side,$net
             if {![info exists from($key)] || $x < $from($key)} { set from($key) $x }
+            if {![info exists to($key)] || $x > $to($key)} { set to($key) $x }
         }
 
         # guard ring sides to the body track
@@ -993,10 +1026,14 @@ proc draw_row {segs ybase xright} {
         rect nwell $lo [expr {$yc - $h}] $hi [expr {$yc + $h}]
     }
 
-    # tracks to the trunks
+    # tracks to the trunks, and local joints on metal1
     foreach key [array names from] {
         lassign [split $key ,] side net
         set y [dict get $ty $key]
+        if {[is_local $net]} {
+            hwire m1 [expr {$from($key) - 0.13}] [expr {$to($key) + 0.13}] $y 0.26
+            continue
+        }
         set xt [trunk $net]
         hwire m2 [expr {$from($key) - 0.13}] [expr {$xt + 0.15}] $y 0.26
         via 2 $xt $y
@@ -1011,7 +1048,9 @@ foreach {row segs} $buffer_rows {
 make_segment $sense_segment
 
 # The sense resistors stand between the rows and the channel, so that their
-# output tracks stay short. Their end tracks run above and below every row.
+# output tracks stay short. Their end tracks run below every row. The joints
+# at their top are metal1, so rows may rise past them; a track to the channel
+# up there would stop the rows below it.
 lassign [dict get $segment($sense_segment) box] x1 y1 x2 y2
 set xrows [expr {$xchannel - 1.0 - ($x2 - $x1) - $segment_gap}]
 
@@ -1024,7 +1063,8 @@ foreach {row segs} $buffer_rows {
 
 set ytop [draw_row [list $sense_segment] -41.2 [expr {$xchannel - 1.0}]]
 puts "sense resistors: -41.2 to $ytop, rows up to $ybase"
-if {$ybase > $ytop - 2.0} { error "the buffer rows reach the sense resistor track" }
+set crossing [lsearch -all -inline -not -glob [dict get [row_tracks [list $sense_segment]] above] *.*]
+if {[llength $crossing] && $ybase > $ytop - 2.0} { error "the buffer rows reach the sense resistor track" }
 
 # outputs onto the write bus over the trunks on metal4
 foreach {net y} [list outp $ywbp outn $ywbn] {
