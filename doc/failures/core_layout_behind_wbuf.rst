@@ -15,7 +15,7 @@ a 120 um pair, 8.06 um feedback capacitors and 107 um sense resistors.
 Fix: the table follows the new schematic. The tail and the added tail leg
 (MT, MTF) share two rows, the top sources and the added top legs (M3, M4,
 M3F, M4F) share two rows with the bias sources, and the range switches MS3
-and MS4 sit in a row of their own in the order MS3, MS4, MS4, MS3. MS9 and
+and MS4 sit beside the range inverters in the order MS3, MS4, MS4, MS3. MS9 and
 MS10 stand at either end of the sink segment and MST beside the bias
 mirrors. The new pairs of nets (f1f and f2f, s1f and s2f) take mirrored
 places in the track order. Every segment with more than one device now

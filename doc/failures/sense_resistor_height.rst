@@ -3,9 +3,9 @@ Sense resistors twice the core's height
 
 The cmfb sense resistors RC1 and RC2 are now 214 um long at 0.35 um. Drawn
 straight beside the channel, as before, they raised the core from 122 um to
-223 um, so the layout grew from 78,500 um2 to 140,917 um2 and almost half of
-it stood empty above the array (make layout and signoff run of the core
-configuration at commit 06a7cd9).
+223 um, so the layout grew from 78,467 um2 (make layout at commit 3ee67ed)
+to 140,917 um2, and almost half of it stood empty above the array (signoff
+run of the core configuration at commit 06a7cd9).
 
 Each sense resistor is now two straight 107 um pieces in series, joined on
 metal1 at the top of the column, with both ends at the bottom next to the
