@@ -187,11 +187,12 @@ def readback_figures(path):
 
 
 def write_stb_figures(path):
-    """Worse margin of the two ranges."""
+    """Worse margin and peaking of the two ranges."""
     *_, values = load(path)
     dm = pick(values, ["pm_dm_fast_deg", "pm_dm_slow_deg"])
     cm = pick(values, ["pm_cm_fast_deg", "pm_cm_slow_deg"])
-    return {"pm_dm_deg": float(dm.min()), "pm_cm_deg": float(cm.min())}
+    peak = pick(values, ["peaking_fast_db", "peaking_slow_db"])
+    return {"pm_dm_deg": float(dm.min()), "pm_cm_deg": float(cm.min()), "peaking_db": float(peak.max())}
 
 
 def comparator_figures(path):

@@ -24,6 +24,10 @@ xc vdd 0 inp inn vcm vcm vcm vcm vcm ibw fast
 + smp0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_core
 
+* The closed differential loop T/(1 + T) of a two-pole loop with 60 degrees
+* of phase margin peaks 0.28 dB above its low-frequency value; the peaking is
+* printed because this loop holds its phase near -105 degrees over a decade
+* below crossover, where the margin at crossover does not show it.
 * The loops are opened in the arithmetic rather than in the circuit, so bias and loading stay
 * as in the line. Ac currents go in turn into the loop input node (gp and gn for the differential
 * loop, ocm for the common-mode loop) and into the outputs. The 2x2 impedance matrix of the two
@@ -79,6 +83,9 @@ if ph > 999 | real(t[0]) < 1
 end
 let pm = 180+ph
 set pm_dm_fast = $&pm
+let closed = db(t/(1+t))
+let peak = vecmax(closed) - closed[0]
+set peak_fast = $&peak
 let lg = abs(t[0])
 set lg_fast = $&lg
 
@@ -150,6 +157,9 @@ if ph > 999 | real(t[0]) < 1
 end
 let pm = 180+ph
 set pm_dm_slow = $&pm
+let closed = db(t/(1+t))
+let peak = vecmax(closed) - closed[0]
+set peak_slow = $&peak
 let lg = abs(t[0])
 set lg_slow = $&lg
 
@@ -190,6 +200,8 @@ echo "value pm_dm_fast_deg $pm_dm_fast" > records.txt
 echo "value pm_dm_slow_deg $pm_dm_slow" >> records.txt
 echo "value pm_cm_fast_deg $pm_cm_fast" >> records.txt
 echo "value pm_cm_slow_deg $pm_cm_slow" >> records.txt
+echo "value peaking_fast_db $peak_fast" >> records.txt
+echo "value peaking_slow_db $peak_slow" >> records.txt
 echo "pm_dm_fast_deg = $pm_dm_fast"
 echo "pm_dm_slow_deg = $pm_dm_slow"
 echo "pm_cm_fast_deg = $pm_cm_fast"

@@ -224,7 +224,8 @@ def write_values(tmp_path, values):
     return write(tmp_path, "\n".join(lines))
 
 
-STB = {"pm_dm_fast_deg": 71.3, "pm_dm_slow_deg": 66.0, "pm_cm_fast_deg": 80.0, "pm_cm_slow_deg": 85.9}
+STB = {"pm_dm_fast_deg": 71.3, "pm_dm_slow_deg": 66.0, "pm_cm_fast_deg": 80.0, "pm_cm_slow_deg": 85.9,
+       "peaking_fast_db": 0.12, "peaking_slow_db": 0.31}
 
 
 @pytest.mark.parametrize("swapped", [False, True])
@@ -233,9 +234,11 @@ def test_write_stb_picks_the_worse_range_in_both_orders(tmp_path, swapped):
     if swapped:
         values["pm_dm_fast_deg"], values["pm_dm_slow_deg"] = values["pm_dm_slow_deg"], values["pm_dm_fast_deg"]
         values["pm_cm_fast_deg"], values["pm_cm_slow_deg"] = values["pm_cm_slow_deg"], values["pm_cm_fast_deg"]
+        values["peaking_fast_db"], values["peaking_slow_db"] = values["peaking_slow_db"], values["peaking_fast_db"]
     result = figures.write_stb_figures(write_values(tmp_path, values))
     assert result["pm_dm_deg"] == pytest.approx(66.0)
     assert result["pm_cm_deg"] == pytest.approx(80.0)
+    assert result["peaking_db"] == pytest.approx(0.31)
 
 
 def test_write_stb_missing_margin_fails(tmp_path):
