@@ -1,0 +1,19 @@
+Trim DAC carry steps and range under mismatch
+=============================================
+
+In the first cut, trim_dac with eight mismatch samples at tt (schematic) gave a range of 57.6 mV to 63.7 mV and a 63/64 code step of 0.37 mV to 0.57 mV, a DNL sigma of 0.12 LSB.
+Each bit was one instance of W = 1 um, L = 16 um units with m = 2 to 128, and the kit scales mismatch by 1/sqrt(l w mult), so both figures are real.
+The units ran in moderate inversion at 80 nA with about 1.5 % current mismatch each.
+The range spread came from the reference: the 1.8 mV offset sigma of the replica pair against its 53 mV tap (3.4 %), and about 1.5 % from each of the two PMOS mirrors.
+
+Wider units help little, because gm/I rises as they move toward weak inversion.
+At L = 20 um, units of W = 4 um gave a 63/64 DNL sigma of 0.062 LSB and W = 8 um 0.058 LSB, against 0.139 LSB for the first cut (DC runs of 40 copies of the DAC in one deck, plain ngspice, schematic variants, not kept).
+In strong inversion the current mismatch of a source falls only with its length, so each source is now four devices in series.
+A thermometer decoder for the top bits would have added more devices than the series sources, for at most a factor of two.
+Four sources of L = 20 um reached 0.03 LSB but left vref too slow after power-up, which is described in its own note, so the sources are L = 16 um.
+The replica pair and the PMOS mirrors now run at L = 20 um, the tap is 82 mV (one over eleven), and the tail devices run at L = 8 um.
+This cut the reference share of the range sigma from 4.7 % to 0.4 % in the DC runs.
+
+With eight samples at each corner, trim_dac (schematic) gives a range of 60.10 mV to 63.82 mV and a largest major-carry DNL of 0.093 LSB (ff_cold sample 3, at 31/32); the DNL sigma at 63/64 is 0.033 LSB to 0.039 LSB.
+The remaining range sigma, 1.2 mV at tt, comes mostly from the readout amplifier.
+Its tail mirror moves gm by about 1.5 % sigma, which the replica, biased from ibt, cannot follow; the DC runs with the mismatch of MB0 and MT switched off gave 0.2 %.
