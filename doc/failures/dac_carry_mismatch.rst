@@ -14,6 +14,6 @@ Four sources of L = 20 um reached 0.03 LSB but left vref too slow after power-up
 The replica pair and the PMOS mirrors now run at L = 20 um, the tap is 82 mV (one over eleven), and the tail devices run at L = 8 um.
 This cut the reference share of the range sigma from 4.7 % to 0.4 % in the DC runs.
 
-With eight samples at each corner, trim_dac (schematic) gives a range of 60.10 mV to 63.82 mV and a largest major-carry DNL of 0.093 LSB (ff_cold sample 3, at 31/32); the DNL sigma at 63/64 is 0.033 LSB to 0.039 LSB.
+With eight samples at each corner, trim_dac (schematic) gives a range of 60.10 mV to 63.82 mV and a largest major-carry DNL of 0.093 LSB (ff_cold sample 3, at 31/32); the DNL sigma at 63/64 is 0.029 LSB to 0.039 LSB over the corners.
 The remaining range sigma, 1.2 mV at tt, comes mostly from the readout amplifier.
 Its tail mirror moves gm by about 1.5 % sigma, which the replica, biased from ibt, cannot follow; the DC runs with the mismatch of MB0 and MT switched off gave 0.2 %.
