@@ -1,5 +1,4 @@
 trim_dac trim range, one code step on held and fresh reads, and DNL at the major carries
-.include $ROOT/spice/bonsam_array.spice
 
 * a fresh read must hold a few uV from slot to slot, which reltol 3e-4 does
 * not: with it and a 2 ns step limit, the fresh code step of tt sample 1 moved
@@ -15,15 +14,18 @@ trim_dac trim range, one code step on held and fresh reads, and DNL at the major
 * supplies and bias
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
+ibw vdd ibw 50u
 ibr vdd ibr 10u
 ibt vdd ibt 10u
 vlo lo 0 0
 
-* write bus holds zero
-vwp swp 0 0.9
-vwn swn 0 0.9
-rwp swp wbp 100
-rwn swn wbn 100
+* zero input to the core's write buffer, 50 Ohm a side, fast range
+vinp inp_source 0 0.9
+vinn inn_source 0 0.9
+rinp inp_source inp 50
+rinn inn_source inn 50
+vfast fast_source 0 {vdd}
+rfast fast_source fast 300
 
 * write cell 0, reset, then read it, once a slot
 vwr swr 0 pwl(0 0
@@ -88,11 +90,11 @@ rc6 scm c6 300
 vhalf shf 0 pwl(0 0 {t5} 0 {t5+tr} {vdd} {t6} {vdd} {t6+tr} 0)
 rhf shf half 300
 
-xarr vdd 0 wbp wbn rop ron rip rin vcm
+xcore vdd 0 inp inn rop ron rip rin vcm ibw fast
 + wr0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + smp0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + rd0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ bonsam_array
++ bonsam_core
 xra vdd 0 rip rin rop ron vcm ibr rrst itp itn bonsam_readamp
 xdac vdd 0 itp itn c0 c1 c2 c3 c4 c5 c6 half ibt vcm bonsam_trimdac
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB0
-W=6
+W=24
 L=1
 nf=1
 mult=1
@@ -22,9 +22,9 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=ibr}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=ibr}
 C {lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {10 uA unit of every nmos source} 280 140 0 0 0.2 0.2 {}
+T {10 uA unit of every nmos source; 24 um wide so that the tail ratio, and with it the trim range, holds under mismatch} 280 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MB1
-W=6
+W=24
 L=1
 nf=1
 mult=1
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1480 130 0 1 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1480 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {MC1 density, so MB2 sees the vds of MP1} 1540 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MB3
-W=6
+W=24
 L=1
 nf=1
 mult=1
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1480 310 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 280 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {weak diode, bottom sources at 0.2 V} 1540 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MT
-W=6
+W=24
 L=1
 nf=1
 mult=12
@@ -394,7 +394,7 @@ C {lab_pin.sym} 1040 970 0 1 {name=l85 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 1040 1030 0 1 {name=l86 sig_type=std_logic lab=ron}
 T {matches CS1} 1120 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 0 {name=MCT
-W=6
+W=24
 L=1
 nf=1
 mult=4
