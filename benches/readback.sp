@@ -16,13 +16,16 @@ xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast
 + rrst cclk code0 code1 code2 code3 code4 code5 code6 half swap cmp
 + bonsam_line
 
-* a 15 mV input offset throughout, which the trim must take out with a code
-* far from mid-scale; then +0.5 V into cell 0, -0.5 V into cell 1, zero into
-* cell 2 and, after the reads, zero into cells 0 to 3
-vinp inp_source 0 pwl(0 0.9075 {tw-0.5n} 0.9075 {tw} 1.1575 {tw+15.5n} 1.1575 {tw+16n} 0.6575
-+ {tw+31.5n} 0.6575 {tw+32n} 0.9075)
-vinn inn_source 0 pwl(0 0.8925 {tw-0.5n} 0.8925 {tw} 0.6425 {tw+15.5n} 0.6425 {tw+16n} 1.1425
-+ {tw+31.5n} 1.1425 {tw+32n} 0.8925)
+* An input offset throughout, which the trim must take out with a code far
+* from mid-scale: 16.8 mV puts the zero 0.2 LSB above the 95/96 carry at tt
+* (offset_zero_code), where a wide carry step would leave both searches one
+* code low. Then +0.5 V into cell 0, -0.5 V into cell 1, zero into cell 2
+* and, after the reads, zero into cells 0 to 3.
+.param offset=16.8m
+vinp inp_source 0 pwl(0 {0.9+offset/2} {tw-0.5n} {0.9+offset/2} {tw} {1.15+offset/2}
++ {tw+15.5n} {1.15+offset/2} {tw+16n} {0.65+offset/2} {tw+31.5n} {0.65+offset/2} {tw+32n} {0.9+offset/2})
+vinn inn_source 0 pwl(0 {0.9-offset/2} {tw-0.5n} {0.9-offset/2} {tw} {0.65-offset/2}
++ {tw+15.5n} {0.65-offset/2} {tw+16n} {1.15-offset/2} {tw+31.5n} {1.15-offset/2} {tw+32n} {0.9-offset/2})
 * write start, read by the control block
 vtw write_start 0 {tw}
 
