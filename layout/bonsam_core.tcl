@@ -546,10 +546,10 @@ set buffer_devices {
     RF2   res_high_po    1.41  18.35 1  1   {gn outn}          {feedback 1}
     RC1   res_high_po    0.35  214   2  1   {outp ocm}         {sense 2}
     RC2   res_high_po    0.35  214   2  1   {ocm outn}         {sense 2}
-    CIN1  cap_mim_m3_1   11    11    1  1   {gp inp}           {cin1 1}
-    CF1   cap_mim_m3_1   11    11    1  1   {gp outp}          {cf1 1}
-    CF2   cap_mim_m3_1   11    11    1  1   {gn outn}          {cf2 1}
-    CIN2  cap_mim_m3_1   11    11    1  1   {gn inn}           {cin2 1}
+    CIN1  cap_mim_m3_1   15.5  21    1  1   {gp inp}           {cin1 1}
+    CF1   cap_mim_m3_1   15.5  21    1  1   {gp outp}          {cf1 1}
+    CF2   cap_mim_m3_1   15.5  21    1  1   {gn outn}          {cf2 1}
+    CIN2  cap_mim_m3_1   15.5  21    1  1   {gn inn}           {cin2 1}
     CC1   cap_mim_m3_1   5     5     1  1   {ocm outp}         {cc1 1}
     CC2   cap_mim_m3_1   5     5     1  1   {ocm outn}         {cc2 1}
 }

@@ -538,19 +538,19 @@ C {lab_pin.sym} 620 1330 0 1 {name=l114 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 620 1390 0 1 {name=l115 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 1360 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {matches RF1} 700 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1360 0 0 {name=CF1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1360 0 0 {name=CF1 model=cap_mim_m3_1 W=15.5 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 1 {name=l117 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1040 1390 0 1 {name=l118 sig_type=std_logic lab=outp}
 T {250 fF, offsets the input-pair pole for phase margin} 1120 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1360 0 0 {name=CF2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1360 0 0 {name=CF2 model=cap_mim_m3_1 W=15.5 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1330 0 1 {name=l119 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1460 1390 0 1 {name=l120 sig_type=std_logic lab=outn}
 T {matches CF1} 1540 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1540 0 0 {name=CIN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1540 0 0 {name=CIN1 model=cap_mim_m3_1 W=15.5 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1510 0 1 {name=l121 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 200 1570 0 1 {name=l122 sig_type=std_logic lab=inp}
 T {equals CF1, so the gain stays flat} 280 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1540 0 0 {name=CIN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1540 0 0 {name=CIN2 model=cap_mim_m3_1 W=15.5 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1510 0 1 {name=l123 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 620 1570 0 1 {name=l124 sig_type=std_logic lab=inn}
 T {matches CIN1} 700 1580 0 0 0.2 0.2 {}
