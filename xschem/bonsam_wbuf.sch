@@ -541,7 +541,7 @@ T {matches RF1} 700 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1360 0 0 {name=CF1 model=cap_mim_m3_1 W=15.5 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 1 {name=l117 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1040 1390 0 1 {name=l118 sig_type=std_logic lab=outp}
-T {250 fF, offsets the input-pair pole for phase margin} 1120 1400 0 0 0.2 0.2 {}
+T {660 fF, 1.5 times the 430 fF on gp, so that the feedback factor lags by at most 10 deg near crossover} 1120 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1360 0 0 {name=CF2 model=cap_mim_m3_1 W=15.5 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1330 0 1 {name=l119 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1460 1390 0 1 {name=l120 sig_type=std_logic lab=outn}

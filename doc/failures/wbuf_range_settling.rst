@@ -25,3 +25,15 @@ and at most 0.017 mV for every cell from 31 ns on (4 mismatch samples at each co
 schematic, signoff sim on commit b0cce43). The first cell still follows the cascode
 bias vbpc, which the folding node pulls by up to 0.18 V while the legs switch, so no
 cell may be sampled within 31 ns of a change of range.
+
+On the extracted core of commit 27a4a89, range_settle gave at most 0.096 mV for the
+first cell and 0.018 mV from 31 ns on. With the larger feedback and input capacitors
+of commit 00d1dc8 it gives 0.350 mV and 0.034 mV (ss_hot sample 4), and at ss_cold
+0.219 mV and 0.026 mV (signoff sim, 4 mismatch samples at each corner). Much of that
+change is a new draw rather than the circuit. The draws follow the netlist, which the
+extraction renumbers whenever the layout changes: with the four capacitors set back to
+11 um in the netlist of commit 00d1dc8, ss_hot sample 4 still stores -1.58 mV in the
+slow range, where the netlist of commit 27a4a89 stored +0.53 mV. Layouts are therefore
+compared on one netlist with the changed devices edited in. Done that way, the
+capacitors alone move the worst sample from 0.243 to 0.350 mV for the first cell and
+from 0.027 to 0.034 mV from 31 ns on.
