@@ -162,3 +162,81 @@ held.
        that range.
      - readback writes four cells fast and reads them slow (row
        range_switch); the trim arithmetic testbench checks the latch.
+
+Review of the first cut and the core layout plan
+------------------------------------------------
+
+After the first cut, a reviewer with no part in it read the revised plan and the
+first-cut netlists, worked cases by hand and checked each against a run where one
+could show it. The figures in the last column come from the sign-off run named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR11
+     - A range change re-ratioed the write buffer's reference mirror, and vbp
+       settled with a time constant of 10 to 20 ns, while cell 0 was sampled
+       15 to 18 ns after fast changed. The first cells after each change
+       carried a decaying error (2.67 mV on cell 0 after the change to fast),
+       the whole 0.67 mV rms cell spread of the first cut.
+     - serious
+     - The reference and every mirror ratio stay fixed, and fast adds whole
+       legs through switches at their drains. The first cell, 15 ns after a
+       change, can still be 0.061 mV off, so the sequence samples no cell
+       within 35 ns of a change of range (31 ns are needed).
+     - range_settle (rows range_settle, listed as unmet, and
+       range_settle_held); the pedestal bench prints cell 0 against the line
+       mean in both ranges.
+   * - DR12
+     - Each DAC bit carries the aggregate mismatch of its units, so the
+       63/64 carry step had a 0.11 LSB sigma and the range fell to 58.3 mV on
+       one sample.
+     - serious
+     - Each unit source is a stack of four long devices, the replica and its
+       mirrors are 20 um long, and the range is centred for the drawn read
+       buses. The readout amplifier's source units are 24 um wide so that its
+       tail follows the replica.
+     - trim_dac prints the DNL at 31/32, 63/64 and 95/96 (row trim_dnl) and
+       the range on 8 samples (rows trim_range_samples, trim_range_top);
+       readback trims an offset that puts the zero just above the 95/96 carry
+       (row trim_off_centre).
+   * - DR13
+     - The slow range's folding branch carried about the full-scale sink, and
+       the slow gain compressed by up to 0.88 % at the ends of the span. The
+       printed return ratio did not explain the gain error.
+     - serious
+     - The output is a current source, so with the pair off the input still
+       reaches it through Rin and Rf, and the gain error is about 2/(1 + T).
+       The loop gain is now held on the value that the write gain implies,
+       the branch carries at least 2.35 times the sink, and the legs switch
+       as in DR11.
+     - write_dc (rows write_branch_ratio, write_loop_gain_fast,
+       write_loop_gain_slow); the line bench writes the full span in both
+       ranges (row function).
+   * - DR14
+     - The pedestal bench alone took 279 CPU minutes, and a drawn buffer
+       extracted finger by finger would have added about 400 devices to every
+       line transient.
+     - serious
+     - The line transients restore the truncation tolerance that xspice
+       devices lower and run with a 4 ns step limit, reads take 80 ns, the
+       comparator is clocked on trim decisions only, the pedestal before the
+       trim is fitted to the calibration's decision reads, and the core is
+       simulated from its own extracted netlist with the fingers of each
+       device merged.
+     - doc/cpu_time.rst, from the CI run.
+   * - DR15
+     - Rin and Rf at 1 um width cannot be drawn by the kit's generator, and
+       the plan's capacitor rows did not give P and N of a cell one centroid.
+     - minor
+     - Rin and Rf are 1.41 um by 18.35 um, and each cell's capacitors are
+       split into a cross-quad of four units.
+     - LVS of bonsam_core (signoff/core.toml); write_ac and noise at every
+       corner.

@@ -25,7 +25,8 @@ module bonsam_sequencer #(
   localparam real TAIL = READ_SLOT - RESET - STROBE_GAP - SETTLE - DECIDE;
   localparam real LONG_READ = 400.0;
   localparam real RANGE_SETTLE = 20.0;
-  localparam real CALIBRATION = RANGE_SETTLE + 14 * REPEATS * READ_SLOT + 3.0;
+  localparam real LEAD_IN = 16.0;
+  localparam real CALIBRATION = RANGE_SETTLE + LEAD_IN + 14 * REPEATS * READ_SLOT + 3.0;
 
   logic [15:0] wr, smp, rd;
   logic rrst, cclk, fast, mark, tclk, rst_n, start, write;
@@ -121,18 +122,20 @@ module bonsam_sequencer #(
     rrst = 1'b1;
   endtask
 
-  // a trim decision: the cell is written with the zero input while the
-  // readout is in reset, so every decision sees a freshly written cell
+  // a trim decision reads one cell and writes the next with the zero input
+  // while the readout is in reset
   task automatic decide(input int index);
     fork
       read_cell(index, 1'b0, 1'b1);
-      write_cell(index);
+      write_cell((index + 1) % 16);
     join
   endtask
 
-  // the logic takes exactly 14 decisions a search pair; the first sampling
-  // instant after a range change comes RANGE_SETTLE + TRACK later, because
-  // the write buffer needs 31 ns to settle its legs
+  // The logic takes exactly 14 decisions a search pair. Each decision reads
+  // the cell written one slot before it, because a cell read right after its
+  // own write came out 0.19 mV below a held cell and biased the trim. The
+  // first sampling instant after a range change comes RANGE_SETTLE + TRACK
+  // later, because the write buffer needs 31 ns to settle its legs.
   task automatic calibrate(input bit range);
     fast = range;
     start = 1'b1;
@@ -140,6 +143,8 @@ module bonsam_sequencer #(
     #1.0 tclk = 1'b0;
     start = 1'b0;
     #(RANGE_SETTLE - 1.0);
+    write_cell(0);
+    #(LEAD_IN - TRACK - WRITE_LAG);
     for (int decision = 0; decision < 14 * REPEATS; decision++)
       decide(decision % 16);
   endtask

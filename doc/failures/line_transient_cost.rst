@@ -1,0 +1,23 @@
+Cost of the line transients
+===========================
+
+The first cut's pedestal bench took about 512 CPU seconds a run at tt, and its 32
+runs took 279 of the 322 CPU minutes of a whole sign-off run. The ngspice log of a
+pedestal run says "Reducing trtol to 1 for xspice 'A' devices": the d_source,
+bridges and d_cosim of the line benches lower the truncation tolerance of the whole
+circuit from 7 to 1, so the step control takes many more points. With it back at
+7, about half of the remaining points sat at the 1 ns step limit between edges.
+
+The line-level decks now set `xtrtol=7` and a 4 ns step limit. On one pedestal
+sample at tt (hand runs of the same deck), against a reference at reltol 1e-4 with
+a 0.5 ns step limit and trtol 1, the mean of each range's 16 reads moved by under
+10 uV and no read by more than 65 uV where the codes were the same. The last bit of
+one fast-range search went the other way in some settings, which moves that range's
+pedestal by one code step; the zero of that sample lies within about 20 uV of a
+decision threshold. The run took 170 s in place of 512 s.
+
+A step limit can hide a slow bias transient. With the first cut's range switching
+and the first cut's sequence, a 4 ns limit lost the decaying error of the first
+cells after a change of range (1.4 mV on cell 0 at 15 ns in the reference run, 0.3
+mV with 4 ns). The sequence now samples no cell within 35 ns of a change of range,
+and range_settle, which has its own 0.5 ns step, holds that settling.
