@@ -188,9 +188,10 @@ the README.
        the whole 0.67 mV rms cell spread of the first cut.
      - serious
      - The reference and every mirror ratio stay fixed, and fast adds whole
-       legs through switches at their drains. The first cell, 15 ns after a
-       change, can still be 0.061 mV off, so the sequence samples no cell
-       within 35 ns of a change of range (31 ns are needed).
+       legs through switches at their drains. On the extracted core the first
+       cell, 15 ns after a change, can still be 0.35 mV off (ss_hot sample
+       4), and every cell from 31 ns on is within 0.034 mV, so the sequence
+       samples no cell within 35 ns of a change of range.
      - range_settle (rows range_settle, listed as unmet, and
        range_settle_held); the pedestal bench prints cell 0 against the line
        mean in both ranges.

@@ -19,20 +19,24 @@ import figures  # noqa: E402
 
 def main(folder, output):
     reads, samples, _, _, _ = figures.load(Path(folder) / "records.txt")
-    inputs = figures.series(samples, 16)
-    values = figures.series(reads, 16)
-    gain, _ = figures.line_error(values, inputs)
-    order = np.argsort(inputs)
+    inputs = figures.series(samples, 32)
+    values = figures.series(reads, 32)
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True, dpi=100)
-    top.plot(inputs[order], values[order], "o-", markersize=4)
+    for name, part in (("fast", slice(0, 16)), ("slow", slice(16, 32))):
+        gain, _ = figures.line_error(values[part], inputs[part])
+        order = np.argsort(inputs[part])
+        x = inputs[part][order]
+        label = f"{name} range, gain {gain:.4f}"
+        top.plot(x, values[part][order], "o-", markersize=4, label=label)
+        bottom.plot(x, 1000 * (values[part] + gain * inputs[part])[order], "o-", markersize=4, label=label)
     top.set_ylabel("read-back (V)")
     top.grid(True, alpha=0.3)
-    bottom.plot(inputs[order], 1000 * (values + gain * inputs)[order], "o-", markersize=4)
+    top.legend(fontsize=8)
     bottom.set_xlabel("sampled input, inp - inn (V)")
-    bottom.set_ylabel("error (mV)")
+    bottom.set_ylabel("error after gain fit (mV)")
     bottom.grid(True, alpha=0.3)
-    fig.suptitle(f"16 cells after the fast-range trim, gain {gain:.4f}", fontsize=10)
+    fig.suptitle("16 cells of each range after its trim", fontsize=10)
     fig.tight_layout()
     fig.savefig(output)
 

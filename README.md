@@ -33,59 +33,84 @@ testbench until the sampling DLL is added.
 
 ## Results
 
-All figures below come from one `signoff run signoff/bonsam.toml` of commit
-551f997 on a clean clone (8 cores, 40 minutes). The CI run of commit a424233
-(`.ci/run`, 42 minutes) gave the same table. Every analog block was simulated
-from its schematic netlist with estimated wire loads: no layout is drawn yet, so
-the rows that the specification holds on the extracted core are so far met on
-the schematic only. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold
-(1.7 V, -20 C) and ff_cold (1.9 V, -20 C), and mismatch rows take 8 fixed-seed
+All figures below come from the CI run of commit cee661f (`.ci/run` on a clean
+clone, eight cores). The core, that is the write buffer with its CMFB, the 16
+cells and the three bus pairs, is drawn in Magic and every bench that holds it
+simulates its extracted netlist. The readout amplifier, the trim DAC and the
+comparator are still simulated from their schematics with estimated wire
+loads, so a row that holds the whole line says "extracted core" for its
+source. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V,
+-20 C) and ff_cold (1.9 V, -20 C), and the mismatch rows take 8 fixed-seed
 samples at each corner.
 
 | row | limit | worst | where | best | source |
 |---|---|---|---|---|---|
-| fast-range bandwidth, input to tracked cell | at least 150 MHz | 235.1 MHz | ss_hot | 484.0 MHz | schematic |
-| stretch: fast-range bandwidth | at least 250 MHz | 235.1 MHz (missed) | ss_hot | 484.0 MHz | schematic |
-| slow-range bandwidth | at least 60 MHz | 168.8 MHz | ss_hot | 309.1 MHz | schematic |
-| slow-range write buffer current over fast | at most 40 % | 37.9 % | ff_cold | 37.6 % | schematic |
-| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.010 mV | ss_hot | 0.004 mV | schematic |
-| trim DAC range | at least 60 mV | 61.2 mV | ss_hot | 63.2 mV | schematic |
-| line pedestal after trim, each sample | at most 0.6 mV | 0.435 mV | ss_cold sample 2 | 0.028 mV | schematic |
-| line pedestal before trim (reported) | none | 10.0 mV | | 0.62 mV | schematic |
-| cell-to-cell spread after trim (reported) | none | 0.67 mV rms | | 0.086 mV rms | schematic |
-| output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 496 uV rms | ff_cold | 459 uV rms | schematic |
-| whole line, 16-level pattern, typical | at most 5 mV | 0.21 mV | tt | | schematic and logic |
-| whole line, 16-level pattern, every corner | at most 5 mV | 0.34 mV | ss_hot | 0.21 mV | schematic and logic |
-| power, fast range | at most 8 mW | 3.93 mW | tt | | schematic |
-| write buffer DM phase margin, worse range | at least 60 deg | 68.2 deg | ff_cold | 76.5 deg | schematic |
-| write buffer CM phase margin, worse range | at least 45 deg | 84.6 deg | ff_cold | 88.0 deg | schematic |
-| readout amplifier DM phase margin | at least 60 deg | 67.2 deg | ss_cold | 79.7 deg | schematic |
-| readout amplifier CM phase margin | at least 45 deg | 55.1 deg | ff_cold | 62.0 deg | schematic |
-| write buffer start-up, output CM error | at most 10 mV | 5.1 mV | ss_cold | 0.96 mV | schematic |
-| readout amplifier start-up, output CM error | at most 10 mV | 6.8 mV | ss_hot | 0.08 mV | schematic |
+| fast-range bandwidth, input to tracked cell | at least 150 MHz | 261.2 MHz | ss_hot | 631.3 MHz | extracted |
+| stretch: fast-range bandwidth | at least 250 MHz | 261.2 MHz (met) | ss_hot | 631.3 MHz | extracted |
+| slow-range bandwidth | at least 60 MHz | 191.7 MHz | ss_hot | 353.4 MHz | extracted |
+| slow-range write buffer current over fast | at most 40 % | 39.16 % | ff_cold | 38.85 % | extracted |
+| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.019 mV | ff_cold | 0.003 mV | extracted core |
+| trim DAC range | at least 60 mV | 61.19 mV | ss_hot | 62.76 mV | extracted core |
+| line pedestal after trim, each sample | at most 0.6 mV | 0.530 mV | ff_cold sample 7 | 0.016 mV | extracted core |
+| line pedestal before trim (reported) | none | 11.86 mV | | 0.67 mV | extracted core |
+| cell-to-cell spread after trim (reported) | none | 0.150 mV rms | | 0.067 mV rms | extracted core |
+| output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 412 uV rms | ff_cold | 395 uV rms | extracted core |
+| whole line, 16-level pattern, typical | at most 5 mV | 0.34 mV | tt | | extracted core and logic |
+| whole line, 16-level pattern, every corner | at most 5 mV | 1.22 mV | ss_hot | 0.27 mV | extracted core and logic |
+| power, fast range | at most 8 mW | 7.12 mW | tt | | extracted core |
+| write buffer DM phase margin, worse range | at least 60 deg | 75.8 deg | ff_cold | 80.5 deg | extracted |
+| write buffer CM phase margin, worse range | at least 45 deg | 62.0 deg | ff_cold | 65.4 deg | extracted |
+| readout amplifier DM phase margin | at least 60 deg | 67.5 deg | ss_cold | 82.7 deg | extracted core |
+| readout amplifier CM phase margin | at least 45 deg | 60.2 deg | ff_cold | 67.2 deg | extracted core |
+| write buffer start-up, output CM error | at most 10 mV | 5.0 mV | ff_cold | 0.68 mV | extracted |
+| readout amplifier start-up, output CM error | at most 10 mV | 5.7 mV | ss_hot | 0.04 mV | extracted core |
 | INL over 1 V, model | at most 0.5 % | not built yet | | | model |
 | model against transistors, pulse peak | at most 2 % | not built yet | | | model |
 | logic bench, reset test, OpenROAD flow | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | | |
 
-The project holds a few rows of its own on top of the specification:
+The project holds rows of its own on top of the specification. The write
+buffer rows are on the extracted core, the others on the line with the
+extracted core.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| comparator decision at 0.25 mV | at most 10 ns | 1.71 ns | ss_cold | schematic |
-| comparator offset, sigma of 8 samples | at most 5 mV | 2.15 mV | tt | schematic |
-| comparator offset left after the swap | at most 0.1 mV | 0.021 mV | tt sample 5 | schematic |
-| pedestal after trimming a 15 mV input offset | at most 0.6 mV | 0.14 mV | tt | schematic and logic |
-| pedestal of cells written fast and read slow | at most 0.6 mV | 0.14 mV | tt | schematic and logic |
-| half step over one code step | -0.6 to -0.4 | -0.50 | tt | schematic |
-| code step, held read against fresh read | at most 2 % | 0.35 % | ff_cold | schematic |
+| row | limit | worst | where |
+|---|---|---|---|
+| comparator decision at 0.25 mV | at most 10 ns | 1.71 ns | ss_cold |
+| comparator offset, sigma of 8 samples | at most 5 mV | 2.15 mV | tt |
+| comparator offset left after the swap | at most 0.1 mV | 0.021 mV | tt sample 5 |
+| pedestal after trimming a 16.8 mV input offset, zero just above the 95/96 carry | at most 0.6 mV | 0.39 mV | ss_hot |
+| pedestal of cells written fast and read slow | at most 0.6 mV | 0.095 mV | ss_cold |
+| half step over one code step | -0.6 to -0.4 | -0.485 | ss_hot |
+| code step, held read against fresh read | at most 2 % | 0.87 % | ss_hot |
+| trim range on 8 samples at tt and ss_hot | at least 60 mV | 60.57 mV | ss_hot sample 6 |
+| trim range on 8 samples at ff_cold | at most 64 mV | 63.63 mV | ff_cold sample 7 |
+| DNL at the major carries, 8 samples at tt and ff_cold | at most 0.1 LSB | 0.0993 LSB | ff_cold sample 1 |
+| folding branch over the full-scale sink | at least 1.3 | 2.35 | ff_cold |
+| fast-range loop gain from the write gain | at least 20 | 24.8 | ff_cold |
+| slow-range loop gain from the write gain | at least 12 | 12.7 | ff_cold |
+| write loop peaking, extracted | at most 0.28 dB | 0.151 dB | ff_cold |
+| first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.350 mV (missed) | ss_hot sample 4 |
+| cells 31 ns or more after a range change, against the last | at most 0.05 mV | 0.034 mV | ss_hot sample 4 |
+| core alone, fast-range bandwidth (signoff/core.toml) | at least 150 MHz | 261.2 MHz | ss_hot |
+| P against N wiring capacitance of each bus (signoff/core.toml) | at most 2 % | 0.86 % | read input bus |
 
-Rows not yet met or not yet built are listed in signoff/pending.
+signoff/core.toml also runs DRC (Magic and KLayout), LVS and extraction of
+the core, with zero errors and a match. Rows not yet met and parts not yet
+built are listed in signoff/pending, with the crossed corners of
+doc/crossed_corners.rst, which run outside CI.
 
 ![read-back of the 16-level pattern at tt](doc/line_readback.png)
 
-The plot shows the line bench at tt from the same run: the read-back of the 16
-cells against the input at each sampling instant, and the error after the gain
-fit (doc/line_readback.png, made by doc/plot_readback.py from that run's records).
+The plot shows the line bench at tt in the same CI run: the read-back of the
+16 cells of each range against the input at each sampling instant, and the
+error after the gain fit (doc/line_readback.png, made by doc/plot_readback.py
+from that run's records).
+
+![the drawn core](doc/core_layout.png)
+
+The core is 652 um by 142 um: the write buffer at the left end, then the 16
+cross-quads of capacitors in one row with their dummy ring, the switch strips
+above and below, and the buses along the strips (doc/core_layout.png, made by
+doc/plot_layout.py from the GDS that `make layout` writes).
 
 ## Building and testing
 
@@ -93,7 +118,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the trim logic for co-simulation, and runs the whole line at the typical corner, printing the read-back figures |
+| `make` | netlists the xschem leaves, compiles the trim logic for co-simulation, draws and extracts the core, and runs the whole line at the typical corner, printing the read-back figures |
 | `make test` | what CI runs: the build, pytest, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Python packages of requirements.txt, checks that the tools
@@ -108,9 +133,11 @@ the logic with one search pair (`TRIM_REPEATS=1`, and `repeats` in the decks),
 while the product default is four; doc/cpu_time.rst gives the reason.
 
 The project needs ngspice 45 with the Icarus shim of d_cosim, xschem, Icarus
-Verilog 13, Yosys, the SKY130 PDK in `$PDK_ROOT/sky130A`, Python 3 with numpy,
-scipy, matplotlib and pytest, and `signoff`, the sign-off tool that judges every
-row of the specification from the benches in signoff/bonsam.toml. Only a last
+Verilog 13, Verilator, Yosys, Magic, Netgen, KLayout, the SKY130 PDK in
+`$PDK_ROOT/sky130A`, Python 3 with numpy, scipy, matplotlib and pytest, and
+`signoff`, the sign-off tool that judges every row of the specification from
+the benches in signoff/bonsam.toml, and the drawn core's DRC, LVS, extraction
+and rows from signoff/core.toml. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, the rows and parts that are
 not met or not built yet.
@@ -120,11 +147,13 @@ not met or not built yet.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: bonsam_cell, bonsam_wbuf, bonsam_readamp, bonsam_trimdac, bonsam_comparator |
-| spice/ | bonsam_array and bonsam_line, written by hand above the leaves |
+| spice/ | bonsam_core (write buffer and 16 cells) and bonsam_line, written by hand above the leaves |
+| layout/ | bonsam_core.tcl, the Magic script that draws the core |
 | rtl/ | bonsam_trim, the trim logic |
 | tb/ | SystemVerilog testbenches and the co-simulated strobe sequencer |
-| benches/ | ngspice testbenches, the figure code of the line benches |
+| benches/ | ngspice testbenches and the figure code of the benches |
 | model/ | Python model |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet notes, design review, design failure notes |
-| tests/ | pytest for the model, the figure code and the trim arithmetic |
+| signoff/ | sign-off configurations (bonsam.toml for the line, core.toml for the drawn core), the locked limits and the pending list |
+| crossed/ | the crossed corners, run by `make crossed` outside CI |
+| doc/ | design review, crossed corners, CPU time, design failure notes, plots and their generators |
+| tests/ | pytest for the model, the figure code and the trim arithmetic; faults/ holds the planted faults |
