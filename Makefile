@@ -8,13 +8,25 @@ TRIM_REPEATS ?= 1
 SCHEDULES := $(addprefix build/cosim/,line.vec pedestal.vec readback.vec power.vec)
 TRIM_MODEL := build/cosim/trim.so
 
-.PHONY: all netlist cosim line layout crossed test clean
+.PHONY: all netlist symbols cosim line layout crossed datasheet test clean
 
 all: netlist cosim layout line
 
 netlist: $(NETLISTS)
 
 cosim: $(SCHEDULES) $(TRIM_MODEL)
+
+# committed, so that the leaves can be placed in a user's schematic
+SYMBOLS := $(LEAVES:%=xschem/%.sym)
+
+symbols: $(SYMBOLS)
+
+xschem/%.sym: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem
+	rm -f $@
+	cd xschem && xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $*.sch
+	sed -i 's/^template=\(.*\)$$/template=\1\ngenerated="by make symbols from $*.sch"/' $@
+	@test -s $@
 
 # xschem exits early without a user folder, and parallel runs need undo in memory
 build/xschem/%.spice: xschem/%.sch
@@ -63,6 +75,14 @@ CROSSED_BENCHES := write_ac write_stb write_dc range_settle read_stb trim_dac co
 
 crossed: netlist cosim layout
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/signoff/crossed
+
+# the datasheet and its plots from the sign-off records in build/, after make test
+RUN ?= sign-off run in build/
+
+datasheet:
+	python3 doc/datasheet.py "$(RUN)" build
+	python3 doc/plot_readback.py build/signoff/bonsam/spec/line/tt doc/line_readback.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/bonsam_core.gds doc/core_layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

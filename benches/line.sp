@@ -73,9 +73,9 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 * the xspice devices cut the truncation tolerance to 1 for the whole circuit;
-* 7 with a 4 ns step limit kept the mean of 16 pedestal reads within 10 uV,
-* and each read within 65 uV, of a run at 1e-4 with a 0.5 ns step (tt)
-set xtrtol=7
+* 10 with a 4 ns step limit kept the mean of 16 pedestal reads within 11 uV,
+* and each read within 62 uV, of a run at 1e-4 with a 0.5 ns step (tt sample 1)
+set xtrtol=10
 save v(vdd) v(pattern_start) v(slow_start) v(inp) v(inn) v(outp) v(outn) v(mark) v(busy) v(wr0)
 save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)
 save v(smp8) v(smp9) v(smp10) v(smp11) v(smp12) v(smp13) v(smp14) v(smp15)

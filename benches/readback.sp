@@ -46,9 +46,9 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 * the xspice devices cut the truncation tolerance to 1 for the whole circuit;
-* 7 with a 4 ns step limit kept the mean of 16 pedestal reads within 10 uV,
-* and each read within 65 uV, of a run at 1e-4 with a 0.5 ns step (tt)
-set xtrtol=7
+* 10 with a 4 ns step limit kept the mean of 16 pedestal reads within 11 uV,
+* and each read within 62 uV, of a run at 1e-4 with a 0.5 ns step (tt sample 1)
+set xtrtol=10
 save v(vdd) v(write_start) v(outp) v(outn) v(mark) v(busy) v(wr0) v(cclk) v(half)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 run

@@ -56,6 +56,7 @@ meas ac bw when rel=-3.0103
 if bw > 0
   let bw = bw/1e6
   set bw_fast = $&bw
+  wrdata response_fast.txt rel
 else
   echo "error: fast bandwidth not measured"
   quit 1
@@ -70,6 +71,7 @@ meas ac bw when rel=-3.0103
 if bw > 0
   let bw = bw/1e6
   set bw_slow = $&bw
+  wrdata response_slow.txt rel
 else
   echo "error: slow bandwidth not measured"
   quit 1

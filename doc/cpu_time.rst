@@ -118,18 +118,19 @@ Settings of the line transients
 -------------------------------
 
 The line, pedestal, readback and power decks run at reltol 1e-3 with KLU, a
-4 ns step limit and the truncation tolerance put back to 7 (`xtrtol`), which
-the d_source, bridges and d_cosim of these benches would lower to 1. Against a
-reference at reltol 1e-4, a 0.5 ns step limit and a truncation tolerance of 1,
-on one pedestal sample at tt, the mean of each range's 16 reads moved by under
-10 uV and no read by more than 65 uV where the codes were the same
+4 ns step limit and a truncation tolerance of 10 (`xtrtol`), which the
+d_source, bridges and d_cosim of these benches would otherwise lower to 1.
+Against a reference at reltol 1e-4, a 0.5 ns step limit and a truncation
+tolerance of 1, on pedestal tt sample 1, the mean of each range's 16 reads
+moved by at most 11 uV and no read by more than 62 uV, with the same codes
 (doc/failures/line_transient_cost.rst).
 
-Two more settings were tried on the pedestal run at tt and not taken. At
-reltol 2e-3 the run took 125 s in place of 154 s, but a calibration decision
-moved by 123 uV, a quarter of an LSB, and the last decision of a search went
-the other way. Gear integration took 188 s. Device bypass was rejected before,
-because single reads moved by up to 0.3 mV.
+Other settings were tried on the same run and not taken. At reltol 2e-3 a
+calibration decision moved by 123 uV, a quarter of an LSB, and the last
+decision of a search went the other way. A truncation tolerance of 12 with an
+8 ns step limit put a decision 31 mV off. Gear integration took 20 % more
+time. Device bypass was rejected before, because single reads moved by up to
+0.3 mV.
 
 The trim logic is built with one search pair (TRIM_REPEATS = 1) for the line
 benches, because their transients carry no device noise and every extra pair

@@ -21,3 +21,41 @@ and the first cut's sequence, a 4 ns limit lost the decaying error of the first
 cells after a change of range (1.4 mV on cell 0 at 15 ns in the reference run, 0.3
 mV with 4 ns). The sequence now samples no cell within 35 ns of a change of range,
 and range_settle, which has its own 0.5 ns step, holds that settling.
+
+With the core drawn and extracted, the same comparison was run again on
+pedestal tt sample 1, against a reference at reltol 1e-4, a 0.5 ns step limit
+and a truncation tolerance of 1 (hand runs of the sign-off deck, not kept).
+Every setting below gave the reference's six codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Transient iterations
+     - Mean of 16 reads, fast and slow, against the reference
+     - Largest read difference
+     - Largest decision difference
+   * - truncation tolerance 7, 4 ns
+     - 32046
+     - -31 and -26 uV
+     - 88 uV
+     - 73 uV
+   * - truncation tolerance 10, 4 ns
+     - 27994
+     - -3 and -11 uV
+     - 62 uV
+     - 51 uV
+   * - truncation tolerance 12, 4 ns
+     - 27240
+     - -19 and -26 uV
+     - 69 uV
+     - 72 uV
+   * - truncation tolerance 7, 8 ns
+     - 29190
+     - -21 and -7 uV
+     - 67 uV
+     - 78 uV
+
+The line-level decks now run with a truncation tolerance of 10. A tolerance
+of 12 with an 8 ns step limit went wrong in the fast range (a decision 31 mV
+off), and reltol 2e-3 moved a decision by 123 uV, so neither is used.

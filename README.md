@@ -120,6 +120,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 |---|---|
 | `make` | netlists the xschem leaves, compiles the trim logic for co-simulation, draws and extracts the core, and runs the whole line at the typical corner, printing the read-back figures |
 | `make test` | what CI runs: the build, pytest, then `signoff run` on every configuration in signoff/ |
+| `make datasheet RUN="..."` | after `make test`, writes doc/datasheet.rst and its plots from the sign-off records in build/, naming the run |
+| `make symbols` | writes the xschem symbol of each leaf from its schematic, for use in a schematic of one's own |
+| `make crossed` | the block testbenches at the crossed corners of doc/crossed_corners.rst, outside CI |
 
 `.ci/run` installs the Python packages of requirements.txt, checks that the tools
 are present and calls `make test`, then prints signoff/pending.
