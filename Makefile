@@ -21,11 +21,13 @@ SYMBOLS := $(LEAVES:%=xschem/%.sym)
 
 symbols: $(SYMBOLS)
 
+# make_symbol saves the schematic again, so it runs on a copy
 xschem/%.sym: xschem/%.sch
-	@mkdir -p $(HOME)/.xschem
-	rm -f $@
-	cd xschem && xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $*.sch
-	sed -i 's/^template=\(.*\)$$/template=\1\ngenerated="by make symbols from $*.sch"/' $@
+	@mkdir -p $(HOME)/.xschem build/symbols
+	rm -f build/symbols/$*.sym
+	cp $< build/symbols/
+	cd build/symbols && xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $*.sch
+	sed 's/^template=\(.*\)$$/template=\1\ngenerated="by make symbols from $*.sch"/' build/symbols/$*.sym > $@
 	@test -s $@
 
 # xschem exits early without a user folder, and parallel runs need undo in memory
