@@ -238,7 +238,7 @@ corners, and rows logic_bench and logic_reset hold its figures at tt.
      - 0
 
 The values are from ``signoff sim signoff/bonsam.toml logic --corner tt``,
-which took 7.6 s of CPU time. Without a carry step the largest residual is
+which took 6.6 to 7.6 s of user CPU time in two runs. Without a carry step the largest residual is
 0.700 LSB (codes group). The planted fault trim_rounding_dropped leaves the
 rounding term out of the mean. With it applied the bench counts 1117 failures
 at each repeat count, the largest residual is 1.300 LSB and row logic_bench
