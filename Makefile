@@ -8,7 +8,7 @@ TRIM_REPEATS ?= 1
 SCHEDULES := $(addprefix build/cosim/,line.vec pedestal.vec readback.vec power.vec)
 TRIM_MODEL := build/cosim/trim.so
 
-.PHONY: all netlist cosim line layout crossed test clean
+.PHONY: all netlist cosim line layout flow crossed test clean
 
 all: netlist cosim layout line
 
@@ -55,6 +55,10 @@ $(LAYOUT) &: layout/bonsam_core.tcl
 
 line: netlist cosim layout
 	signoff sim signoff/bonsam.toml line --corner tt
+
+# the trim logic through the stock OpenROAD flow, in build/flow; signoff runs it as bench flow
+flow:
+	python3 flow/run.py
 
 # block testbenches at corners that cross the specification's ranges beyond
 # the locked four; outside CI, results are kept in doc/crossed_corners.rst

@@ -83,12 +83,14 @@ module bonsam_trim #(parameter int REPEATS = 4) (
     end
   end
 
-  // range of the cells last written, held while they are read
-  always_latch begin
+  // Range of the cells last written, taken as each write strobe ends. The
+  // trim clock is idle while cells are written, so write clocks this
+  // register itself.
+  always_ff @(negedge write or negedge rst_n) begin
     if (!rst_n)
-      read_fast = 1'b0;
-    else if (write)
-      read_fast = fast;
+      read_fast <= 1'b0;
+    else
+      read_fast <= fast;
   end
 
   assign half = busy & ~search[0];
