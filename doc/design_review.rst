@@ -158,10 +158,10 @@ held.
      - Cells written in the fast range and read after fast dropped would get
        the slow-range code, off by the difference of the two codes.
      - serious
-     - The logic latches fast while cells are written and applies the code of
-       that range.
+     - The logic registers fast at the end of each write and applies the code
+       of that range.
      - readback writes four cells fast and reads them slow (row
-       range_switch); the trim arithmetic testbench checks the latch.
+       range_switch); the logic bench checks the range register.
 
 Review of the first cut and the core layout plan
 ------------------------------------------------

@@ -35,11 +35,11 @@ Ports
    * - fast
      - input
      - 1
-     - Bias range. It is taken at the start edge for the calibration, and by the read latch while write is high.
+     - Bias range. It is taken at the start edge for the calibration, and by the range register at the end of each write.
    * - write
      - input
      - 1
-     - High while a cell is written. The read latch follows fast while it is high.
+     - High while a cell is written. Its falling edge loads fast into the range register.
    * - cmp
      - input
      - 1
@@ -47,7 +47,7 @@ Ports
    * - code
      - output
      - 7
-     - DAC code. It is the trial code while busy, and otherwise the stored code of the range in the read latch.
+     - DAC code. It is the trial code while busy, and otherwise the stored code of the range in the range register.
    * - half
      - output
      - 1
@@ -98,7 +98,7 @@ Registers
    * - read_fast
      - 1
      - 0
-     - Read latch, transparent while write is high.
+     - Range register, loaded from fast at the falling edge of write.
 
 Sequence
 --------
@@ -116,8 +116,8 @@ for the range taken at start. The code of the other range is kept.
 
 In the line each decision is a fresh read of a cell, with the comparator
 clocked near the end of the read and the logic clocked one edge later. Cells
-are written during the reads, so the read latch follows fast, and the code
-that a read applies is that of the range in which its cell was written.
+are written during the reads, so the range register follows fast, and the
+code that a read applies is that of the range in which its cell was written.
 
 Testbench
 ---------
@@ -202,8 +202,8 @@ Every output bit of every copy is sampled 1 ns after each fall of rst_n and at
 each falling clock edge from the first reset on, for 300 cycles after its
 release and the cycles of a second reset. The cycles hold three calibrations,
 and the second reset falls in the middle of the second calibration. Writes
-start only after the first calibration, so that a read latch left unreset
-would show as an unknown code.
+start only after the first calibration, so that a range register left
+unreset would show as an unknown code.
 
 Command bench
 -------------

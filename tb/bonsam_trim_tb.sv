@@ -308,7 +308,7 @@ module bonsam_trim_tb #(parameter int REPEATS = 4);
     fast = 1'b0;
     write = 1'b1;
     #2 fast = 1'b1;
-    #1 check("follows_while_writing", fast_code, code);
+    #1 check("held_while_writing", slow_code, code);
     #1 write = 1'b0;
     #1 fast = 1'b0;
     @(negedge clk);

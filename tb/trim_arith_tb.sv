@@ -247,9 +247,12 @@ module trim_arith_tb;
       fail("read_range_fast", fast_code, one.code);
     one.write = 1'b1;
     @(negedge clk);
+    if (one.code !== fast_code[6:0])
+      fail("read_range_writing", fast_code, one.code);
+    one.write = 1'b0;
+    @(negedge clk);
     if (one.code !== slow_code[6:0])
       fail("read_range_slow", slow_code, one.code);
-    one.write = 1'b0;
     one.fast = 1'b1;
     repeat (2) @(negedge clk);
     if (one.code !== slow_code[6:0])
