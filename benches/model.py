@@ -1,0 +1,301 @@
+"""Model bench: block runs of the line fit the model, which then predicts the
+reads of an equivalent-time pulse that the whole line writes and reads.
+
+Run by signoff as a command bench, once a corner. Decks are written and run in
+$SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST included.
+"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import line  # noqa: E402
+import spice  # noqa: E402
+
+NS = 1e-9
+EDGE = 0.15
+
+# write and read slots of the line testbenches, in ns
+TRACK = 15.0
+WRITE_LAG = 0.3
+WRITE_SLOT = 16.0
+RESET = 15.0
+STROBE_GAP = 1.0
+SETTLE = 60.0
+READ_SLOT = 80.0
+READ_HOLD = 79.5
+
+# block run: cell 0 written at each level and read 20 ns later, then level 0
+# read at code 65, then a ramp
+LEVELS = (0.0, -0.5, -0.25, 0.25, 0.5)
+BLOCK_SLOT = 100.0
+READ_DELAY = 20.0
+RAMP = (-0.45, 0.45, 3.0, 18.0)
+INPUT_LEAD = 3.0
+
+# equivalent-time pulse: repeated every 17 ns against cells strobed every 16 ns
+PULSE_PERIOD = 17.0
+PULSE_LOW = -0.4
+PULSE_HIGH = 0.4
+PULSE_SHAPE = ((0.0, 0.0), (3.0, 1.0), (4.0, 1.0), (10.0, 0.0))
+FIRST_PHASE = 14.6
+FIRST_WRITE = 40.0
+CELLS = 16
+READS_AFTER = 20.0
+
+FIT_LIMIT_HZ = 4e9
+FIT_TOLERANCE_DB = 0.05
+
+
+def strobe(events, initial, high):
+    """PWL text of a logic line: events are (time in ns, level 0 or 1)."""
+    points = [(0.0, initial * high)]
+    level = initial
+    for time, new in sorted(events):
+        points.append((time, level * high))
+        points.append((time + EDGE, new * high))
+        level = new
+    return " ".join(f"{time:.4f}n {value:.6g}" for time, value in points)
+
+
+def pwl(points):
+    return " ".join(f"{time:.4f}n {value:.6g}" for time, value in points)
+
+
+def write_events(start):
+    return [(start, 1), (start + TRACK + WRITE_LAG, 0)], [(start, 1), (start + TRACK, 0)]
+
+
+def read_events(start):
+    """rrst and rd events of a read slot; the value is taken SETTLE after the strobe."""
+    strobe_at = start + RESET + STROBE_GAP
+    return ([(start + RESET, 0), (start + READ_SLOT, 1)],
+            [(strobe_at, 1), (start + READ_HOLD, 0)], strobe_at + SETTLE)
+
+
+def block_schedule():
+    """Input points, strobe events and the instants the bench reads, all in ns.
+
+    Slots: the levels at code 64, level 0 at code 65, then the ramp.
+    """
+    write, sample, read, reset = [], [], [], []
+    inputs = [(0.0, LEVELS[0])]
+    tracked, taken = [], []
+    slots = len(LEVELS) + 2
+    for slot in range(slots):
+        start = slot * BLOCK_SLOT
+        level = LEVELS[slot] if slot < len(LEVELS) else 0.0
+        if slot == slots - 1:
+            low, high, begin, end = RAMP
+            inputs += [(start - INPUT_LEAD, inputs[-1][1]), (start - INPUT_LEAD + 1, low),
+                       (start + begin, low), (start + end, high), (start + end + 1, 0.0)]
+        elif slot > 0:
+            inputs += [(start - INPUT_LEAD, inputs[-1][1]), (start - INPUT_LEAD + 1, level)]
+        if slot > 0:
+            write.append((start, 1))
+            sample.append((start, 1))
+        sample.append((start + TRACK, 0))
+        write.append((start + TRACK + WRITE_LAG, 0))
+        tracked.append(start + TRACK - 0.1)
+        resets, reads, at = read_events(start + READ_DELAY)
+        reset += resets
+        read += reads
+        taken.append(at)
+    code_slot = len(LEVELS) * BLOCK_SLOT
+    code = [(code_slot - INPUT_LEAD, 1), (code_slot + BLOCK_SLOT - INPUT_LEAD, 0)]
+    ramp_start = (slots - 1) * BLOCK_SLOT
+    return {"inputs": inputs, "write": write, "sample": sample, "read": read, "reset": reset,
+            "code": code, "tracked": tracked, "taken": taken,
+            "ramp_strobe": ramp_start + TRACK, "stop": slots * BLOCK_SLOT}
+
+
+def pulse_schedule():
+    start = FIRST_WRITE + TRACK - FIRST_PHASE
+    inputs = [(0.0, PULSE_LOW)]
+    for index in range(CELLS):
+        begin = start + PULSE_PERIOD * index
+        inputs += [(begin + time, PULSE_LOW + share * (PULSE_HIGH - PULSE_LOW)) for time, share in PULSE_SHAPE]
+    writes = [FIRST_WRITE + WRITE_SLOT * index for index in range(CELLS)]
+    first_read = writes[-1] + WRITE_SLOT + READS_AFTER
+    reads = [first_read + READ_SLOT * index for index in range(CELLS)]
+    stop = reads[-1] + READ_SLOT
+    inputs.append((stop, PULSE_LOW))
+    return {"inputs": inputs, "writes": writes, "reads": reads, "stop": stop,
+            "strobes": [time + TRACK for time in writes]}
+
+
+def block_stimulus(schedule, supply):
+    return "\n".join([
+        f"vdiff diff 0 dc 0 ac 1 pwl({pwl(schedule['inputs'])})",
+        f"vwr0 wr0_source 0 pwl({strobe(schedule['write'], 1, supply)})",
+        f"vsmp0 smp0_source 0 pwl({strobe(schedule['sample'], 1, supply)})",
+        f"vrd0 rd0_source 0 pwl({strobe(schedule['read'], 0, supply)})",
+        f"vrrst rrst_source 0 pwl({strobe(schedule['reset'], 1, supply)})",
+        f"vcode0 code0_source 0 pwl({strobe(schedule['code'], 0, supply)})",
+    ])
+
+
+def pulse_stimulus(schedule, supply):
+    lines = [f"vdiff diff 0 pwl({pwl(schedule['inputs'])})"]
+    resets, reads = [], []
+    for index, (write, read) in enumerate(zip(schedule["writes"], schedule["reads"])):
+        writes, samples = write_events(write)
+        reset, strobes, _ = read_events(read)
+        resets += reset
+        lines.append(f"vwr{index} wr{index}_source 0 pwl({strobe(writes, 0, supply)})")
+        lines.append(f"vsmp{index} smp{index}_source 0 pwl({strobe(samples, 0, supply)})")
+        lines.append(f"vrd{index} rd{index}_source 0 pwl({strobe(strobes, 0, supply)})")
+        for name in ("wr", "smp", "rd"):
+            lines.append(f"r{name}{index} {name}{index}_source {name}{index} 200")
+    lines.append(f"vrrst rrst_source 0 pwl({strobe(resets, 1, supply)})")
+    lines.append("rrrst rrst_source rrst 200")
+    return "\n".join(lines)
+
+
+def probes(netlist):
+    """Cell 0 plate nets as the line sees them: flattened in an extracted core."""
+    text = Path(netlist).read_text()
+    if re.search(r"\bx0_ap\b", text):
+        return {"@AP@": "xline.xcore.x0_ap", "@BP@": "xline.xcore.x0_bp",
+                "@AN@": "xline.xcore.x0_an", "@BN@": "xline.xcore.x0_bn"}
+    return {"@AP@": "xline.xcore.x0.ap", "@BP@": "xline.xcore.x0.bp",
+            "@AN@": "xline.xcore.x0.an", "@BN@": "xline.xcore.x0.bn"}
+
+
+def deck(template, header, netlist, stimulus, replace):
+    title, _, body = Path(template).read_text().partition("\n")
+    includes = "\n".join(f".include {Path(path).resolve()}" for path in
+                         (header, netlist, ROOT / "spice/bonsam_line.spice", ROOT / "benches/line_bias.spice"))
+    body = body.replace("*@includes", includes).replace("*@stimulus", stimulus)
+    for key, value in replace.items():
+        body = body.replace(key, value)
+    if re.search(r"@[A-Z]+@|\*@", body):
+        raise ValueError(f"{template}: a placeholder is left")
+    return f"{title}\n{body}"
+
+
+def simulate(path):
+    """Run one deck in its folder; any error voids it. Returns its CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = path.with_suffix(".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = [text_line for text_line in text.splitlines() if re.match(r"\s*(error|fatal)", text_line, re.I)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{path.name} failed (exit {result.returncode}): {errors[:3]}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def fit_blocks(folder, schedule):
+    """Model parameters from the block run."""
+    parameters = {}
+    transfers, curves = {}, {}
+    for name in ("fast", "slow"):
+        dc = spice.read_vectors(folder / f"dc_{name}.txt", ["cell"], least_rows=21)
+        curves[name] = line.Curve(dc["scale"], dc["cell"])
+        ac = spice.read_vectors(folder / f"ac_{name}.txt", ["cell"], complex_data=True, least_rows=40)
+        keep = ac["scale"] <= FIT_LIMIT_HZ
+        transfer, magnitude = line.fit_response(ac["scale"][keep], ac["cell"][keep], FIT_TOLERANCE_DB)
+        transfers[name] = transfer
+        gain = curves[name].slope(0.0)
+        parameters[f"gain_{name}"] = gain
+        parameters[f"loop_gain_{name}"] = line.loop_gain(gain)
+        parameters[f"bw_{name}_mhz"] = transfer.bandwidth() / 1e6
+        parameters[f"peaking_{name}_db"] = transfer.peaking_db()
+        parameters[f"fit_err_{name}_db"] = magnitude
+        parameters[f"fit_poles_{name}"] = len(transfer.denominator) - 1
+
+    tran = spice.read_vectors(folder / "tran.txt", ["cell", "out"], least_rows=100)
+    at = lambda vector, time: float(np.interp(time * NS, tran["scale"], tran[vector]))
+    cells = np.array([at("cell", time) for time in schedule["tracked"]])
+    reads = np.array([at("out", time) for time in schedule["taken"]])
+    count = len(LEVELS)
+    read, residual = line.fit_read(cells[:count], reads[:count])
+    parameters["read_gain"] = float(np.polyval(np.polyder(read), 0.0))
+    parameters["read_offset_mv"] = 1000 * float(np.polyval(read, 0.0))
+    parameters["read_fit_mv"] = 1000 * residual
+    parameters["lsb_mv"] = 1000 * float(reads[count] - np.polyval(read, cells[count]))
+    if not parameters["lsb_mv"] > 0:
+        raise ValueError(f"code 65 against code 64 moves the read by {parameters['lsb_mv']:.3f} mV")
+
+    ramp_read = reads[count + 1]
+    times = np.array([time for time, _ in schedule["inputs"]]) * NS
+    values = np.array([value for _, value in schedule["inputs"]])
+    delay = line.aperture(transfers["fast"], curves["fast"], read, times, values,
+                          schedule["ramp_strobe"] * NS, ramp_read)
+    parameters["aperture_ps"] = delay * 1e12
+    return parameters, transfers, curves, read, delay
+
+
+def line_inl(curves, read):
+    """INL of each range through the write transfer and the read polynomial."""
+    return {name: line.inl_pct(lambda value, curve=curve: np.polyval(read, curve(value)))
+            for name, curve in curves.items()}
+
+
+def compare(folder, schedule, transfer, curve, read, delay):
+    pulse = spice.read_vectors(folder / "pulse.txt", ["out"], least_rows=100)
+    reads = np.array([np.interp((time + RESET + STROBE_GAP + SETTLE) * NS, pulse["scale"], pulse["out"])
+                      for time in schedule["reads"]])
+    times = np.array([time for time, _ in schedule["inputs"]]) * NS
+    values = np.array([value for _, value in schedule["inputs"]])
+    strobes = np.array(schedule["strobes"]) * NS
+    keep = times <= strobes.max() + 20 * NS
+    predicted = line.predict_reads(transfer, curve, read, delay, times[keep], values[keep], strobes)
+    baseline = float(np.polyval(read, curve(PULSE_LOW)))
+    amplitude = float(np.polyval(read, curve(PULSE_HIGH))) - baseline
+    figures = {
+        "peak_err_pct": line.peak_error_pct(reads, predicted, baseline),
+        "pulse_rms_err_pct": 100 * float(np.sqrt(np.mean((reads - predicted) ** 2))) / abs(amplitude),
+        "pulse_max_err_pct": 100 * float(np.max(np.abs(reads - predicted))) / abs(amplitude),
+    }
+    return figures, reads, predicted
+
+
+def main():
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        sys.exit(f"{missing} is not set")
+    replace = probes(netlist)
+
+    blocks = block_schedule()
+    pulse = pulse_schedule()
+    blocks_deck = folder / "model_blocks.sp"
+    pulse_deck = folder / "model_pulse.sp"
+    blocks_deck.write_text(deck(ROOT / "benches/model_blocks.sp", header, netlist,
+                                block_stimulus(blocks, supply), {**replace, "@STOP@": f"{blocks['stop']}n"}))
+    pulse_deck.write_text(deck(ROOT / "benches/model_pulse.sp", header, netlist,
+                               pulse_stimulus(pulse, supply), {"@STOP@": f"{pulse['stop']}n"}))
+    cpu = {"blocks_cpu_s": simulate(blocks_deck), "pulse_cpu_s": simulate(pulse_deck)}
+
+    parameters, transfers, curves, read, delay = fit_blocks(folder, blocks)
+    inl = line_inl(curves, read)
+    figures, reads, predicted = compare(folder, pulse, transfers["fast"], curves["fast"], read, delay)
+    with open(folder / "records.txt", "w") as records:
+        for index, (value, model) in enumerate(zip(reads, predicted)):
+            records.write(f"cell {index} phase {FIRST_PHASE - index:.1f} read {value:.6f} model {model:.6f}\n")
+
+    results = {"inl_pct": max(inl.values()), "inl_fast_pct": inl["fast"], "inl_slow_pct": inl["slow"],
+               **figures, **parameters, **cpu}
+    for name, value in results.items():
+        if not math.isfinite(value):
+            sys.exit(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
