@@ -140,5 +140,9 @@ the output as charge on the cell capacitor, :math:`v_r^2 = 2kTC_b/C_s^2`.
 CPU time
 --------
 
-The bench runs two ngspice decks in turn. At tt the block run took 22 CPU
-seconds and the pulse run 47, with about 5 s for the fits and the prediction.
+The bench runs its two ngspice decks in turn and prints the CPU seconds of
+each as ``blocks_cpu_s`` and ``pulse_cpu_s``. The whole command took 73 CPU
+seconds at tt. With other jobs on the machine the two runs took 84 and 37 s at
+ss_hot, 87 and 36 s at ss_cold, and 143 and 52 s at ff_cold. The DC sweeps of
+the block run take most of its time at these corners, where many points fall
+back to gmin stepping.
