@@ -143,6 +143,7 @@ CPU time
 The bench runs its two ngspice decks in turn and prints the CPU seconds of
 each as ``blocks_cpu_s`` and ``pulse_cpu_s``. The whole command took 73 CPU
 seconds at tt. With other jobs on the machine the two runs took 84 and 37 s at
-ss_hot, 87 and 36 s at ss_cold, and 143 and 52 s at ff_cold. The DC sweeps of
-the block run take most of its time at these corners, where many points fall
-back to gmin stepping.
+ss_hot, 87 and 36 s at ss_cold, and 143 and 52 s at ff_cold. The block run was not
+timed analysis by analysis. Its transient is shorter than the pulse run, so
+most of its time is taken to be in the DC sweeps and operating points, where
+ngspice started dynamic gmin stepping 45 times at ff_cold.
