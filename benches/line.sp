@@ -6,7 +6,7 @@ BONSAM line: trim of both ranges, then a 16-level pattern written in scrambled o
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
 .param repeats=1
 .param range_settle=20n
-.param calibration={range_settle + 16n + 14*repeats*80n + 3n}
+.param calibration={range_settle + 16n + 14*repeats*80n + 14n}
 .param tp={100n + 2*(calibration + 20n) + range_settle}
 .param ts={tp + 256n + 20n + 16*80n + range_settle}
 .model sequence d_source(input_file="$ROOT/build/cosim/line.vec")

@@ -6,7 +6,7 @@ BONSAM line pedestal before and after the trim, in both ranges
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
 .param repeats=1
 .param range_settle=20n
-.param calibration={range_settle + 16n + 14*repeats*80n + 3n}
+.param calibration={range_settle + 16n + 14*repeats*80n + 14n}
 .model sequence d_source(input_file="$ROOT/build/cosim/pedestal.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast

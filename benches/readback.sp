@@ -6,7 +6,7 @@ BONSAM line read-back settling, first read after an idle and a 1 V step between 
 * search pairs of a calibration, as built into build/cosim (TRIM_REPEATS)
 .param repeats=1
 .param range_settle=20n
-.param tw={150n + range_settle + 16n + 14*repeats*80n + 3n}
+.param tw={150n + range_settle + 16n + 14*repeats*80n + 14n}
 .model sequence d_source(input_file="$ROOT/build/cosim/readback.vec")
 
 xline vdd 0 inp inn outp outn vcm ibw ibr ibt fast

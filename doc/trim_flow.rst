@@ -68,9 +68,12 @@ Port budgets
    * - Port
      - Clock
      - Budget
-   * - start, fast, rst_n
+   * - start, fast
      - clk
-     - settle 16 ns (20 % of the period) after the edge
+     - settle 10 ns before the next edge
+   * - rst_n
+     - clk
+     - settles 16 ns (20 % of the period) after the edge
    * - cmp
      - clk
      - settles 10 ns before the next edge
@@ -161,7 +164,7 @@ Timing of the line testbenches
 ------------------------------
 
 At the slow corner cmp reaches the stored code 9.0 ns after it settles, which
-leaves 1.35 ns of its 10 ns budget. The line testbenches clock the comparator only 3 ns before the
-trim clock, and set start and fast 1 ns before it. They pass because the
-co-simulated logic has no delay, but the routed logic would miss these
-budgets. This stands as an open item in signoff/pending.
+leaves 1.35 ns of its 10 ns budget. The line testbenches clock the comparator
+14 ns before the trim clock, so a decision within 4 ns leaves cmp its 10 ns,
+and they set start and fast 10 ns before the first trim clock of a
+calibration (tb/bonsam_sequencer.sv).

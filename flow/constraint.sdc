@@ -16,9 +16,11 @@ set_clock_groups -asynchronous -group clk -group write
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# trim clock ports
+# trim clock ports; the line sets start and fast 10 ns ahead of the first
+# trim clock of a calibration
 set port_delay [expr {0.2 * $period}]
-set_input_delay -clock clk $port_delay [get_ports {start fast rst_n}]
+set_input_delay -clock clk [expr {$period - 10.0}] [get_ports {start fast}]
+set_input_delay -clock clk $port_delay [get_ports rst_n]
 set_output_delay -clock clk $port_delay [all_outputs]
 
 # cmp must settle 10 ns before the clock edge, so cclk must lead the edge by

@@ -26,7 +26,11 @@ module bonsam_sequencer #(
   localparam real LONG_READ = 400.0;
   localparam real RANGE_SETTLE = 20.0;
   localparam real LEAD_IN = 16.0;
-  localparam real CALIBRATION = RANGE_SETTLE + LEAD_IN + 14 * REPEATS * READ_SLOT + 3.0;
+  localparam real TRIM_LAG = 14.0;
+  localparam real START_LEAD = 10.0;
+  // the last trim clock falls TRIM_LAG + 1 ns after the last decision's comparator clock
+  localparam real CALIBRATION = RANGE_SETTLE + LEAD_IN + 14 * REPEATS * READ_SLOT
+      + RESET + STROBE_GAP + SETTLE + TRIM_LAG + 1.0 - READ_SLOT + 3.0;
 
   logic [15:0] wr, smp, rd;
   logic rrst, cclk, fast, mark, tclk, rst_n, start, write;
@@ -79,9 +83,23 @@ module bonsam_sequencer #(
     write = 1'b0;
   endtask
 
+  // The logic takes a decision TRIM_LAG after the comparator clock, in the
+  // reset of the next read, because the path from cmp to the stored trial
+  // needs up to 9 ns at the slow corner of the routed logic.
+  task automatic trim_clock();
+    fork
+      begin
+        #(TRIM_LAG);
+        tclk = 1'b1;
+        #1.0;
+        tclk = 1'b0;
+      end
+    join_none
+  endtask
+
   // one read: reset, strobe, value taken SETTLE after the strobe; a trim
-  // decision also clocks the comparator there and the logic takes it one
-  // edge later, while a plain read leaves the comparator idle as in use
+  // decision also clocks the comparator there, while a plain read leaves the
+  // comparator idle as in use
   task automatic read_cell(input int index, input bit measured, input bit decision);
     rrst = 1'b1;
     #(RESET);
@@ -91,14 +109,14 @@ module bonsam_sequencer #(
     #(SETTLE);
     cclk = decision;
     mark = measured;
+    if (decision)
+      trim_clock();
     #(DECIDE);
     cclk = 1'b0;
     mark = 1'b0;
-    tclk = decision;
     #(TAIL / 2);
     rd[index] = 1'b0;
     #(TAIL / 2);
-    tclk = 1'b0;
     rrst = 1'b1;
   endtask
 
@@ -139,10 +157,10 @@ module bonsam_sequencer #(
   task automatic calibrate(input bit range);
     fast = range;
     start = 1'b1;
-    #1.0 tclk = 1'b1;
+    #(START_LEAD) tclk = 1'b1;
     #1.0 tclk = 1'b0;
     start = 1'b0;
-    #(RANGE_SETTLE - 1.0);
+    #(RANGE_SETTLE - START_LEAD - 1.0);
     write_cell(0);
     #(LEAD_IN - TRACK - WRITE_LAG);
     for (int decision = 0; decision < 14 * REPEATS; decision++)

@@ -31,6 +31,9 @@ testbench until the sampling DLL is added.
                             swap, cclk --> StrongARM latch --> cmp --> trim logic
 ```
 
+The datasheet, doc/datasheet.rst, gives the pins, the timing and the
+electrical characteristics of the line with Min, Typ and Max over the corners.
+
 ## Results
 
 All figures below come from the CI run of commit cee661f (`.ci/run` on a clean
@@ -156,6 +159,7 @@ not met or not built yet.
 | tb/ | SystemVerilog testbenches and the co-simulated strobe sequencer |
 | benches/ | ngspice testbenches and the figure code of the benches |
 | model/ | Python model |
+| flow/ | the stock OpenROAD flow configuration of the trim logic and its script |
 | signoff/ | sign-off configurations (bonsam.toml for the line, core.toml for the drawn core), the locked limits and the pending list |
 | crossed/ | the crossed corners, run by `make crossed` outside CI |
 | doc/ | design review, crossed corners, CPU time, design failure notes, plots and their generators |
