@@ -59,3 +59,32 @@ Every setting below gave the reference's six codes.
 The line-level decks now run with a truncation tolerance of 10. A tolerance
 of 12 with an 8 ns step limit went wrong in the fast range (a decision 31 mV
 off), and reltol 2e-3 moved a decision by 123 uV, so neither is used.
+
+The line bench at tt, with the trim clock 14 ns after the comparator clock,
+was compared in the same way (hand runs of the sign-off deck, not kept). The
+codes were the same in all three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Error after the gain fit, fast and slow
+     - Gain, fast and slow
+     - Largest read difference from the reference
+   * - reference (reltol 1e-4, 0.5 ns, tolerance 1)
+     - 0.183 and 0.477 mV
+     - 0.95415 and 0.92272
+     -
+   * - truncation tolerance 10, 4 ns
+     - 0.163 and 0.538 mV
+     - 0.95354 and 0.92216
+     - 0.66 mV
+   * - truncation tolerance 7, 4 ns
+     - 0.164 and 0.860 mV
+     - 0.95364 and 0.92238
+     - 0.68 mV
+
+Reads of about 0.47 V move by up to 0.7 mV with either setting, because
+reltol 1e-3 holds each node only to about 1 mV. The error rows of the line
+bench, at most 5 mV, keep their margin, and the pedestal reads, which sit
+near zero, are not affected in this way.
