@@ -8,7 +8,7 @@ TRIM_REPEATS ?= 1
 SCHEDULES := $(addprefix build/cosim/,line.vec pedestal.vec readback.vec power.vec)
 TRIM_MODEL := build/cosim/trim.so
 
-.PHONY: all netlist symbols cosim line layout flow crossed datasheet test clean
+.PHONY: all netlist symbols cosim line layout flow crossed datasheet model-records test clean
 
 all: netlist cosim layout line
 
@@ -89,6 +89,10 @@ datasheet:
 	python3 doc/datasheet.py "$(RUN)" build
 	python3 doc/plot_readback.py build/signoff/bonsam/spec/line/tt doc/line_readback.png
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/bonsam_core.gds doc/core_layout.png
+
+# records too long for CI, from the model and noise benches of a sign-off run in build/
+model-records:
+	python3 doc/model_records.py "$(RUN)" build/signoff/bonsam/spec doc/model_records.rst
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

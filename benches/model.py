@@ -1,8 +1,5 @@
-"""Model bench: block runs of the line fit the model, which then predicts the
-reads of an equivalent-time pulse that the whole line writes and reads.
-
-Run by signoff as a command bench, once a corner. Decks are written and run in
-$SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST included.
+"""Model bench: one ngspice run of the line fits the model and then writes and
+reads an equivalent-time pulse, which the model predicts.
 """
 
 import math
@@ -33,13 +30,23 @@ SETTLE = 60.0
 READ_SLOT = 80.0
 READ_HOLD = 79.5
 
-# block run: cell 0 written at each level and read 20 ns later, then level 0
-# read at code 65, then a ramp
+# dc transfer: cell 0 tracks a triangle in the slow range, then in the fast
+# range; each level is read on the rising and the falling leg
+TRIANGLE_PEAK = 0.6
+TRIANGLE_LEAD = 20.0
+TRIANGLE_LEG = 170.0
+RANGE_SETTLE = 60.0
+TRANSFER_LEVELS = np.linspace(-0.5, 0.5, 21)
+
+# cell 0 written at each level and read 20 ns later, then written on a ramp,
+# read, and read again after code 64 steps to 65
 LEVELS = (0.0, -0.5, -0.25, 0.25, 0.5)
 BLOCK_SLOT = 100.0
 READ_DELAY = 20.0
 RAMP = (-0.45, 0.45, 3.0, 18.0)
 INPUT_LEAD = 3.0
+CODE_LAG = 2.0
+RAMP_SLOT = 170.0
 
 # equivalent-time pulse: repeated every 17 ns against cells strobed every 16 ns
 PULSE_PERIOD = 17.0
@@ -70,60 +77,93 @@ def pwl(points):
     return " ".join(f"{time:.4f}n {value:.6g}" for time, value in points)
 
 
+def segment(points, begin):
+    """The PWL points from begin on, led by the value at begin."""
+    times = np.array([time for time, _ in points])
+    values = np.array([value for _, value in points])
+    later = times > begin
+    return (np.concatenate([[begin], times[later]]) * NS,
+            np.concatenate([[np.interp(begin, times, values)], values[later]]))
+
+
 def write_events(start):
     return [(start, 1), (start + TRACK + WRITE_LAG, 0)], [(start, 1), (start + TRACK, 0)]
 
 
-def read_events(start):
+def read_events(start, hold=READ_HOLD, slot=READ_SLOT):
     """rrst and rd events of a read slot; the value is taken SETTLE after the strobe."""
     strobe_at = start + RESET + STROBE_GAP
-    return ([(start + RESET, 0), (start + READ_SLOT, 1)],
-            [(strobe_at, 1), (start + READ_HOLD, 0)], strobe_at + SETTLE)
+    return ([(start + RESET, 0), (start + slot, 1)],
+            [(strobe_at, 1), (start + hold, 0)], strobe_at + SETTLE)
+
+
+def triangles():
+    """Input points and fast edge of the two triangles, and the instants at
+    which each range's rising and falling legs cross the transfer levels."""
+    inputs = [(0.0, 0.0)]
+    crossings = {}
+    start = TRIANGLE_LEAD
+    for name in ("slow", "fast"):
+        peak = start + TRIANGLE_LEG
+        end = peak + TRIANGLE_LEG
+        inputs += [(start, -TRIANGLE_PEAK), (peak, TRIANGLE_PEAK), (end, -TRIANGLE_PEAK)]
+        share = (TRANSFER_LEVELS + TRIANGLE_PEAK) / (2 * TRIANGLE_PEAK)
+        crossings[name] = (start + share * TRIANGLE_LEG, end - share * TRIANGLE_LEG)
+        if name == "slow":
+            fast_at = end
+            start = end + RANGE_SETTLE
+    return inputs, fast_at, crossings, end
 
 
 def block_schedule():
     """Input points, strobe events and the instants the bench reads, all in ns.
 
-    Slots: the levels at code 64, level 0 at code 65, then the ramp.
+    The triangles, then slots for the levels and the ramp, and then the
+    equivalent-time pulse of pulse_schedule.
     """
+    inputs, fast_at, crossings, origin = triangles()
+    origin += INPUT_LEAD + 2.0
     write, sample, read, reset = [], [], [], []
-    inputs = [(0.0, LEVELS[0])]
     tracked, taken = [], []
-    slots = len(LEVELS) + 2
+    slots = len(LEVELS) + 1
     for slot in range(slots):
-        start = slot * BLOCK_SLOT
-        level = LEVELS[slot] if slot < len(LEVELS) else 0.0
+        start = origin + slot * BLOCK_SLOT
         if slot == slots - 1:
             low, high, begin, end = RAMP
             inputs += [(start - INPUT_LEAD, inputs[-1][1]), (start - INPUT_LEAD + 1, low),
-                       (start + begin, low), (start + end, high), (start + end + 1, 0.0)]
-        elif slot > 0:
-            inputs += [(start - INPUT_LEAD, inputs[-1][1]), (start - INPUT_LEAD + 1, level)]
+                       (start + begin, low), (start + end, high), (start + end + 1, PULSE_LOW)]
+        else:
+            inputs += [(start - INPUT_LEAD, inputs[-1][1]), (start - INPUT_LEAD + 1, LEVELS[slot])]
         if slot > 0:
             write.append((start, 1))
             sample.append((start, 1))
         sample.append((start + TRACK, 0))
         write.append((start + TRACK + WRITE_LAG, 0))
         tracked.append(start + TRACK - 0.1)
-        resets, reads, at = read_events(start + READ_DELAY)
+        if slot == slots - 1:
+            slot_length = RAMP_SLOT - READ_DELAY
+            resets, reads, at = read_events(start + READ_DELAY, slot_length - 0.5, slot_length)
+            code = [(at + CODE_LAG, 1), (start + RAMP_SLOT, 0)]
+            taken += [at, at + CODE_LAG + SETTLE]
+        else:
+            resets, reads, at = read_events(start + READ_DELAY)
+            taken.append(at)
         reset += resets
         read += reads
-        taken.append(at)
-    code_slot = len(LEVELS) * BLOCK_SLOT
-    code = [(code_slot - INPUT_LEAD, 1), (code_slot + BLOCK_SLOT - INPUT_LEAD, 0)]
-    ramp_start = (slots - 1) * BLOCK_SLOT
+    ramp_start = origin + (slots - 1) * BLOCK_SLOT
     return {"inputs": inputs, "write": write, "sample": sample, "read": read, "reset": reset,
-            "code": code, "tracked": tracked, "taken": taken,
-            "ramp_strobe": ramp_start + TRACK, "stop": slots * BLOCK_SLOT}
+            "code": code, "fast": [(fast_at, 1)], "crossings": crossings, "tracked": tracked,
+            "taken": taken, "ramp_begin": ramp_start - INPUT_LEAD - 2.0,
+            "ramp_strobe": ramp_start + TRACK, "stop": ramp_start + RAMP_SLOT}
 
 
-def pulse_schedule():
-    start = FIRST_WRITE + TRACK - FIRST_PHASE
-    inputs = [(0.0, PULSE_LOW)]
+def pulse_schedule(origin=0.0):
+    start = origin + FIRST_WRITE + TRACK - FIRST_PHASE
+    inputs = [(origin, PULSE_LOW)]
     for index in range(CELLS):
         begin = start + PULSE_PERIOD * index
         inputs += [(begin + time, PULSE_LOW + share * (PULSE_HIGH - PULSE_LOW)) for time, share in PULSE_SHAPE]
-    writes = [FIRST_WRITE + WRITE_SLOT * index for index in range(CELLS)]
+    writes = [origin + FIRST_WRITE + WRITE_SLOT * index for index in range(CELLS)]
     first_read = writes[-1] + WRITE_SLOT + READS_AFTER
     reads = [first_read + READ_SLOT * index for index in range(CELLS)]
     stop = reads[-1] + READ_SLOT
@@ -132,31 +172,26 @@ def pulse_schedule():
             "strobes": [time + TRACK for time in writes]}
 
 
-def block_stimulus(schedule, supply):
-    return "\n".join([
-        f"vdiff diff 0 dc 0 ac 1 pwl({pwl(schedule['inputs'])})",
-        f"vwr0 wr0_source 0 pwl({strobe(schedule['write'], 1, supply)})",
-        f"vsmp0 smp0_source 0 pwl({strobe(schedule['sample'], 1, supply)})",
-        f"vrd0 rd0_source 0 pwl({strobe(schedule['read'], 0, supply)})",
-        f"vrrst rrst_source 0 pwl({strobe(schedule['reset'], 1, supply)})",
-        f"vcode0 code0_source 0 pwl({strobe(schedule['code'], 0, supply)})",
-    ])
-
-
-def pulse_stimulus(schedule, supply):
-    lines = [f"vdiff diff 0 pwl({pwl(schedule['inputs'])})"]
-    resets, reads = [], []
-    for index, (write, read) in enumerate(zip(schedule["writes"], schedule["reads"])):
+def stimulus(blocks, pulse, supply):
+    """Sources of the whole run: the block schedule, then the pulse."""
+    lines = [f"vdiff diff 0 dc 0 ac 1 pwl({pwl(blocks['inputs'] + pulse['inputs'])})",
+             f"vfast fast_source 0 dc {supply:g} pwl({strobe(blocks['fast'], 0, supply)})",
+             f"vcode0 code0_source 0 pwl({strobe(blocks['code'], 0, supply)})"]
+    resets = list(blocks["reset"])
+    for index, (write, read) in enumerate(zip(pulse["writes"], pulse["reads"])):
         writes, samples = write_events(write)
         reset, strobes, _ = read_events(read)
         resets += reset
-        lines.append(f"vwr{index} wr{index}_source 0 pwl({strobe(writes, 0, supply)})")
-        lines.append(f"vsmp{index} smp{index}_source 0 pwl({strobe(samples, 0, supply)})")
+        initial = 0
+        if index == 0:
+            writes, samples, strobes = blocks["write"] + writes, blocks["sample"] + samples, blocks["read"] + strobes
+            initial = 1
+        lines.append(f"vwr{index} wr{index}_source 0 pwl({strobe(writes, initial, supply)})")
+        lines.append(f"vsmp{index} smp{index}_source 0 pwl({strobe(samples, initial, supply)})")
         lines.append(f"vrd{index} rd{index}_source 0 pwl({strobe(strobes, 0, supply)})")
-        for name in ("wr", "smp", "rd"):
-            lines.append(f"r{name}{index} {name}{index}_source {name}{index} 200")
     lines.append(f"vrrst rrst_source 0 pwl({strobe(resets, 1, supply)})")
-    lines.append("rrrst rrst_source rrst 200")
+    for name in [f"{kind}{index}" for index in range(CELLS) for kind in ("wr", "smp", "rd")] + ["rrst", "fast", "code0"]:
+        lines.append(f"r{name} {name}_source {name} 200")
     return "\n".join(lines)
 
 
@@ -197,13 +232,24 @@ def simulate(path):
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
+def leg_transfer(scale, cell, rising, falling):
+    """DC transfer at the levels from the mean of the rising and falling legs,
+    which cancels the lag of the write path behind the triangle."""
+    up = np.interp(np.asarray(rising) * NS, scale, cell)
+    down = np.interp(np.asarray(falling) * NS, scale, cell)
+    return line.Curve(TRANSFER_LEVELS, (up + down) / 2)
+
+
 def fit_blocks(folder, schedule):
-    """Model parameters from the block run."""
+    """Model parameters from the block part of the run."""
     parameters = {}
     transfers, curves = {}, {}
+    tran = spice.read_vectors(folder / "tran.txt", ["cell", "out"], least_rows=100)
+    if tran["scale"][-1] < schedule["stop"] * NS * (1 - 1e-6):
+        raise ValueError(f"the transient stops at {tran['scale'][-1]:.4g} s")
+    at = lambda vector, times: np.interp(np.asarray(times) * NS, tran["scale"], tran[vector])
     for name in ("fast", "slow"):
-        dc = spice.read_vectors(folder / f"dc_{name}.txt", ["cell"], least_rows=21)
-        curves[name] = line.Curve(dc["scale"], dc["cell"])
+        curves[name] = leg_transfer(tran["scale"], tran["cell"], *schedule["crossings"][name])
         ac = spice.read_vectors(folder / f"ac_{name}.txt", ["cell"], complex_data=True, least_rows=40)
         keep = ac["scale"] <= FIT_LIMIT_HZ
         transfer, magnitude = line.fit_response(ac["scale"][keep], ac["cell"][keep], FIT_TOLERANCE_DB)
@@ -216,22 +262,19 @@ def fit_blocks(folder, schedule):
         parameters[f"fit_err_{name}_db"] = magnitude
         parameters[f"fit_poles_{name}"] = len(transfer.denominator) - 1
 
-    tran = spice.read_vectors(folder / "tran.txt", ["cell", "out"], least_rows=100)
-    at = lambda vector, time: float(np.interp(time * NS, tran["scale"], tran[vector]))
-    cells = np.array([at("cell", time) for time in schedule["tracked"]])
-    reads = np.array([at("out", time) for time in schedule["taken"]])
+    cells = at("cell", schedule["tracked"])
+    reads = at("out", schedule["taken"])
     count = len(LEVELS)
     read, residual = line.fit_read(cells[:count], reads[:count])
     parameters["read_gain"] = float(np.polyval(np.polyder(read), 0.0))
     parameters["read_offset_mv"] = 1000 * float(np.polyval(read, 0.0))
     parameters["read_fit_mv"] = 1000 * residual
-    parameters["lsb_mv"] = 1000 * float(reads[count] - np.polyval(read, cells[count]))
+    ramp_read, stepped = reads[count], reads[count + 1]
+    parameters["lsb_mv"] = 1000 * float(stepped - ramp_read)
     if not parameters["lsb_mv"] > 0:
         raise ValueError(f"code 65 against code 64 moves the read by {parameters['lsb_mv']:.3f} mV")
 
-    ramp_read = reads[count + 1]
-    times = np.array([time for time, _ in schedule["inputs"]]) * NS
-    values = np.array([value for _, value in schedule["inputs"]])
+    times, values = segment(schedule["inputs"], schedule["ramp_begin"])
     delay = line.aperture(transfers["fast"], curves["fast"], read, times, values,
                           schedule["ramp_strobe"] * NS, ramp_read)
     parameters["aperture_ps"] = delay * 1e12
@@ -245,8 +288,8 @@ def line_inl(curves, read):
 
 
 def compare(folder, schedule, transfer, curve, read, delay):
-    pulse = spice.read_vectors(folder / "pulse.txt", ["out"], least_rows=100)
-    reads = np.array([np.interp((time + RESET + STROBE_GAP + SETTLE) * NS, pulse["scale"], pulse["out"])
+    tran = spice.read_vectors(folder / "tran.txt", ["cell", "out"], least_rows=100)
+    reads = np.array([np.interp((time + RESET + STROBE_GAP + SETTLE) * NS, tran["scale"], tran["out"])
                       for time in schedule["reads"]])
     times = np.array([time for time, _ in schedule["inputs"]]) * NS
     values = np.array([value for _, value in schedule["inputs"]])
@@ -273,14 +316,11 @@ def main():
     replace = probes(netlist)
 
     blocks = block_schedule()
-    pulse = pulse_schedule()
-    blocks_deck = folder / "model_blocks.sp"
-    pulse_deck = folder / "model_pulse.sp"
-    blocks_deck.write_text(deck(ROOT / "benches/model_blocks.sp", header, netlist,
-                                block_stimulus(blocks, supply), {**replace, "@STOP@": f"{blocks['stop']}n"}))
-    pulse_deck.write_text(deck(ROOT / "benches/model_pulse.sp", header, netlist,
-                               pulse_stimulus(pulse, supply), {"@STOP@": f"{pulse['stop']}n"}))
-    cpu = {"blocks_cpu_s": simulate(blocks_deck), "pulse_cpu_s": simulate(pulse_deck)}
+    pulse = pulse_schedule(blocks["stop"])
+    path = folder / "model_line.sp"
+    path.write_text(deck(ROOT / "benches/model_line.sp", header, netlist, stimulus(blocks, pulse, supply),
+                         {**replace, "@STOP@": f"{pulse['stop']}n"}))
+    cpu = {"ngspice_cpu_s": simulate(path)}
 
     parameters, transfers, curves, read, delay = fit_blocks(folder, blocks)
     inl = line_inl(curves, read)

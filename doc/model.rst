@@ -17,17 +17,18 @@ sampling switch, the gain of the flip-around readout and the pedestal at the
 trim code in use. Voltages are differential.
 
 The model is written in Python (model/line.py, with the search arithmetic in
-model/trim.py). The command bench ``model`` (benches/model.py) runs the block
-simulations at the corner it is given, fits the parameters, runs the whole
-line on an equivalent-time pulse and compares the two. It prints ``inl_pct``
+model/trim.py). The command bench ``model`` (benches/model.py) runs one
+ngspice deck of the line (benches/model_line.sp) at the corner it is given. The
+first part of the run fits the parameters and the second writes and reads an
+equivalent-time pulse, which the model predicts. The bench prints ``inl_pct``
 and ``peak_err_pct`` with every fitted parameter.
 
 Block runs
 ----------
 
-Every parameter comes from one ngspice run of the line (benches/model_blocks.sp)
-at the same corner, with the core taken from its extracted netlist. Only cell 0
-is strobed, the comparator is idle and the trim code is 64.
+Every parameter comes from the first part of the run, at the same corner, with
+the core taken from its extracted netlist. Only cell 0 is strobed, the
+comparator is idle and the trim code is 64.
 
 .. list-table::
    :header-rows: 1
@@ -35,26 +36,38 @@ is strobed, the comparator is idle and the trim code is 64.
    * - Parameter
      - Symbol
      - Analysis
-   * - DC transfer of each range
-     - :math:`F`
-     - DC sweep of the input from -0.5 V to 0.5 V in 50 mV steps, cell 0 tracking
    * - Write path response of each range
      - :math:`H`
      - AC from 1 MHz to 10 GHz, cell 0 tracking, fitted up to 4 GHz
+   * - DC transfer of each range
+     - :math:`F`
+     - cell 0 tracking a triangle from -0.6 V to 0.6 V and back, 170 ns a leg, read at 21 levels from -0.5 V to 0.5 V
    * - Read transfer
      - :math:`R`
      - cell 0 written at -0.5, -0.25, 0, 0.25 and 0.5 V and read 60 ns after the read strobe
    * - Trim step
      - LSB
-     - the zero level read again at code 65
+     - the output shift when the code steps from 64 to 65 during a held read, taken 60 ns after the step
    * - Aperture delay
      - :math:`t_a`
      - cell 0 written while the input ramps at 60 mV/ns through the sampling instant, then read
 
-The DC sweep uses ``rshunt`` of 1 TOhm so that the plates of the idle cells have
-a DC path. Without it, most points fall back to gmin stepping and the two
-sweeps take twice as long. The transient runs with the settings of the line
-testbenches (KLU, reltol 1e-3 and a 4 ns step limit).
+The transfer :math:`F` at each level is the mean of the cell voltage on the
+rising and on the falling leg of the triangle. The write path lags the
+triangle by about 4 mV in the fast range and 6.5 mV in the slow range, and the
+mean cancels this lag to first order. The slow-range triangle starts from the
+operating point, and the fast range is switched on 60 ns before its own
+triangle starts, so that the bias of the range change has settled. Against the
+DC sweeps that this bench used before, the mean differed by at most 0.07 mV at
+any level at tt. The triangles replace those sweeps because at ff_cold almost
+every point of a DC sweep needed gmin stepping.
+
+The trim step was taken before from a fresh read at code 65 against the read
+transfer, whose fit residual (about 0.015 mV at tt) is 3 % of a step. The held
+step settles within 20 ns and agrees with the trim range over 127 codes. The
+run uses KLU, reltol 1e-3 and a 4 ns step limit, as the line testbenches do.
+The option ``rshunt`` of 1 TOhm gives the plates of the idle cells a DC path
+for the operating points.
 
 Write path
 ----------
@@ -90,7 +103,7 @@ both.
 Pulse comparison
 ----------------
 
-The whole line (benches/model_pulse.sp) writes a trapezoidal pulse from -0.4 V
+After the block part, the line writes a trapezoidal pulse from -0.4 V
 to 0.4 V with a 3 ns rise, a 1 ns top and a 6 ns fall, repeated every 17 ns.
 Cell :math:`i` is strobed every 16 ns, so it meets pulse :math:`i` at the phase
 :math:`14.6 - i` ns, and the 16 cells rebuild the pulse at 1 ns steps. The
@@ -136,14 +149,34 @@ through :math:`H` and the kT/C of the two 0.5 pF capacitors,
 where :math:`B_n` is the noise bandwidth of the fitted :math:`H`. The read
 reset samples kT/C on the read input bus (:math:`C_b` a side), which reaches
 the output as charge on the cell capacitor, :math:`v_r^2 = 2kTC_b/C_s^2`.
+No block run measures :math:`S_{in}` or :math:`C_b` yet, so the records take
+the write path, readout and read reset terms from the noise bench.
 
 CPU time
 --------
 
-The bench runs its two ngspice decks in turn and prints the CPU seconds of
-each as ``blocks_cpu_s`` and ``pulse_cpu_s``. The whole command took 73 CPU
-seconds at tt. With other jobs on the machine the two runs took 84 and 37 s at
-ss_hot, 87 and 36 s at ss_cold, and 143 and 52 s at ff_cold. The block run was not
-timed analysis by analysis. Its transient is shorter than the pulse run, so
-most of its time is taken to be in the DC sweeps and operating points, where
-ngspice started dynamic gmin stepping 45 times at ff_cold.
+The bench prints the CPU seconds of its ngspice run as ``ngspice_cpu_s``. The
+figures of the current bench and of the two-run bench that it replaced are
+below, each measured by ``signoff sim`` at one corner with the
+other jobs of the machine running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Two runs, s
+     - One run, s
+   * - tt
+     - 198 (129 and 69)
+     - 87
+   * - ff_cold
+     - 236 (177 and 59)
+     - 79
+
+Records too long for CI
+-----------------------
+
+``make model-records RUN="..."`` writes doc/model_records.rst from the model
+and noise benches of a sign-off run in build/. It gives the INL of each range
+at every corner, the pedestal over many calibrations with write noise for
+four search pairs and for one, and the noise budget.

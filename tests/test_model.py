@@ -141,6 +141,29 @@ def test_pulse_phases_step_down_one_ns_a_cell():
     assert np.allclose(np.diff(schedule["reads"]), bench.READ_SLOT)
 
 
+def test_legs_cancel_the_lag_behind_a_triangle():
+    schedule = bench.block_schedule()
+    rising, falling = schedule["crossings"]["fast"]
+    transfer = lambda value: -0.95 * value - 0.02 * value ** 3
+    times = np.linspace(0, schedule["stop"], 200001)
+    inputs = [(time, value) for time, value in schedule["inputs"]]
+    drive = np.interp(times - 0.5, [time for time, _ in inputs], [value for _, value in inputs])
+    curve = bench.leg_transfer(times * bench.NS, transfer(drive), rising, falling)
+    assert np.allclose(curve(bench.TRANSFER_LEVELS), transfer(bench.TRANSFER_LEVELS), atol=2e-5)
+    assert np.all(np.abs(transfer(np.interp(rising, times, drive)) - transfer(bench.TRANSFER_LEVELS)) > 1e-3)
+
+
+def test_block_reads_come_before_the_pulse():
+    schedule = bench.block_schedule()
+    pulse = bench.pulse_schedule(schedule["stop"])
+    assert max(schedule["taken"]) < pulse["writes"][0]
+    assert schedule["fast"][0][0] < min(min(schedule["crossings"]["fast"][0]), schedule["tracked"][0])
+    code_up = schedule["code"][0][0]
+    assert schedule["taken"][-2] < code_up < schedule["taken"][-1] - bench.SETTLE + 1e-9
+    times = [time for time, _ in schedule["inputs"] + pulse["inputs"]]
+    assert np.all(np.diff(times) > 0)
+
+
 # pedestal
 
 def test_search_against_a_known_zero_and_offset():
