@@ -14,3 +14,12 @@ the first trim clock. The new trial code reaches the DAC 6 ns before the next
 read strobe, while the read input bus is still held at vcm. A calibration
 takes 11 ns longer, and the decks' calibration length follows. The line,
 readback and pedestal benches at tt gave the same codes as before.
+
+With the trim clock inside the reset, d_cosim prints "XSPICE time is behind
+vtime" at some trim clocks: ngspice rejected a time step after the
+co-simulated logic had already advanced, which the logic cannot undo. In the
+CI run of commit 0180465 this happened 243 times over the line, readback and
+pedestal runs, with the logic at most 3.1 ns ahead. A code change then lands
+at most 13.1 ns into the reset, still ahead of the read strobe at 16 ns, and
+no decision was taken twice (every calibration ended on time and the codes
+stayed within one step of those of earlier runs).
