@@ -96,10 +96,15 @@ model-records:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# With every processor busy, each line transient took about 40 % more CPU
+# time than with half of them, so sign-off runs on half the processors, and
+# on two at least.
+JOBS ?= $(shell jobs=$$(( $$(nproc) / 2 )); [ $$jobs -ge 2 ] || jobs=2; echo $$jobs)
+
 # every configuration runs, and any FAIL or ERROR fails the target
 test: netlist cosim layout
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build
