@@ -111,8 +111,12 @@ is set for the next trial. A search takes 7 edges and a calibration 14
 REPEATS edges. At the last edge of each search the result is added to the
 sum, sat is set if the result is 0 or 127, and the trial returns to 64 with
 half and swap changed over. At the last edge of the calibration busy falls
-and the rounded mean, (sum + REPEATS) / (2 REPEATS) rounded down, is stored
-for the range taken at start. The code of the other range is kept.
+and the rounded mean, (sum + REPEATS + REPEATS / 2) / (2 REPEATS) rounded
+down, is stored for the range taken at start. The code of the other range is
+kept. Each pair's sum sits half an LSB low, because the first search carries
+the half step, and the added constant centres the rounding for any number of
+pairs. Without noise every pair gives the same sum, so the code is that of
+one pair (doc/failures/trim_rounding_bias.rst).
 
 In the line each decision is a fresh read of a cell, with the comparator
 clocked near the end of the read and the logic clocked one edge later. Cells

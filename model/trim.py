@@ -33,7 +33,7 @@ def calibrate(zero, offset, repeats=1, half_sign=1.0, noise=lambda: 0.0):
     for _ in range(repeats):
         total += search(zero, offset, False, 0.5 * half_sign, noise)
         total += search(zero, offset, True, 0.0, noise)
-    return min(TOP, (total + repeats) // (2 * repeats))
+    return min(TOP, (total + repeats + repeats // 2) // (2 * repeats))
 
 
 def residuals(zeros, offsets, repeats=1, half_sign=1.0):

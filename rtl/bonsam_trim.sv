@@ -14,7 +14,8 @@ module bonsam_trim #(parameter int REPEATS = 4) (
 
   localparam int SEARCHES = 2 * REPEATS;
   localparam int COUNT_BITS = (SEARCHES > 2) ? $clog2(SEARCHES) : 1;
-  localparam int SUM_BITS = $clog2(SEARCHES * 127 + REPEATS + 1);
+  localparam int CENTRE = REPEATS + REPEATS / 2;
+  localparam int SUM_BITS = $clog2(SEARCHES * 127 + CENTRE + 1);
   localparam int SHIFT = $clog2(SEARCHES);
 
   if (REPEATS != 1 && REPEATS != 2 && REPEATS != 4 && REPEATS != 8) begin : check_repeats
@@ -39,7 +40,8 @@ module bonsam_trim #(parameter int REPEATS = 4) (
   assign decision = cmp ^ search[0];
   assign result = decision ? (trial & ~mask) : trial;
   assign total = sum + SUM_BITS'(result);
-  assign rounded = (total + SUM_BITS'(REPEATS)) >> SHIFT;
+  // each pair sums half an LSB low, so the sum is centred before the shift
+  assign rounded = (total + SUM_BITS'(CENTRE)) >> SHIFT;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -94,7 +94,7 @@ module trim_arith_tb;
     int total = 0;
     for (int k = 0; k < repeats; k++)
       total += search_model(x, v + dv * k, 1'b0) + search_model(x, v + dv * k, 1'b1);
-    return (total + repeats) / (2 * repeats);
+    return (total + repeats + repeats / 2) / (2 * repeats);
   endfunction
 
   function automatic bit sat_model(real x, real v, real dv, int repeats);
