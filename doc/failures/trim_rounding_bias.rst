@@ -11,9 +11,9 @@ show it. With noise that differs from decision to decision the residual of
 four pairs has a mean of -0.17 LSB (about -0.08 mV) and an rms of 0.44 LSB,
 against 0.06 LSB and 0.40 LSB with a constant of 5 or 6 (model/trim.py, 20
 zeros over one code step, 200 calibrations each, 0.83 LSB rms of noise a
-decision, a hand run not kept). Model records made with the old constant from the parameters of the CI run
-of commit b6901d0 showed the same bias at every corner, a mean of -0.08 to
--0.10 mV with four pairs.
+decision, a hand run not kept). Model records made with the old constant,
+from the parameters of the CI run of commit b6901d0, showed the same bias at
+every corner, a mean of -0.08 to -0.10 mV with four pairs.
 
 The constant is now REPEATS + REPEATS / 2 (1 for one pair, 6 for four),
 which leaves every noiseless code as it is (largest residual 0.70 LSB over
