@@ -2,19 +2,20 @@ CPU time of the testbenches
 ===========================
 
 Every ngspice run uses one thread. The figures below are from the CI run of
-commit cee661f: `.ci/run` on a clean clone with an empty HOME, on eight
-cores, timed with /usr/bin/time. It took 27.3 minutes of wall time and 187.8
-CPU minutes (186.3 user and 1.5 system), within the 200 CPU minutes that a
-two-core CI machine allows in 120 minutes. The whole run holds the build
-(xschem netlists, the co-simulated logic, the drawn and extracted core),
-pytest, `signoff run` of signoff/bonsam.toml and of signoff/core.toml, and the
-planted faults.
+commit 9ef7e6a: `.ci/run` on a clean clone with an empty HOME, on eight
+cores, with sign-off on four of them, timed with /usr/bin/time. It took
+60.6 minutes of wall time and 216.9 CPU minutes (215.1 user and 1.7
+system). This is 16.9 minutes over the 200 CPU minutes that a two-core CI
+machine allows in 120 minutes, and stands in signoff/pending. The CI run of
+commit cee661f, before the model, the logic bench, the flow and their faults
+were added, took 187.8 CPU minutes.
+The whole run holds the build (xschem netlists, the co-simulated logic, the
+drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
+of signoff/core.toml, and the planted faults.
 
 The table gives, for each bench of signoff/bonsam.toml, the time from the start
-of each run to its last file, summed over its runs. With eight runs on eight
-cores this is close to CPU time and somewhat above it: the spans sum to 179
-minutes, against 187.8 CPU minutes for the whole `.ci/run` with everything
-else in it.
+of each run to its last file, summed over its runs. With one ngspice run on
+each busy processor this is close to CPU time and somewhat above it.
 
 .. list-table::
    :header-rows: 1
@@ -26,77 +27,95 @@ else in it.
      - Longest run, s
      - Minutes in all
    * - pedestal
-     - 5.63 us transient
+     - 5.65 us transient
      - 32
-     - 181
-     - 263
-     - 102.8
+     - 174
+     - 339 (ff_cold)
+     - 108.5
    * - trim_dac
      - 0.94 us transient
      - 28
      - 65
-     - 72
-     - 29.4
+     - 85
+     - 31.3
    * - line
      - 5.6 us transient
      - 4
-     - 204
-     - 262
-     - 14.1
+     - 182
+     - 241
+     - 12.9
    * - comparator
      - 4.2 us and 80 ns transients
      - 12
      - 42
-     - 42
-     - 7.8
+     - 46
+     - 7.9
    * - range_settle
      - 0.28 us transients
      - 8
      - not run at tt
-     - 55
-     - 6.5
+     - 62
+     - 7.5
    * - readback
      - 3.8 us transient
      - 4
-     - 89
-     - 134
-     - 6.5
+     - 84
+     - 136
+     - 6.3
+   * - flow
+     - OpenROAD flow, one thread
+     - 1
+     - 369
+     - 369
+     - 6.2
+   * - model
+     - block runs and 1.6 us pulse transient
+     - 4
+     - 84
+     - 93
+     - 5.9
    * - startup
      - 3 us transient
      - 4
-     - 79
-     - 86
-     - 5.2
+     - 62
+     - 72
+     - 4.5
    * - write_ac
      - AC and 0.6 us transient
      - 4
-     - 26
-     - 33
+     - 28
+     - 31
      - 1.9
-   * - write_stb
-     - AC
-     - 4
-     - 17
-     - 25
-     - 1.4
-   * - power
-     - 0.87 us transient
-     - 1
-     - 63
-     - 63
-     - 1.1
-   * - read_stb
-     - AC
-     - 4
-     - 15
-     - 20
-     - 1.1
    * - noise
      - two .noise runs
      - 4
-     - 12
+     - 16
      - 19
-     - 1.0
+     - 1.2
+   * - read_stb
+     - AC
+     - 4
+     - 10
+     - 15
+     - 0.9
+   * - write_stb
+     - AC
+     - 4
+     - 14
+     - 15
+     - 0.9
+   * - power
+     - 0.87 us transient
+     - 1
+     - 43
+     - 43
+     - 0.7
+   * - logic
+     - Icarus
+     - 1
+     - 8
+     - 8
+     - 0.1
    * - write_dc
      - DC sweeps
      - 4
@@ -104,15 +123,24 @@ else in it.
      - 2
      - 0.1
 
-The planted circuit fault reruns startup at the four corners (3.9 minutes of
-spans). signoff/core.toml took 39 s for extraction, 40 s for LVS and 53 s
-for DRC, and its spans for write_ac, bus_balance and its layout fault sum to
-1.4 minutes.
+The planted faults rerun their rows: readamp_cmfb_swapped reruns startup at
+the four corners (10.5 minutes of spans), wbuf_slow_sources_short reruns the
+model bench at the four corners (11.2 minutes), and trim_rounding_dropped the
+logic bench (seconds). signoff/core.toml took 34 s for extraction, 36 s for
+LVS and 57 s for DRC, and its spans for write_ac, bus_balance and its layout
+fault sum to 2.8 minutes.
+
+A pedestal run at ff_cold took 328 to 339 s, against 232 to 263 s in the CI
+run of commit cee661f, before the truncation tolerance went from 7 to 10 and
+the trim clock moved into the next read's reset. Runs at the other corners
+took about as long as before. The comparison of the tolerance on a tt sample
+had shown 13 % fewer Newton iterations, so the cause of the slower ff_cold
+runs is not yet known.
 
 About 18 s of every run go into reading and expanding the kit's models for the
 line's 750 devices, before the analysis starts (a pedestal run at tt, by the
-log of `rusage all`). In the pedestal run the rest is mostly device evaluation:
-6711 accepted time points with four Newton iterations each.
+log of `rusage all`). In the pedestal run the rest is mostly device evaluation,
+with about 6000 accepted time points and four to five Newton iterations each.
 
 Settings of the line transients
 -------------------------------
@@ -139,5 +167,6 @@ adds 1.12 us to each range's calibration. The product default is four pairs.
 A decision whose input lies within a few uV of the comparator threshold can
 fall either way from one run to the next, so the pedestal of a sample can move
 by about one code step between runs of the same design. The CI run of commit
-cee661f gave 0.530 mV at worst (ff_cold sample 7), and a sign-off run of the
-same circuits at commit ebcb824 gave 0.547 mV (ss_cold sample 6).
+cee661f gave 0.530 mV at worst (ff_cold sample 7), a sign-off run of the same
+circuits at commit ebcb824 gave 0.547 mV (ss_cold sample 6), and the CI run of
+commit 9ef7e6a gave 0.523 mV (ff_cold sample 3).

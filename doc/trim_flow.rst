@@ -160,6 +160,10 @@ The flow runs on one thread (`NUM_CORES = 1`). With two threads the same run
 took 319 CPU seconds, because the router's pin access, which is run twice and
 takes most of the time, costs about 50 % more CPU time on two threads.
 
+The CI run of commit 9ef7e6a, after the rounding constant of the averaged
+code changed, gave 0 violations and a worst slack of 0.246 ns at the slow
+corner and 0.279 ns at the fast corner.
+
 Timing of the line testbenches
 ------------------------------
 

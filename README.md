@@ -36,8 +36,8 @@ electrical characteristics of the line with Min, Typ and Max over the corners.
 
 ## Results
 
-All figures below come from the CI run of commit cee661f (`.ci/run` on a clean
-clone, eight cores). The core, that is the write buffer with its CMFB, the 16
+All figures below come from the CI run of commit 9ef7e6a (`.ci/run` on a clean
+clone, eight cores, sign-off on four). The core, that is the write buffer with its CMFB, the 16
 cells and the three bus pairs, is drawn in Magic and every bench that holds it
 simulates its extracted netlist. The readout amplifier, the trim DAC and the
 comparator are still simulated from their schematics with estimated wire
@@ -52,24 +52,28 @@ samples at each corner.
 | stretch: fast-range bandwidth | at least 250 MHz | 261.2 MHz (met) | ss_hot | 631.3 MHz | extracted |
 | slow-range bandwidth | at least 60 MHz | 191.7 MHz | ss_hot | 353.4 MHz | extracted |
 | slow-range write buffer current over fast | at most 40 % | 39.16 % | ff_cold | 38.85 % | extracted |
-| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.019 mV | ff_cold | 0.003 mV | extracted core |
+| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.030 mV | ff_cold | 0.007 mV | extracted core |
 | trim DAC range | at least 60 mV | 61.19 mV | ss_hot | 62.76 mV | extracted core |
-| line pedestal after trim, each sample | at most 0.6 mV | 0.530 mV | ff_cold sample 7 | 0.016 mV | extracted core |
-| line pedestal before trim (reported) | none | 11.86 mV | | 0.67 mV | extracted core |
-| cell-to-cell spread after trim (reported) | none | 0.150 mV rms | | 0.067 mV rms | extracted core |
-| output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 412 uV rms | ff_cold | 395 uV rms | extracted core |
-| whole line, 16-level pattern, typical | at most 5 mV | 0.34 mV | tt | | extracted core and logic |
-| whole line, 16-level pattern, every corner | at most 5 mV | 1.22 mV | ss_hot | 0.27 mV | extracted core and logic |
-| power, fast range | at most 8 mW | 7.12 mW | tt | | extracted core |
+| line pedestal after trim, each sample | at most 0.6 mV | 0.523 mV | ff_cold sample 3 | 0.026 mV | extracted core |
+| line pedestal before trim (reported) | none | 11.88 mV |  | 0.68 mV | extracted core |
+| cell-to-cell spread after trim (reported) | none | 0.149 mV rms |  | 0.072 mV rms | extracted core |
+| output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 412 uV rms | ff_cold temp=85 | 395 uV rms | extracted core |
+| whole line, 16-level pattern, typical | at most 5 mV | 0.54 mV | tt |  | extracted core and logic |
+| whole line, 16-level pattern, every corner | at most 5 mV | 1.23 mV | ss_hot | 0.54 mV | extracted core and logic |
+| power, fast range | at most 8 mW | 7.12 mW | tt |  | extracted core |
 | write buffer DM phase margin, worse range | at least 60 deg | 75.8 deg | ff_cold | 80.5 deg | extracted |
 | write buffer CM phase margin, worse range | at least 45 deg | 62.0 deg | ff_cold | 65.4 deg | extracted |
 | readout amplifier DM phase margin | at least 60 deg | 67.5 deg | ss_cold | 82.7 deg | extracted core |
 | readout amplifier CM phase margin | at least 45 deg | 60.2 deg | ff_cold | 67.2 deg | extracted core |
-| write buffer start-up, output CM error | at most 10 mV | 5.0 mV | ff_cold | 0.68 mV | extracted |
-| readout amplifier start-up, output CM error | at most 10 mV | 5.7 mV | ss_hot | 0.04 mV | extracted core |
-| INL over 1 V, model | at most 0.5 % | not built yet | | | model |
-| model against transistors, pulse peak | at most 2 % | not built yet | | | model |
-| logic bench, reset test, OpenROAD flow | 0 failures, 0 unknowns, 0 violations, no negative slack | not built yet | | | |
+| write buffer start-up, output CM error | at most 10 mV | 5.00 mV | ff_cold | 0.68 mV | extracted core |
+| readout amplifier start-up, output CM error | at most 10 mV | 5.72 mV | ss_hot | 0.04 mV | extracted core |
+| INL over 1 V, worse range | at most 0.5 % | 0.041 % | ff_cold | 0.016 % | model |
+| model against transistors, pulse peak | at most 2 % | 0.52 % | ss_cold | 0.14 % | model and extracted core |
+| logic bench failures | 0 | 0 | tt |  | logic |
+| unknown outputs after reset, Icarus | 0 | 0 | tt |  | logic |
+| flow violations, routed trim logic | 0 | 0 | tt |  | flow |
+| worst slack, slow corner, 5 % derate | at least 0 ns | 0.246 ns | tt |  | flow |
+| worst slack, fast corner, 5 % derate | at least 0 ns | 0.279 ns | tt |  | flow |
 
 The project holds rows of its own on top of the specification. The write
 buffer rows are on the extracted core, the others on the line with the
@@ -78,10 +82,10 @@ extracted core.
 | row | limit | worst | where |
 |---|---|---|---|
 | comparator decision at 0.25 mV | at most 10 ns | 1.71 ns | ss_cold |
-| comparator offset, sigma of 8 samples | at most 5 mV | 2.15 mV | tt |
+| comparator offset, sigma of 8 samples | at most 5 mV | 2.15 mV | tt, sigma of 8 samples |
 | comparator offset left after the swap | at most 0.1 mV | 0.021 mV | tt sample 5 |
-| pedestal after trimming a 16.8 mV input offset, zero just above the 95/96 carry | at most 0.6 mV | 0.39 mV | ss_hot |
-| pedestal of cells written fast and read slow | at most 0.6 mV | 0.095 mV | ss_cold |
+| pedestal after trimming a 16.8 mV input offset, zero just above the 95/96 carry | at most 0.6 mV | 0.385 mV | ss_hot |
+| pedestal of cells written fast and read slow | at most 0.6 mV | 0.096 mV | ss_cold |
 | half step over one code step | -0.6 to -0.4 | -0.485 | ss_hot |
 | code step, held read against fresh read | at most 2 % | 0.87 % | ss_hot |
 | trim range on 8 samples at tt and ss_hot | at least 60 mV | 60.57 mV | ss_hot sample 6 |
@@ -94,7 +98,7 @@ extracted core.
 | first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.350 mV (missed) | ss_hot sample 4 |
 | cells 31 ns or more after a range change, against the last | at most 0.05 mV | 0.034 mV | ss_hot sample 4 |
 | core alone, fast-range bandwidth (signoff/core.toml) | at least 150 MHz | 261.2 MHz | ss_hot |
-| P against N wiring capacitance of each bus (signoff/core.toml) | at most 2 % | 0.86 % | read input bus |
+| P against N wiring capacitance of each bus (signoff/core.toml) | at most 2 % | 0.86 % | tt |
 
 signoff/core.toml also runs DRC (Magic and KLayout), LVS and extraction of
 the core, with zero errors and a match. Rows not yet met and parts not yet
