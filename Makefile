@@ -96,9 +96,9 @@ model-records:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# With every processor busy, each line transient took about 40 % more CPU
-# time than with half of them, so sign-off runs on half the processors, and
-# on two at least.
+# Sign-off runs on half the processors, and on two at least. A pedestal run
+# took about 40 % more CPU time beside seven others than beside two, but the
+# whole CI run gained only 3 % from it (224 against 217 CPU minutes).
 JOBS ?= $(shell jobs=$$(( $$(nproc) / 2 )); [ $$jobs -ge 2 ] || jobs=2; echo $$jobs)
 
 # every configuration runs, and any FAIL or ERROR fails the target
