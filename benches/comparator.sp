@@ -2,7 +2,7 @@ bonsam comparator offset and decision time
 
 * ramps of ncyc cycles and half span vr about cb (swap 0) and cc (swap 1)
 .param vr=25m cb=0 cc=0 cd=0
-.param ncyc=100 tper=20n thigh=10n tedge0=5n
+.param ncyc=50 tper=20n thigh=10n tedge0=5n
 .param tb0=100n
 .param tb1='tb0 + ncyc*tper'
 .param tc0='tb1 + 40n'
@@ -49,7 +49,7 @@ save v(inp) v(inn) v(rp) v(rn) v(cclk) v(cmp)
 let vh = vsupply/2
 let bad = 0
 
-* coarse ramps, 0.5 mV a cycle, then fine ramps, 0.01 mV a cycle, about the coarse trip points
+* coarse ramps, 1 mV a cycle, then fine ramps, 0.03 mV a cycle, about the coarse trip points
 let pass = 0
 while pass < 2
   tran 0.5n $&tstop
@@ -106,7 +106,7 @@ while pass < 2
       let kick_mv = abs(kick_min)*1e3
     end
     set kick_mv = "$&kick_mv"
-    alterparam vr = 0.5m
+    alterparam vr = 0.75m
     alterparam cb = $&trip0
     alterparam cc = $&trip1
     reset
