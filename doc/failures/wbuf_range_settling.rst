@@ -37,3 +37,11 @@ slow range, where the netlist of commit 27a4a89 stored +0.53 mV. Layouts are the
 compared on one netlist with the changed devices edited in. Done that way, the
 capacitors alone move the worst sample from 0.243 to 0.350 mV for the first cell and
 from 0.027 to 0.034 mV from 31 ns on.
+
+Row range_settle, which holds the first cell at 15 ns, is therefore kept as
+unmet and out of reach, with three attempts as its records: the reference diode
+switch (2.46 mV), fixed mirror ratios with tail-unit sinks (0.37 mV), and the
+present cmfb-unit sinks with the 160 uA vbp reference (0.350 mV on the drawn
+core). No sizing of these legs removes the pull of the folding node on vbpc
+while the legs switch, so the sequence waits instead. Row range_settle_held
+is the one that the sequence depends on, and it is met.
