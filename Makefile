@@ -8,7 +8,7 @@ TRIM_REPEATS ?= 1
 SCHEDULES := $(addprefix build/cosim/,line.vec pedestal.vec readback.vec power.vec)
 TRIM_MODEL := build/cosim/trim.so
 
-.PHONY: all netlist symbols cosim line layout flow crossed datasheet model-records test clean
+.PHONY: all netlist symbols cosim line layout flow crossed cell-sizes datasheet model-records test clean
 
 all: netlist cosim layout line
 
@@ -81,6 +81,13 @@ CROSSED_BENCHES := write_ac write_stb write_dc range_settle read_stb trim_dac co
 
 crossed: netlist cosim layout
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/signoff/crossed
+
+# switch sizings of the storage cell at one corner, in build/cellsizes;
+# outside CI, results are kept in doc/cell_switches.rst
+CELL_CORNER ?= ss_cold
+
+cell-sizes: netlist
+	python3 benches/cell_sizes.py --corner $(CELL_CORNER)
 
 # the datasheet and its plots from the sign-off records in build/, after make test
 RUN ?= sign-off run in build/
