@@ -126,7 +126,7 @@ save xs2.ap xs2.an xs2.bp xs2.bn xs3.ap xs3.an xs3.bp xs3.bn
 save xs4.ap xs4.an xs4.bp xs4.bn xs5.ap xs5.an xs5.bp xs5.bn
 save xs6.ap xs6.an xs6.bp xs6.bn xs7.ap xs7.an xs7.bp xs7.bn
 
-* a 10 ps step keeps every sample within 1 uV of a run at reltol 1e-5
+* a 10 ps step kept eight samples within 0.3 uV of a run at reltol 1e-5
 tran 10p 3.8n
 wrdata cells.txt xs0.ap xs0.an xs0.bp xs0.bn xs1.ap xs1.an xs1.bp xs1.bn
 + xs2.ap xs2.an xs2.bp xs2.bn xs3.ap xs3.an xs3.bp xs3.bn
