@@ -248,8 +248,9 @@ be taken into the product, these costs need their own runs:
   differential part of this charge depends on how well P and N match in
   overlap capacitance and width, which the kit's mismatch models do not vary,
   so the spread above does not contain it. A P against N mismatch of 0.2 % of
-  this charge would add about 60 uV. The rest term of 12 uV is the
-  feedthrough turned differential by the mismatch of W.
+  this charge would add about 60 uV. The rest term of 12 uV is not
+  explained by the thresholds of S. It is likely this feedthrough made
+  differential by the mismatch of W, which was not checked.
 - The bus load rises from 625 fF to 1813 fF a side. At ss_hot the fast range
   falls from 272 MHz to 251 MHz and the slow range from 198 MHz to 133 MHz
   (schematic buffer). Scaled by the same ratios, the extracted 261 MHz and
