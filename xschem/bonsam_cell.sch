@@ -38,7 +38,7 @@ C {lab_pin.sym} 1060 70 0 1 {name=l5 sig_type=std_logic lab=wbp}
 C {lab_pin.sym} 1020 100 0 0 {name=l6 sig_type=std_logic lab=wrd}
 C {lab_pin.sym} 1060 130 0 1 {name=l7 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1060 100 0 1 {name=l8 sig_type=std_logic lab=vcm}
-T {W, body at vcm in the isolated p-well of S: 190 Ohm with MWP1 at 0.9 V, 440 Ohm at 1.15 V in ss_cold} 1120 140 0 0 0.2 0.2 {}
+T {W, body at vcm in the isolated p-well of S: 195 Ohm with MWP1 at 0.9 V, 526 Ohm at 1.05 V (its worst) in ss_cold} 1120 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 100 0 0 {name=MWP1
 W=20
 L=0.35
