@@ -61,6 +61,11 @@ READS_AFTER = 20.0
 FIT_LIMIT_HZ = 4e9
 FIT_TOLERANCE_DB = 0.05
 
+# noise run, from the deck's sweep
+NOISE_LOW_HZ = 1e3
+CELL_CAPACITANCE = 0.5e-12
+NOISE_PARTS = ("resistors", "ota", "switches", "rest")
+
 
 def strobe(events, initial, high):
     """PWL text of a logic line: events are (time in ns, level 0 or 1)."""
@@ -205,6 +210,107 @@ def probes(netlist):
             "@AN@": "xline.xcore.x0.an", "@BN@": "xline.xcore.x0.bn"}
 
 
+def subcircuit(text, name):
+    """Element lines of one subcircuit, continuations joined, in lower case."""
+    lines, inside = [], False
+    for raw in text.lower().splitlines():
+        line = raw.strip()
+        if line.startswith(".subckt"):
+            inside = line.split()[1] == name
+            lines = []
+            continue
+        if not inside or not line or line.startswith("*"):
+            continue
+        if line.startswith(".ends"):
+            return lines
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    raise ValueError(f"no subcircuit {name}")
+
+
+def cell_switches(netlist):
+    """Instances of the core that make up the cell 0 switches. In an extracted
+    core these are the transistors with a drain or source on a cell 0 plate,
+    and in the schematic the whole of cell 0."""
+    text = Path(netlist).read_text()
+    elements = subcircuit(text, "bonsam_core")
+    if not re.search(r"\bx0_ap\b", text):
+        found = {line.split()[0] for line in elements if line.split()[0] == "x0"}
+    else:
+        plates = {"x0_ap", "x0_bp", "x0_an", "x0_bn"}
+        found = set()
+        for line in elements:
+            fields = [field for field in line.split() if "=" not in field]
+            if fields[0].startswith("x") and "fet" in fields[-1] and len(fields) == 6:
+                if fields[1] in plates or fields[3] in plates:
+                    found.add(fields[0])
+    if not found:
+        raise ValueError(f"{netlist}: no cell 0 switch in bonsam_core")
+    return found
+
+
+def noise_parts(names, values, switches):
+    """Output noise density at the cell of the write resistors, the OTA, the
+    cell 0 switches and the rest, from the device parts of the noise run.
+
+    Every core resistor is a write resistor. Every core transistor other than
+    the cell 0 switches counts as OTA, because the idle cells' switches are off.
+    """
+    if names[:1] != ["frequency"] or "onoise_spectrum" not in names:
+        raise ValueError(f"the noise run has no frequency or onoise_spectrum in {names[:3]}")
+    known = set(names)
+    parts = {part: np.zeros(len(values)) for part in NOISE_PARTS}
+    for column, name in enumerate(names):
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        # a generator of a device carries the device's name and one more field
+        if any(parent != name and parent in known for parent in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0])):
+            continue
+        device = name[len("onoise") + 1:]
+        path = device[2:].split(".") if device[1:2] == "." else [device]
+        if path[:2] != ["xline", "xcore"]:
+            part = "rest"
+        elif device[0] == "r":
+            part = "resistors"
+        elif device[0] == "m":
+            part = "switches" if path[2] in switches else "ota"
+        else:
+            raise ValueError(f"noise source {name} in the core is neither a resistor nor a transistor")
+        parts[part] += values[:, column] ** 2
+    total = values[:, names.index("onoise_spectrum")] ** 2
+    summed = sum(parts.values())
+    if np.any(np.abs(summed - total) > 0.01 * total):
+        raise ValueError("the device parts of the noise run do not add up to its total")
+    if not np.all(parts["switches"] > 0):
+        raise ValueError("the noise run has no part from the cell 0 switches")
+    return values[:, 0], {part: np.sqrt(power) for part, power in parts.items()}
+
+
+def fit_noise(frequency, parts, transfer, kelvin):
+    """Noise terms of the model at the cell, with the fitted parameters and
+    the noise run's own integrals for comparison, in uV and nV/sqrt(Hz)."""
+    bandwidth = transfer.bandwidth()
+    level, pole, pole_error = line.fit_noise_shape(frequency, parts["resistors"], transfer, bandwidth, False)
+    white, corner, slope, flicker_error = line.fit_noise_shape(frequency, parts["ota"], transfer, bandwidth / 2, True)
+    resistors = line.shaped_noise(transfer, level, pole=pole, low=NOISE_LOW_HZ)
+    ota = line.shaped_noise(transfer, white, corner=corner, slope=slope, low=NOISE_LOW_HZ)
+    switches = math.sqrt(2) * line.thermal_kt_c(CELL_CAPACITANCE, kelvin)
+    run = {part: math.sqrt(line.integrate_power(frequency, density ** 2)) for part, density in parts.items()}
+    return {
+        "noise_temp_c": kelvin - 273.15, "noise_res_nv": 1e9 * level, "noise_res_pole_mhz": pole / 1e6,
+        "noise_ota_nv": 1e9 * white, "noise_ota_corner_mhz": corner / 1e6, "noise_ota_slope": slope,
+        "noise_fit_err_db": max(pole_error, flicker_error),
+        "write_res_uv": 1e6 * resistors, "write_ota_uv": 1e6 * ota, "switch_ktc_uv": 1e6 * switches,
+        "write_uv": 1e6 * math.sqrt(resistors ** 2 + ota ** 2 + switches ** 2),
+        "run_res_uv": 1e6 * run["resistors"], "run_ota_uv": 1e6 * run["ota"],
+        "run_switch_uv": 1e6 * run["switches"], "run_rest_uv": 1e6 * run["rest"],
+        "run_write_uv": 1e6 * math.sqrt(sum(value ** 2 for value in run.values())),
+    }
+
+
 def deck(template, header, netlist, stimulus, replace):
     title, _, body = Path(template).read_text().partition("\n")
     includes = "\n".join(f".include {Path(path).resolve()}" for path in
@@ -311,6 +417,7 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         supply = float(os.environ["SIGNOFF_VDD"])
+        kelvin = 273.15 + float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         sys.exit(f"{missing} is not set")
     replace = probes(netlist)
@@ -323,6 +430,13 @@ def main():
     cpu = {"ngspice_cpu_s": simulate(path)}
 
     parameters, transfers, curves, read, delay = fit_blocks(folder, blocks)
+
+    # the raw file of every device's noise is large, so only the parts are kept
+    frequency, parts = noise_parts(*spice.read_raw(folder / "noise.raw"), cell_switches(netlist))
+    np.savetxt(folder / "noise.txt", np.column_stack([frequency] + [parts[part] for part in NOISE_PARTS]),
+               header="frequency " + " ".join(NOISE_PARTS))
+    (folder / "noise.raw").unlink()
+    noise = fit_noise(frequency, parts, transfers["fast"], kelvin)
     inl = line_inl(curves, read)
     figures, reads, predicted = compare(folder, pulse, transfers["fast"], curves["fast"], read, delay)
     with open(folder / "records.txt", "w") as records:
@@ -330,7 +444,7 @@ def main():
             records.write(f"cell {index} phase {FIRST_PHASE - index:.1f} read {value:.6f} model {model:.6f}\n")
 
     results = {"inl_pct": max(inl.values()), "inl_fast_pct": inl["fast"], "inl_slow_pct": inl["slow"],
-               **figures, **parameters, **cpu}
+               **figures, **parameters, **noise, **cpu}
     for name, value in results.items():
         if not math.isfinite(value):
             sys.exit(f"{name} is not a number")

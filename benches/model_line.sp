@@ -24,6 +24,10 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* differential voltage on the cell 0 capacitors, for the noise run
+eheldp held heldn @AP@ @BP@ 1
+eheldn heldn 0 @BN@ @AN@ 1
+
 * rshunt gives the idle cells' floating plates a dc path, which the operating
 * points need to converge without gmin stepping at most corners
 .option klu reltol=1e-3 rshunt=1e12
@@ -32,12 +36,25 @@ cloadn outn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=binary
+
+* write noise at the cell in the fast range, with the part of every device.
+* KLU has no noise analysis, so it runs on the sparse solver, and it runs
+* before the save list, which would leave it nothing to keep. Its operating
+* point starts with gmin stepping, because the direct attempt fails here.
+option sparse noopiter
+noise v(held) vdiff dec 10 1k 20g 1
+setplot noise1
+write noise.raw
+option klu noopiter=0
+
 save v(@AP@) v(@BP@) v(@AN@) v(@BN@) v(outp) v(outn) v(diff)
 
 * small-signal response of each range
 ac dec 20 1meg 10g
 let cell = v(@AP@) - v(@BP@) - v(@AN@) + v(@BN@)
 wrdata ac_fast.txt cell
+
 alter vfast dc=0
 ac dec 20 1meg 10g
 let cell = v(@AP@) - v(@BP@) - v(@AN@) + v(@BN@)

@@ -216,40 +216,100 @@ def thermal_kt_c(capacitance, kelvin):
     return math.sqrt(BOLTZMANN * kelvin / capacitance)
 
 
-def noise_bandwidth(transfer, high=1e11):
-    """Equivalent noise bandwidth of H/H(0), in Hz."""
-    grid = np.logspace(4, math.log10(high), 4000)
-    power = np.abs(transfer.response(grid) / transfer.dc) ** 2
-    return float(np.trapezoid(power, grid))
+def integrate_power(frequency, power):
+    """Integral of a power spectral density over frequency, each segment taken
+    as a power law between its ends, as ngspice integrates its noise."""
+    frequency, power = np.asarray(frequency, dtype=float), np.asarray(power, dtype=float)
+    if frequency.shape != power.shape or frequency.size < 2:
+        raise ValueError("frequency and power do not match")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(power < 0):
+        raise ValueError("frequencies must rise from above zero and powers must not be negative")
+    total = 0.0
+    for f1, f2, p1, p2 in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
+        if p1 == 0 or p2 == 0:
+            total += (f2 - f1) * (p1 + p2) / 2
+            continue
+        exponent = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return total
 
 
-def write_noise(density, transfer, capacitance, kelvin):
-    """Differential noise held in a cell: the input-referred density of the write
-    path through H, and kT/C of both sides' capacitors."""
-    path = math.sqrt(density ** 2 * transfer.dc ** 2 * noise_bandwidth(transfer))
-    switch = math.sqrt(2) * thermal_kt_c(capacitance, kelvin)
-    return path, switch
+def shaped_noise(transfer, white, pole=math.inf, corner=0.0, slope=1.0, low=1e3, high=1e11):
+    """rms of the density white sqrt(1 + (corner/f)^slope) / sqrt(1 + (f/pole)^2)
+    through H/H(0), from low to high, in V for white in V/sqrt(Hz)."""
+    grid = np.logspace(math.log10(low), math.log10(high), 6000)
+    power = white ** 2 * (1 + (corner / grid) ** slope) / (1 + (grid / pole) ** 2)
+    power = power * np.abs(transfer.response(grid) / transfer.dc) ** 2
+    return math.sqrt(integrate_power(grid, power))
 
 
-def read_reset_noise(bus, capacitance, kelvin):
-    """Differential output noise of the read reset: kT/C of the read input bus,
-    carried to the output as charge on the cell capacitor."""
-    return math.sqrt(2 * BOLTZMANN * kelvin * bus) / capacitance
+def fit_noise_shape(frequency, density, transfer, high, flicker):
+    """Fit of a density through H/H(0) in log, up to high.
 
-
-def pedestal_trials(zero, lsb, offset, sigma, repeats, trials, seed, dnl=None):
-    """Residual pedestal (V) of repeated calibrations of one line.
-
-    zero is the pre-trim pedestal in LSB above code 0, offset the comparator
-    offset in LSB, sigma the rms write noise that each decision reads, in LSB.
-    dnl maps a code to its error in LSB, which moves the zero that each
-    decision sees.
+    With flicker, the shape is white sqrt(1 + (corner/f)^slope) and the fit
+    returns (white, corner, slope); without, it is white / sqrt(1 + (f/pole)^2)
+    and the fit returns (white, pole). The last value returned is the largest
+    error of the fit in dB.
     """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    keep = frequency <= high
+    if np.count_nonzero(keep) < 6 or np.any(density[keep] <= 0):
+        raise ValueError("too few points or a density of zero to fit")
+    f = frequency[keep]
+    measured = np.log(density[keep] / np.abs(transfer.response(f) / transfer.dc))
+    if flicker:
+        start = [measured[-1], math.log(math.sqrt(f[0] * f[-1])), 1.0]
+        shape = lambda x: x[0] + 0.5 * np.log1p((math.exp(x[1]) / f) ** x[2])
+    else:
+        fallen = np.flatnonzero(measured < measured[0] - math.log(2) / 2)
+        start = [measured[0], math.log(f[fallen[0]] if fallen.size else f[-1])]
+        shape = lambda x: x[0] - 0.5 * np.log1p((f / math.exp(x[1])) ** 2)
+    fit = optimize.least_squares(lambda x: shape(x) - measured, start)
+    if not fit.success:
+        raise ValueError(f"the noise fit failed: {fit.message}")
+    error = 20 / math.log(10) * float(np.max(np.abs(fit.fun)))
+    if flicker:
+        if not 0.5 < fit.x[2] < 2:
+            raise ValueError(f"the flicker slope {fit.x[2]:.2f} is not near 1")
+        return math.exp(fit.x[0]), math.exp(fit.x[1]), float(fit.x[2]), error
+    return math.exp(fit.x[0]), math.exp(fit.x[1]), error
+
+
+def cell_pedestals(rng, count, spread):
+    """16 cell pedestals a line, of mean zero and rms exactly spread."""
+    draw = rng.normal(size=(count, 16))
+    draw -= draw.mean(axis=1, keepdims=True)
+    return spread[:, None] * draw / np.sqrt(np.mean(draw ** 2, axis=1, keepdims=True))
+
+
+def pedestal_trials(zeros, lsb_mv, noise_mv, pairs, trials, seed, offset_mv=0.0, residuals_mv=(0.0,),
+                    samples=((0.0, 0.0),), half_step=0.5, carry=64):
+    """Line pedestal (mV) after each of trials calibrations, one line each.
+
+    Each line takes its zero in LSB from zeros in turn and draws the rest with
+    the generator of seed: a comparator offset of rms offset_mv, a swap
+    residual from residuals_mv with either sign, and a mismatch sample from
+    samples, each a pair (DNL in LSB at the carry to code carry, rms cell
+    spread in mV), with the DNL of either sign. Every decision reads a freshly
+    written cell with noise of rms noise_mv. The pedestal is that of the
+    mean of the 16 cells at the code found.
+    """
+    zeros = np.asarray(zeros, dtype=float)
+    samples = np.asarray(samples, dtype=float).reshape(-1, 2)
+    residuals_mv = np.asarray(residuals_mv, dtype=float)
+    if lsb_mv <= 0 or noise_mv < 0 or offset_mv < 0 or zeros.size == 0 or trials < 1:
+        raise ValueError("a step, noise or offset out of range, or no zero")
     rng = np.random.default_rng(seed)
-    result = np.empty(trials)
-    for trial in range(trials):
-        noise = lambda: rng.normal(0.0, sigma)
-        code = trim.calibrate(zero, offset, repeats, 1.0, noise)
-        error = 0.0 if dnl is None else dnl(code)
-        result[trial] = (code + error - zero) * lsb
-    return result
+    line_zeros = np.resize(zeros, trials)
+    offsets = rng.normal(0.0, offset_mv, trials) / lsb_mv
+    residuals = rng.choice(residuals_mv, trials) * rng.choice([-1.0, 1.0], trials) / lsb_mv
+    chosen = samples[rng.integers(len(samples), size=trials)]
+    steps = chosen[:, 0] * rng.choice([-1.0, 1.0], trials)
+    cells = cell_pedestals(rng, trials, chosen[:, 1] / lsb_mv)
+    noise = lambda count: rng.normal(0.0, noise_mv / lsb_mv, count)
+    codes = trim.calibrate_lines(line_zeros, offsets, residuals, cells, steps, noise, pairs, half_step, carry)
+    levels = codes + np.where(codes >= carry, steps, 0.0)
+    return (levels - line_zeros) * lsb_mv

@@ -2,7 +2,9 @@
 
 Vectors are written by `wrdata` with `wr_singlescale` and `wr_vecnames` set:
 a header line of names, then one row a point with the scale first. A complex
-vector takes two columns, real and imaginary part, under one name.
+vector takes two columns, real and imaginary part, under one name. The noise
+run, with a vector for every device, is written by `write` as a binary raw
+file instead.
 """
 
 import math
@@ -73,3 +75,45 @@ def read_values(path, names):
     if missing:
         raise ValueError(f"{path}: missing {missing}")
     return found
+
+
+def read_raw(path):
+    """Names and real values of the one plot in a binary ngspice raw file.
+
+    Returns the names in file order and an array of one row a point.
+    """
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise ValueError(f"{path}: cannot read the variable line {line!r}")
+            names.append(parts[1])
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            listing = True
+        else:
+            fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    if fields.get("Flags") != "real":
+        raise ValueError(f"{path}: flags {fields.get('Flags')!r}, expected real data")
+    if len(names) != count or count < 2 or points < 2:
+        raise ValueError(f"{path}: {len(names)} variables listed against {count}, {points} points")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not a number")
+    return names, values

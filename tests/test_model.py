@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import line  # noqa: E402
 import spice  # noqa: E402
 import model as bench  # noqa: E402
+import trim  # noqa: E402
 
 
 def single_pole(bandwidth, gain=-0.95):
@@ -166,30 +167,132 @@ def test_block_reads_come_before_the_pulse():
 
 # pedestal
 
-def test_search_against_a_known_zero_and_offset():
-    for offset in (3.0, -3.0, 0.0):
-        residual = line.pedestal_trials(40.3, 0.5e-3, offset, 0.0, 1, 3, 1)
-        assert np.allclose(residual, -0.3 * 0.5e-3)
-    assert np.allclose(line.pedestal_trials(63.95, 0.5e-3, 0.02, 0.0, 4, 2, 1), 0.05 * 0.5e-3)
+def test_search_against_a_known_zero():
+    assert np.allclose(line.pedestal_trials([40.3], 0.5, 0.0, 1, 20, 1), -0.3 * 0.5)
+    assert np.allclose(line.pedestal_trials([63.95], 0.5, 0.0, 4, 2, 1), 0.05 * 0.5)
+
+
+def test_offsets_stay_within_three_quarters_of_a_step():
+    zeros = 40 + np.arange(20) / 20
+    residual = line.pedestal_trials(zeros, 0.5, 0.0, 1, 2000, 4, offset_mv=1.5)
+    assert np.max(np.abs(residual)) <= 0.75 * 0.5 + 1e-9
+    assert np.max(np.abs(residual)) > 0.7 * 0.5
 
 
 def test_noise_spreads_the_pedestal():
-    quiet = line.pedestal_trials(40.5, 0.5e-3, 0.4, 0.0, 4, 200, 3)
-    noisy = line.pedestal_trials(40.5, 0.5e-3, 0.4, 0.5, 4, 200, 3)
-    assert np.allclose(quiet, quiet[0])
-    assert np.std(noisy) > 0.1e-3
+    quiet = line.pedestal_trials([40.3], 0.5, 0.0, 4, 200, 3)
+    noisy = line.pedestal_trials([40.3], 0.5, 0.25, 4, 200, 3)
+    assert np.ptp(quiet) == 0.0 and np.std(noisy) > 0.05
+
+
+def test_vector_search_matches_the_logic_model():
+    rng = np.random.default_rng(5)
+    zeros, offsets = rng.uniform(-2.0, 130.0, 500), rng.normal(0.0, 4.0, 500)
+    quiet = np.zeros(500)
+    for pairs in (1, 2, 4):
+        codes = trim.calibrate_lines(zeros, offsets, quiet, np.zeros((500, 16)), quiet, np.zeros, pairs)
+        assert list(codes) == [trim.calibrate(zero, offset, pairs) for zero, offset in zip(zeros, offsets)]
+
+
+def test_carry_dnl_moves_a_zero_just_below_the_carry():
+    # zero 63.6: an ideal DAC gives code 64 (+0.4 LSB); a carry 0.5 LSB wide
+    # gives 63 (-0.6 LSB), and one 0.5 LSB narrow gives 64 at level 63.5 (-0.1 LSB)
+    quiet = np.zeros(3)
+    steps = np.array([0.0, 0.5, -0.5])
+    codes = trim.calibrate_lines(np.full(3, 63.6), quiet, quiet, np.zeros((3, 16)), steps, np.zeros)
+    assert list(codes) == [64, 63, 64]
+    residual = line.pedestal_trials([63.6], 0.5, 0.0, 1, 50, 2, samples=[(0.5, 0.0)])
+    assert set(np.round(residual, 9)) == {-0.3, -0.05}
+
+
+def test_cells_read_by_the_search_move_the_code():
+    # the 14 decisions of one pair read cells 0 to 13, each 0.6 LSB above the mean
+    cells = np.array([[0.6] * 14 + [-4.2] * 2])
+    quiet = np.zeros(1)
+    assert trim.calibrate_lines([40.9], quiet, quiet, np.zeros((1, 16)), quiet, np.zeros)[0] == 41
+    assert trim.calibrate_lines([40.9], quiet, quiet, cells, quiet, np.zeros)[0] == 40
+    assert trim.calibrate_lines([40.9], quiet, quiet, -cells, quiet, np.zeros)[0] == 41
+
+
+def test_swap_residual_shifts_the_code():
+    quiet = np.zeros(1)
+    codes = [trim.calibrate_lines([40.2], quiet, [residual], np.zeros((1, 16)), quiet, np.zeros)[0]
+             for residual in (0.0, 0.6, -0.6)]
+    assert codes == [40, 41, 40]
+
+
+def test_cell_pedestals_have_the_given_spread():
+    cells = line.cell_pedestals(np.random.default_rng(1), 3, np.array([0.1, 0.07, 0.0]))
+    assert np.allclose(cells.mean(axis=1), 0.0)
+    assert np.allclose(np.sqrt(np.mean(cells ** 2, axis=1)), [0.1, 0.07, 0.0])
+
+
+def test_pedestal_inputs_out_of_range_fail():
+    with pytest.raises(ValueError):
+        line.pedestal_trials([40.3], 0.0, 0.1, 1, 3, 1)
+    with pytest.raises(ValueError):
+        line.pedestal_trials([], 0.5, 0.1, 1, 3, 1)
+    with pytest.raises(ValueError):
+        trim.calibrate_lines([40.3], [0.0], [0.0], np.zeros((1, 15)), [0.0], np.zeros)
+
+
+def test_pedestal_is_repeatable():
+    first = line.pedestal_trials([63.2, 63.7], 0.5, 0.2, 4, 50, 7, 2.0, (0.01,), ((0.09, 0.1),))
+    again = line.pedestal_trials([63.2, 63.7], 0.5, 0.2, 4, 50, 7, 2.0, (0.01,), ((0.09, 0.1),))
+    assert np.array_equal(first, again)
 
 
 # noise
 
 def test_kt_c_of_half_a_picofarad():
     assert line.thermal_kt_c(0.5e-12, 300.0) == pytest.approx(91.0e-6, rel=1e-2)
+    assert math.sqrt(2) * line.thermal_kt_c(0.5e-12, 273.15 + 85) == pytest.approx(140.6e-6, abs=0.1e-6)
 
 
-def test_noise_bandwidth_of_a_single_pole():
+def test_power_law_segments_integrate_exactly():
+    assert line.integrate_power([1e3, 1e6], [1.0, 1e-3]) == pytest.approx(1e3 * math.log(1e3))
+    assert line.integrate_power([1e3, 2e3], [2.0, 2.0]) == pytest.approx(2e3)
+    with pytest.raises(ValueError):
+        line.integrate_power([2e3, 1e3], [1.0, 1.0])
+
+
+def test_noise_of_a_single_pole():
     frequency, response = single_pole(100e6)
     transfer = line.fit_transfer(frequency, response, zeros=0, poles=1)
-    assert line.noise_bandwidth(transfer) == pytest.approx(math.pi / 2 * 100e6, rel=1e-2)
+    white = 10e-9
+    assert line.shaped_noise(transfer, white) == pytest.approx(white * math.sqrt(math.pi / 2 * 100e6), rel=1e-3)
+    # a second pole at 50 MHz: (pi/2) a b / (a + b)
+    expected = white * math.sqrt(math.pi / 2 * 100e6 * 50e6 / 150e6)
+    assert line.shaped_noise(transfer, white, pole=50e6) == pytest.approx(expected, rel=1e-3)
+    grid = np.logspace(3, 11, 400)
+    power = white ** 2 / (1 + (grid / 100e6) ** 2)
+    assert math.sqrt(line.integrate_power(grid, power)) == pytest.approx(white * math.sqrt(math.pi / 2 * 100e6),
+                                                                        rel=1e-3)
+
+
+def test_flicker_adds_its_own_integral():
+    frequency, response = single_pole(100e6)
+    transfer = line.fit_transfer(frequency, response, zeros=0, poles=1)
+    white, corner = 5e-9, 1e6
+    flicker = white ** 2 * corner * math.log(1e6 / 1e3)
+    total = line.shaped_noise(transfer, white, corner=corner, high=1e6) ** 2
+    assert total == pytest.approx(white ** 2 * (1e6 - 1e3) + flicker, rel=2e-3)
+
+
+def test_noise_fits_recover_known_shapes():
+    frequency = np.logspace(3, 10, 71)
+    _, response = single_pole(450e6)
+    transfer = line.fit_transfer(np.logspace(6, 10, 81), single_pole(450e6)[1], zeros=0, poles=1)
+    path = np.abs(transfer.response(frequency) / transfer.dc)
+    resistors = 17e-9 / np.sqrt(1 + (frequency / 50e6) ** 2) * path
+    level, pole, error = line.fit_noise_shape(frequency, resistors, transfer, 450e6, False)
+    assert (level, pole) == (pytest.approx(17e-9, rel=1e-4), pytest.approx(50e6, rel=1e-4)) and error < 0.01
+    ota = 6.7e-9 * np.sqrt(1 + (5e6 / frequency) ** 0.87) * path
+    white, corner, slope, error = line.fit_noise_shape(frequency, ota, transfer, 225e6, True)
+    assert white == pytest.approx(6.7e-9, rel=1e-4) and corner == pytest.approx(5e6, rel=1e-3)
+    assert slope == pytest.approx(0.87, rel=1e-3) and error < 0.01
+    with pytest.raises(ValueError):
+        line.fit_noise_shape(frequency, np.where(frequency > 1e6, 0.0, ota), transfer, 225e6, True)
 
 
 # ngspice output
@@ -234,3 +337,105 @@ def test_values_must_all_be_measured(tmp_path):
     with pytest.raises(ValueError):
         spice.read_values(write(tmp_path, "gain = -0.95\n"), ["gain", "bw"])
     assert spice.read_values(write(tmp_path, "gain = -0.95\nbw = 4.6e8\n"), ["gain", "bw"])["bw"] == 4.6e8
+
+
+# noise run of the model bench
+
+def write_raw(path, names, values, flags="real", count=None):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names) if count is None else count}", f"No. Points: {len(values)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(values, dtype="<f8").tobytes())
+    return path
+
+
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+               "onoise.m.xline.xcore.x27.msky130_fd_pr__nfet_01v8",
+               "onoise.m.xline.xcore.x27.msky130_fd_pr__nfet_01v8.id",
+               "onoise.m.xline.xcore.x439.msky130_fd_pr__nfet_01v8_lvt",
+               "onoise_r.xline.xcore.x148.x0.rbody", "onoise_r.xline.xcore.x148.x0.rbody_thermal",
+               "onoise.m.xline.xread.xm1.msky130_fd_pr__nfet_01v8", "onoise_rinp", "onoise_rinp_thermal"]
+
+
+def noise_values(total_scale=1.0):
+    frequency = np.array([1e3, 1e6, 1e9])
+    ota, switch, resistor, read, source = 3e-9, 2e-9, 12e-9, 1e-9, 0.9e-9
+    total = total_scale * math.sqrt(ota ** 2 + switch ** 2 + resistor ** 2 + read ** 2 + source ** 2)
+    row = [1.0, total, ota, ota, switch, resistor, resistor, read, source, source]
+    return np.array([[value] + row for value in frequency])
+
+
+def test_raw_file_is_read(tmp_path):
+    values = noise_values()
+    names, read = spice.read_raw(write_raw(tmp_path / "noise.raw", NOISE_NAMES, values))
+    assert names == NOISE_NAMES and np.array_equal(read, values)
+
+
+@pytest.mark.parametrize("change", ["flags", "count", "short", "marker"])
+def test_garbled_raw_file_fails(tmp_path, change):
+    values = noise_values()
+    path = write_raw(tmp_path / "noise.raw", NOISE_NAMES, values, flags="complex" if change == "flags" else "real",
+                     count=len(NOISE_NAMES) + 1 if change == "count" else None)
+    if change == "short":
+        path.write_bytes(path.read_bytes()[:-8])
+    if change == "marker":
+        path.write_bytes(path.read_bytes().replace(b"Binary:", b"Values:"))
+    with pytest.raises(ValueError):
+        spice.read_raw(path)
+
+
+def test_noise_parts_by_device():
+    frequency, parts = bench.noise_parts(NOISE_NAMES, noise_values(), {"x439"})
+    assert np.allclose(frequency, [1e3, 1e6, 1e9])
+    assert np.allclose(parts["ota"], 3e-9) and np.allclose(parts["switches"], 2e-9)
+    assert np.allclose(parts["resistors"], 12e-9)
+    assert np.allclose(parts["rest"], math.hypot(1e-9, 0.9e-9))
+
+
+def test_noise_parts_must_add_up():
+    with pytest.raises(ValueError):
+        bench.noise_parts(NOISE_NAMES, noise_values(1.05), {"x439"})
+    with pytest.raises(ValueError):
+        bench.noise_parts(NOISE_NAMES, noise_values(), {"x12"})
+    names = NOISE_NAMES[:3] + ["onoise.d.xline.xcore.x5.dsky130_fd_pr__diode"] + NOISE_NAMES[4:]
+    with pytest.raises(ValueError):
+        bench.noise_parts(names, noise_values(), {"x439"})
+
+
+CORE = """.subckt bonsam_core vdd vss inp inn
++ wr0 smp0
+X27 vss a_1# a_2# vss sky130_fd_pr__nfet_01v8 ad=0.5 w=4 l=0.25
+X439 vcm a_3# x0_bp vcm sky130_fd_pr__nfet_01v8_lvt ad=0.5 w=2 l=0.15
+X141 wbp a_4# x0_ap vcm sky130_fd_pr__nfet_01v8_lvt
+X148 xwrite_gn inn vss sky130_fd_pr__res_high_po_1p41 l=18.35
+X9 x0_ap x0_bp sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+.ends bonsam_core
+"""
+
+
+def test_cell_switches_of_an_extracted_core(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    assert bench.cell_switches(path) == {"x439", "x141"}
+    path.write_text(".subckt bonsam_core vdd vss\nxwrite vdd vss wbp wbn bonsam_wbuf\n"
+                    "x0 vdd vss wbp wbn bonsam_cell\nx1 vdd vss wbp wbn bonsam_cell\n.ends\n")
+    assert bench.cell_switches(path) == {"x0"}
+    path.write_text(CORE.replace("x0_ap", "x1_ap").replace("x0_bp", "x1_bp"))
+    with pytest.raises(ValueError):
+        bench.cell_switches(path)
+
+
+def test_bench_noise_terms():
+    frequency = np.logspace(3, 10, 71)
+    transfer = line.fit_transfer(*single_pole(450e6), zeros=0, poles=1)
+    path = np.abs(transfer.response(frequency) / transfer.dc)
+    parts = {"resistors": 17e-9 / np.sqrt(1 + (frequency / 50e6) ** 2) * path,
+             "ota": 6.7e-9 * np.sqrt(1 + (5e6 / frequency) ** 0.87) * path,
+             "switches": 3e-9 * path, "rest": 1e-9 * path}
+    terms = bench.fit_noise(frequency, parts, transfer, 300.0)
+    assert terms["switch_ktc_uv"] == pytest.approx(1e6 * math.sqrt(2 * 1.380649e-23 * 300.0 / 0.5e-12))
+    assert terms["write_res_uv"] == pytest.approx(1e6 * 17e-9 * math.sqrt(math.pi / 2 * 50e6 * 450e6 / 500e6),
+                                                  rel=1e-3)
+    assert terms["write_res_uv"] == pytest.approx(terms["run_res_uv"], rel=1e-2)
+    assert terms["write_ota_uv"] == pytest.approx(terms["run_ota_uv"], rel=2e-2)
+    assert terms["noise_temp_c"] == pytest.approx(26.85)
