@@ -21,7 +21,7 @@ model/trim.py). The command bench ``model`` (benches/model.py) runs one
 ngspice deck of the line (benches/model_line.sp) at the corner it is given. The
 first part of the run fits the parameters and the second writes and reads an
 equivalent-time pulse, which the model predicts. The bench prints ``inl_pct``
-and ``peak_err_pct`` with every fitted parameter.
+and ``peak_err_pct`` with every fitted parameter and the noise terms.
 
 Block runs
 ----------
@@ -51,6 +51,9 @@ comparator is idle and the trim code is 64.
    * - Aperture delay
      - :math:`t_a`
      - cell 0 written while the input ramps at 60 mV/ns through the sampling instant, then read
+   * - Write noise at the cell
+     - :math:`S_R`, :math:`f_R`, :math:`S_A`, :math:`f_c`, :math:`a`
+     - noise from 1 kHz to 20 GHz in the fast range, cell 0 tracking, with the part of every device
 
 The transfer :math:`F` at each level is the mean of the cell voltage on the
 rising and on the falling leg of the triangle. The write path lags the
@@ -67,7 +70,10 @@ transfer, whose fit residual (about 0.015 mV at tt) is 3 % of a step. The held
 step settles within 20 ns and agrees with the trim range over 127 codes. The
 run uses KLU, reltol 1e-3 and a 4 ns step limit, as the line testbenches do.
 The option ``rshunt`` of 1 TOhm gives the plates of the idle cells a DC path
-for the operating points.
+for the operating points. KLU has no noise analysis in ngspice, so the noise
+run comes first, on the sparse solver, and the deck returns to KLU after it.
+The noise run's operating point skips the direct attempt (``noopiter``), which
+fails here and would cost 100 iterations before gmin stepping.
 
 Write path
 ----------
@@ -128,36 +134,72 @@ Pedestal
 --------
 
 The trim search (model/trim.py) sees the read at each trial code as
-:math:`y = c - z - h + n`, in LSB, where :math:`z` is the pre-trim pedestal,
-:math:`h` the half step of the first search and :math:`n` the write noise that
-the decision reads. Two searches with the comparator inputs swapped give the
-code :math:`\lfloor (c_0 + c_1 + 1)/2 \rfloor`, and four search pairs are
-averaged before the rounding. The residual pedestal is the code less the zero,
-times the LSB that the block run measures. The DNL of the code found shifts
-it further.
+:math:`y = D(c) - z - h + \delta_k + n`, in LSB, where :math:`D(c)` is the DAC
+level of code :math:`c`, :math:`z` the line pedestal before trim, :math:`h` the
+half step of the first search of each pair, :math:`\delta_k` the pedestal of
+the cell that decision :math:`k` reads against the mean of the 16 cells, and
+:math:`n` the noise of that decision. Decision :math:`k` reads cell
+:math:`k \bmod 16`, as the trim sequence does. The comparator trips at
+:math:`v + r` with the inputs straight and at :math:`v - r` with them swapped,
+where :math:`v` is its offset and :math:`r` the part that the swap does not
+cancel. The search pairs are summed and rounded once, as the trim logic does,
+and the pedestal after trim is :math:`D(c) - z` at the code found, times the
+LSB.
+
+The DAC level is :math:`D(c) = c` below the 63/64 carry and :math:`c + d`
+from code 64 on, where :math:`d` is the DNL of that carry. The cell pedestals
+of a line have zero mean and the rms of its cell spread. The function
+``pedestal_trials`` draws a line for each calibration, with its offset, swap
+residual, DNL and cell pedestals from the figures it is given, and fresh noise
+for each decision. Its search arithmetic gives the same codes as the scalar
+search that the logic bench checks against, which the tests hold.
 
 Noise
 -----
 
-The noise held in a cell is the input-referred density of the write path
-through :math:`H` and the kT/C of the two 0.5 pF capacitors,
+The noise run splits the density at the cell 0 capacitors into the write
+resistors (every resistor of the core: Rin, Rf and the CMFB sense resistors),
+the OTA (every other transistor of the core, the idle cells' switches
+included, which are off), the cell 0 switches, and the rest of the line with
+the testbench's source resistors. The model then takes each write term as a
+shape through :math:`H`. The resistors are a white density :math:`S_R` behind
+the pole :math:`f_R` of Rf with Cf, and the OTA is a white density
+:math:`S_A` with a flicker part of corner :math:`f_c` and slope :math:`a`:
 
 .. math::
 
-   v_w^2 = S_{in} G^2 B_n + \frac{2kT}{C_s},
+   v_R^2 = \int S_R \frac{|H/H_0|^2}{1 + (f/f_R)^2}\,df, \qquad
+   v_A^2 = \int S_A \left(1 + (f_c/f)^a\right) |H/H_0|^2\,df,
 
-where :math:`B_n` is the noise bandwidth of the fitted :math:`H`. The read
-reset samples kT/C on the read input bus (:math:`C_b` a side), which reaches
-the output as charge on the cell capacitor, :math:`v_r^2 = 2kTC_b/C_s^2`.
-No block run measures :math:`S_{in}` or :math:`C_b` yet, so the records take
-the write path, readout and read reset terms from the noise bench.
+from 1 kHz up, each fitted in log to the run's own density of that part, the
+resistors up to the write path's bandwidth and the OTA up to half of it. The
+switches add the kT/C of both 0.5 pF capacitors, :math:`2kT/C_s`, at the
+bench's temperature. The bench prints the fitted parameters, the largest error
+of either fit (``noise_fit_err_db``), the three terms (``write_res_uv``,
+``write_ota_uv``, ``switch_ktc_uv``) and their sum ``write_uv``, and beside
+them the integral of each part in the noise run (``run_res_uv``,
+``run_ota_uv``, ``run_switch_uv``, ``run_rest_uv``) and of the whole
+(``run_write_uv``).
+
+Note that the feedback capacitor Cf puts a pole near 50 MHz on the noise of
+the write resistors, far below the write path's bandwidth, so their noise
+cannot be taken as a flat density through :math:`H`. Taken so, the resistors
+would give about three times their real term. The kT/C of the model is above
+the run's own switch part (129 against 98 uV at tt), because the OTA's output
+resistance takes part of the sampled kT/C in the run.
+
+The readout and the read reset have no block run in the model bench. The
+records take both terms from the noise bench, which estimates the read
+reset as kT/C of a 0.1 pF read input bus carried to the output through the
+cell capacitor. The output noise of the model is the root sum of squares of
+the five terms.
 
 CPU time
 --------
 
 The bench prints the CPU seconds of its ngspice run as ``ngspice_cpu_s``. The
-figures of the current bench and of the two-run bench that it replaced are
-below, each measured by ``signoff sim`` at one corner with the
+figures of the bench before the noise run and of the two-run bench that it
+replaced are below, each measured by ``signoff sim`` at one corner with the
 other jobs of the machine running.
 
 .. list-table::
@@ -173,10 +215,21 @@ other jobs of the machine running.
      - 236 (177 and 59)
      - 79
 
+The noise run costs one more operating point on the sparse solver and adds
+3.3 s at tt and 3.9 s at ff_cold. These are the differences in user time
+between the deck with and without the noise run, both run by ngspice side by
+side at the same corner on a busy machine (98.7 against 95.4 s at tt and
+101.2 against 97.3 s at ff_cold). Reading the raw file and fitting the noise
+take 0.2 s more.
+
 Records too long for CI
 -----------------------
 
-``make model-records RUN="..."`` writes doc/model_records.rst from the model
-and noise benches of a sign-off run in build/. It gives the INL of each range
-at every corner, the pedestal over many calibrations with write noise for
-four search pairs and for one, and the noise budget.
+``make model-records RUN="..."`` writes doc/model_records.rst from a sign-off
+run in build/. It reads only what the run prints: the model bench's
+command.log, the noise bench's run.log and the table of every row's figures
+(values.csv). The records give the INL of each range at every corner, the
+noise budget with the model's terms beside the noise run's own, and the
+pedestal over many calibrations with every term above, for four search pairs
+and for one. The generator draws from one fixed seed, so the same run always
+gives the same records.

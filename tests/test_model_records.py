@@ -10,16 +10,34 @@ sys.path.insert(0, str(ROOT / "doc"))
 import model_records  # noqa: E402
 
 MODEL = {"inl_fast_pct": 0.0031, "inl_slow_pct": 0.0164, "gain_fast": -0.9537, "gain_slow": -0.9219,
-         "lsb_mv": 0.48}
+         "lsb_mv": 0.48, "noise_temp_c": 27, "noise_res_nv": 16.86, "noise_res_pole_mhz": 50.1,
+         "noise_ota_nv": 6.71, "noise_ota_corner_mhz": 4.89, "noise_ota_slope": 0.87, "write_res_uv": 143.6,
+         "write_ota_uv": 172.5, "switch_ktc_uv": 128.7, "run_res_uv": 143.7, "run_ota_uv": 174.1,
+         "run_switch_uv": 98.3, "run_rest_uv": 30.2}
 NOISE = {"write_uv": 272.0, "read_uv": 284.0, "reset_uv": 63.0, "total_uv": 398.0}
+
+
+def values_csv(corners=("tt", "ss_hot", "ss_cold", "ff_cold"), dnl_corners=("tt", "ff_cold")):
+    rows = ["row,where,value,unit,netlist", 'comparator_offset,"tt, sigma of 8 samples",2.15,mV,schematic']
+    for sample in (1, 2):
+        rows.append(f"comparator_swap,tt sample {sample},{0.001 * sample},mV,schematic")
+    for corner in corners:
+        rows.append(f"trim_half_step,{corner},-0.49,,schematic")
+        for sample in (1, 2):
+            rows.append(f"cell_spread,{corner} sample {sample},{0.1 + 0.01 * sample},,schematic")
+    for corner in dnl_corners:
+        for sample in (1, 2):
+            value = 0.05 * sample + (0.01 if corner == "ff_cold" else 0.0)
+            rows.append(f"trim_dnl,{corner} sample {sample},{value},LSB,schematic")
+    return "\n".join(rows) + "\n"
 
 
 @pytest.fixture(autouse=True)
 def few_trials(monkeypatch):
-    monkeypatch.setattr(model_records, "TRIALS", 5)
+    monkeypatch.setattr(model_records, "TRIALS", 40)
 
 
-def spec_folder(tmp_path, model=MODEL, noise=NOISE):
+def spec_folder(tmp_path, model=MODEL, noise=NOISE, values=None):
     for corner in model_records.CORNERS:
         folder = tmp_path / "model" / corner
         folder.mkdir(parents=True)
@@ -27,22 +45,35 @@ def spec_folder(tmp_path, model=MODEL, noise=NOISE):
         folder = tmp_path / "noise" / f"{corner}_temp_85"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in noise.items()))
+    (tmp_path / "values.csv").write_text(values_csv() if values is None else values)
     return tmp_path
 
 
-def test_switch_kt_c_and_path_at_85_c():
-    rows = {term: value for term, value, _ in model_records.noise_budget(NOISE)}
-    switch = math.sqrt(2 * 1.380649e-23 * 358.15 / 0.5e-12) * 1e6
-    assert rows["switch kT/C"] == pytest.approx(switch, rel=1e-6)
-    assert switch == pytest.approx(140.6, abs=0.1)
-    assert rows["write resistors and OTA, not separated"] == pytest.approx(math.sqrt(272.0 ** 2 - switch ** 2))
+def test_noise_budget_adds_the_model_and_bench_terms():
+    rows = {term: (value, run) for term, value, run, _ in model_records.noise_budget(MODEL, NOISE)}
+    assert rows["switch kT/C"] == (128.7, 98.3)
+    assert rows["readout"][0] == 284.0 and rows["read reset kT/C"][0] == 63.0
+    expected = math.sqrt(143.6 ** 2 + 172.5 ** 2 + 128.7 ** 2 + 284.0 ** 2 + 63.0 ** 2)
+    assert rows["total"][0] == pytest.approx(expected)
+    assert model_records.decision_noise(MODEL, NOISE) == pytest.approx(expected)
+
+
+def test_mismatch_inputs(tmp_path):
+    table = model_records.read_table(spec_folder(tmp_path) / "values.csv")
+    inputs, sources = model_records.mismatch_inputs(table, "tt")
+    assert np.allclose(inputs["samples"], [(0.05, 0.11), (0.1, 0.12)])
+    assert inputs["half_step"] == 0.49 and inputs["offset_mv"] == 2.15
+    assert inputs["residuals_mv"] == [0.001, 0.002]
+    inputs, sources = model_records.mismatch_inputs(table, "ss_hot")
+    assert np.allclose(inputs["samples"], [(0.06, 0.11), (0.11, 0.12)])
+    assert "larger of the tt and ff_cold figures" in sources["dnl"]
 
 
 def test_noiseless_pedestal_stays_within_three_quarters_of_a_step():
-    residual = model_records.pedestal(0.5, 0.0, 0.0, 4)
+    residual = model_records.pedestal(0.5, 0.0, 4)
     assert np.max(np.abs(residual)) <= 0.75 * 0.5 + 1e-12
     assert np.max(np.abs(residual)) > 0.25 * 0.5
-    assert np.max(np.abs(model_records.pedestal(0.5, 400.0, 0.0, 4))) > np.max(np.abs(residual))
+    assert np.max(np.abs(model_records.pedestal(0.5, 400.0, 4))) > np.max(np.abs(residual))
 
 
 def test_records_name_the_run_and_the_figures(tmp_path):
@@ -50,7 +81,8 @@ def test_records_name_the_run_and_the_figures(tmp_path):
     assert "test run" in text
     assert "0.0164" in text and "0.0031" in text
     assert "| " not in text
-    assert text.count("model bench, ") == len(model_records.CORNERS)
+    assert text.count("model bench, block run") == 2 * len(model_records.CORNERS)
+    assert "larger of the tt and ff_cold figures" in text
 
 
 def test_missing_model_log_fails(tmp_path):
@@ -66,8 +98,35 @@ def test_missing_noise_figure_fails(tmp_path):
         model_records.records("test run", spec_folder(tmp_path, noise=noise))
 
 
+def test_missing_noise_term_of_the_model_fails(tmp_path):
+    model = {name: value for name, value in MODEL.items() if name != "write_ota_uv"}
+    with pytest.raises(ValueError):
+        model_records.records("test run", spec_folder(tmp_path, model=model))
+
+
 def test_garbled_model_value_fails(tmp_path):
     spec = spec_folder(tmp_path)
     (spec / "model" / "tt" / "command.log").write_text("inl_fast_pct = fast\n")
     with pytest.raises(ValueError):
+        model_records.records("test run", spec)
+
+
+@pytest.mark.parametrize("values", [
+    values_csv(corners=("tt", "ss_hot", "ff_cold")),
+    values_csv(dnl_corners=()),
+    values_csv().replace("comparator_offset", "comparator_sigma"),
+    values_csv().replace("trim_half_step,ff_cold,-0.49", "trim_half_step,ff_cold,half"),
+    values_csv().replace("cell_spread,tt sample 2", "cell_spread,tt sample 3"),
+    values_csv() + "trim_dnl,tt sample 1,0.05,LSB,schematic\n",
+    "row;where;value\n",
+])
+def test_missing_or_garbled_mismatch_rows_fail(tmp_path, values):
+    with pytest.raises(ValueError):
+        model_records.records("test run", spec_folder(tmp_path, values=values))
+
+
+def test_missing_values_table_fails(tmp_path):
+    spec = spec_folder(tmp_path)
+    (spec / "values.csv").unlink()
+    with pytest.raises(FileNotFoundError):
         model_records.records("test run", spec)
