@@ -18,9 +18,5 @@ With eight samples at each corner, trim_dac (schematic) gives a range of 60.10 m
 The remaining range sigma, 1.2 mV at tt, comes mostly from the readout amplifier.
 Its tail mirror moves gm by about 1.5 % sigma, which the replica, biased from ibt, cannot follow; the DC runs with the mismatch of MB0 and MT switched off gave 0.2 %.
 
-On the drawn core the DAC rows hold on every sample, but with little margin:
-the range is 60.57 mV at least (ss_hot sample 6) and 63.63 mV at most (ff_cold
-sample 7), and the largest major-carry DNL is 0.0993 LSB (ff_cold sample 1,
-trim_dac, signoff run of commit ebcb824). The samples are drawn afresh whenever
-the extracted netlist is renumbered, so a new layout of the core can move these
-figures by a few hundredths of an LSB either way.
+On the drawn core the DAC rows hold on every sample, but with little margin: the range is 60.57 mV at least (ss_hot sample 6) and 63.63 mV at most (ff_cold sample 7), and the largest major-carry DNL is 0.0993 LSB (ff_cold sample 1, trim_dac, signoff run of commit ebcb824).
+The samples are drawn afresh whenever the extracted netlist is renumbered, so a new layout of the core can move these figures by a few hundredths of an LSB either way.
