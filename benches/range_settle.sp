@@ -92,6 +92,8 @@ xc vdd 0 inp inn vcm vcm vcm vcm vcm ibw fast
 + smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_core
 
+.option klu
+
 * the plates carry the flattened names of the core's extracted netlist, because
 * the cell number is filled in at run time
 

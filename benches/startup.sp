@@ -26,6 +26,7 @@ rinn inn_source inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+.option klu
 .tran 1n 3u
 
 .control

@@ -3,7 +3,7 @@ trim_dac trim range, one code step on held and fresh reads, and DNL at the major
 * a fresh read must hold a few uV from slot to slot, which reltol 3e-4 does
 * not: with it and a 2 ns step limit, the fresh code step of tt sample 1 moved
 * by 2 % and its half step by 6 %
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 * a read leaves the bus charge of the amplifier input offset on the cell, so
 * cell 0 is written with zero again at the start of every read slot

@@ -25,6 +25,8 @@ xc vdd_wb 0 inp inn vcm vcm vcm vcm vcm ibw fast
 + smp0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bonsam_core
 
+.option klu
+
 .control
 set num_threads=1
 save i(vwb) v(vdd)
