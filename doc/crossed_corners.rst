@@ -201,14 +201,303 @@ says only that the legs switch cleanly there.
 Slow-range loop gain
 --------------------
 
-The write buffer's loop gain is at most gm (Rin + Rs), so it follows the
-resistor corner. With low resistors at 1.7 V and 85 C, the slow range reaches
-only 10.4 (ss_hot_lowrc) and 10.6 (ff_hot_low) against the 12 of the plan.
-The slow-range gain then changes by 0.48 % over the 1 V span, against 0.15 to
-0.31 % at the other crossed corners. The fast range keeps at least 21. The
-locked rows do not hold the loop gain, and the INL that it sets is a figure of
-the model. Raising the slow range's gm would cost current against the 40 %
-limit, which stands at 39.2 %. The miss is listed in signoff/pending.
+The write buffer is an inverting stage with Rin = Rf = R, and R is also the DC
+load of its outputs. With gm the transconductance that reaches the output (the
+pair's gm less the part lost into the folding node) and Ro the output
+resistance of the OTA with its cmfb sense resistors, the loop gain that the
+write gain implies is L = (gm R - 1) / (2 (1 + R/Ro)). The factor of 2 is the
+feedthrough of the input through Rin and Rf (note "Write gain error twice that
+of the loop gain"). The table gives the parts of the slow range on the product
+schematic, from an operating point and a 10 Hz ac run of the buffer alone at
+each corner (signoff sim with a probe deck outside the project, not kept). The
+formula gives write_dc's figure to within 0.01 at each of these corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R, kOhm
+     - pair gm, mS
+     - gm at the output, mS
+     - Ro, kOhm
+     - gm R
+     - L (write_dc)
+   * - ss_hot_lowrc
+     - 3.94
+     - 6.50
+     - 5.81
+     - 83.8
+     - 22.9
+     - 10.44
+   * - ff_hot_low
+     - 4.00
+     - 6.71
+     - 5.86
+     - 72.2
+     - 23.4
+     - 10.62
+   * - tt
+     - 4.50
+     - 7.38
+     - 6.59
+     - 85.6
+     - 29.7
+     - 13.63
+   * - ss_hot
+     - 5.25
+     - 6.50
+     - 5.81
+     - 94.7
+     - 30.5
+     - 13.97
+   * - ss_cold
+     - 4.98
+     - 7.91
+     - 7.10
+     - 92.5
+     - 35.4
+     - 16.31
+   * - ff_cold
+     - 3.80
+     - 8.24
+     - 7.33
+     - 71.5
+     - 27.8
+     - 12.73
+
+The loop gain follows the product gm R. The low resistor corner gives about
+25 % less R than the high one, and heat raises R by about 5 % from -20 C to
+85 C. The pair runs from a fixed bias current near weak inversion (0.36 mA a
+side in the slow range), so its gm falls by about 18 % from -20 C to 85 C. The
+locked corners pair high resistors with heat (ss_hot) and low resistors with
+cold (ff_cold). The crossed corners put low resistors and heat together, and
+gm R drops to 22.9. Ro hardly moves with temperature. Its conductance is
+shared about equally between the cmfb sense resistors (182 kOhm a side at
+ss_hot_lowrc) and the PMOS side of the folded cascode (170 kOhm). R/Ro is only
+5 %, so Ro costs little. The folding node takes 11 % of the pair's signal
+current, because the slow branch leaves the cascode with 2.2 mS against
+0.26 mS of pair and top-source conductance on that node.
+
+A loop gain of 12 needs gm R of 26.1 at ss_hot_lowrc and 26.3 at ff_hot_low,
+14 % and 12 % more than now. With R as it is, an ideal cascode and an infinite
+Ro would give only (6.50 mS x 3.94 kOhm - 1) / 2 = 12.3 at ss_hot_lowrc. More
+pair current would cost supply current, and the slow range already draws 38.9
+to 39.2 % of the fast range's current against the limit of 40 %. The remaining
+lever is R. At the gm of ss_hot_lowrc, R must be at least 4.53 kOhm there,
+that is 5.2 kOhm at tt.
+
+Three changes of the write buffer schematic were tried. Each was run with
+write_dc at the two worst crossed corners and at the four locked corners, by
+``signoff sim crossed/crossed.toml write_dc --schematic --samples 0``, on the
+schematic of commit 25c0efb with the change applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Change
+     - ss_hot_lowrc
+     - ff_hot_low
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - least fast-range loop gain
+     - least branch ratio
+   * - product
+     - none
+     - **10.44**
+     - **10.62**
+     - 13.63
+     - 13.97
+     - 16.31
+     - 12.73
+     - 21.09
+     - 2.11
+   * - attempt 1
+     - every vbp top unit (M3, M4, M3F, M4F, MCT, MBP, ML3) 8 um by 0.5 um in place of 4 by 0.25, and M5, M6 and MBPK 10 um by 0.5 um in place of 5 by 0.25
+     - **10.88**
+     - **11.28**
+     - 14.31
+     - 14.63
+     - 17.09
+     - 13.44
+     - 20.87
+     - 1.88
+   * - attempt 2
+     - slow tail MT 86 units in place of 78, slow sinks M9 and M10 3 units in place of 4
+     - **10.97**
+     - **11.11**
+     - 14.35
+     - 14.67
+     - 17.12
+     - 13.42
+     - 21.72
+     - 1.56
+   * - attempt 3
+     - Rin and Rf 22.02 um long in place of 18.35 um (5.4 kOhm at tt), capacitors unchanged
+     - 12.39
+     - 12.58
+     - 16.13
+     - 16.52
+     - 19.28
+     - 15.06
+     - 24.66
+     - 2.48
+
+Attempt 1 raises Ro to 134 kOhm at ss_hot_lowrc, where the sense resistors now
+set most of it, and brings 92 % of the pair's signal current to the output
+instead of 89 %. The top units then carry 3 % less at ss_hot_lowrc, which
+takes 9 % off the slow branch. Attempt 2 moves eight tail units (about 40 uA a
+side) from the folding branch into the pair without changing the top sources.
+A tail of 90 units reaches 11.09 and 11.20 but leaves the branch at 1.298
+times the full-scale sink, under the 1.3 of row write_branch_ratio.
+
+Attempt 3 meets 12 at every corner. It was also run with write_dc at the four
+other crossed corners, where it gives 19.56 (ss_cold_high), 19.99
+(ff_cold_highrc), 17.38 (sf_cold) and 14.56 (fs_hot) against 16.55, 16.95,
+14.70 and 12.30 on the product schematic. The outputs sink 15 % less current
+at full scale, so the branch ratio rises, and the slow gain changes by 0.32 %
+over the 1 V span at ss_hot_lowrc instead of 0.48 %. The supply currents are
+unchanged, because R carries no DC current at a balanced input. The table
+compares the other rows of the write buffer on the schematic (signoff sim of
+write_stb, write_ac and noise with ``--schematic``, the noise at 85 C at each
+corner as its row runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - DM margin, deg
+     - CM margin, deg
+     - peaking, dB
+     - fast bandwidth, MHz
+     - slow bandwidth, MHz
+     - slow current, %
+     - noise, uV rms
+   * - tt
+     - product
+     - 78.1
+     - 61.2
+     - 0.081
+     - 559
+     - 367
+     - 38.97
+     - 403.8
+   * - tt
+     - attempt 3
+     - 78.1
+     - 60.6
+     - 0.079
+     - 555
+     - 361
+     - 38.97
+     - 404.9
+   * - ss_hot
+     - product
+     - 81.9
+     - 64.3
+     - 0.047
+     - 291
+     - 228
+     - 38.86
+     - 396.1
+   * - ss_hot
+     - attempt 3
+     - 81.9
+     - 63.7
+     - 0.048
+     - 289
+     - 225
+     - 38.86
+     - 397.2
+   * - ss_cold
+     - product
+     - 81.8
+     - 65.1
+     - 0.046
+     - 321
+     - 265
+     - 38.95
+     - 396.1
+   * - ss_cold
+     - attempt 3
+     - 81.8
+     - 64.5
+     - 0.046
+     - 320
+     - 262
+     - 38.95
+     - 397.2
+   * - ff_cold
+     - product
+     - 76.3
+     - 60.2
+     - 0.110
+     - 823
+     - 488
+     - 39.16
+     - 420.7
+   * - ff_cold
+     - attempt 3
+     - 76.4
+     - 59.4
+     - 0.105
+     - 816
+     - 480
+     - 39.16
+     - 422.1
+   * - ss_hot_lowrc
+     - product
+     - 77.9
+     - 64.0
+     - 0.098
+     - 374
+     - 285
+     - 38.86
+     - not run
+   * - ss_hot_lowrc
+     - attempt 3
+     - 78.0
+     - 63.0
+     - 0.098
+     - 370
+     - 279
+     - 38.86
+     - not run
+   * - ff_hot_low
+     - product
+     - 77.9
+     - 62.9
+     - 0.102
+     - 512
+     - 341
+     - 39.14
+     - not run
+   * - ff_hot_low
+     - attempt 3
+     - 78.0
+     - 61.9
+     - 0.100
+     - 508
+     - 334
+     - 39.14
+     - not run
+
+The write noise rises by at most 1.9 uV. R sets the feedback only below
+1/(2 pi R Cin), about 45 MHz with 5.4 kOhm and 662 fF, which is well under the
+write bandwidth. Cin and Cf set it above. The noise deck probes the cell 0
+plates by the names of the extracted core, so it was run on the schematic from
+a copy with the schematic's names (note "Noise bench on the schematic"). The
+bandwidth and peaking rows are judged on the extracted core, and these
+schematic figures only compare the two resistor values.
+
+The write buffer schematic now has attempt 3. The drawn core still has Rin and
+Rf of 18.35 um, so its layout no longer matches the schematic, and every
+extracted figure in this document is that of the 4.5 kOhm core until the
+layout draws 22.02 um. LVS was not run with the new schematic, nor were
+startup, range_settle, pedestal, line, power and the model.
 
 Trim range
 ----------

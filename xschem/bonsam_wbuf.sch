@@ -500,17 +500,17 @@ C {lab_pin.sym} 640 1180 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {matches MS9} 700 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1180 0 0 {name=RIN1
 W=1.41
-L=18.35
+L=22.02
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1040 1150 0 1 {name=l105 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1040 1210 0 1 {name=l106 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 1180 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {4.5 kOhm, 1.41 um wide as the layout generator draws} 1120 1220 0 0 0.2 0.2 {}
+T {5.4 kOhm for a slow loop gain of 12 with low resistors at 85 C, 1.41 um wide as the layout generator draws} 1120 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 1180 0 0 {name=RIN2
 W=1.41
-L=18.35
+L=22.02
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -520,17 +520,17 @@ C {lab_pin.sym} 1440 1180 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {matches RIN1} 1540 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1360 0 0 {name=RF1
 W=1.41
-L=18.35
+L=22.02
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 1330 0 1 {name=l111 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 200 1390 0 1 {name=l112 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 1360 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {4.5 kOhm, unity gain} 280 1400 0 0 0.2 0.2 {}
+T {5.4 kOhm, unity gain} 280 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 1360 0 0 {name=RF2
 W=1.41
-L=18.35
+L=22.02
 model=res_high_po
 spiceprefix=X
 mult=1}
