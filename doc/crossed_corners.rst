@@ -213,14 +213,196 @@ limit, which stands at 39.2 %. The miss is listed in signoff/pending.
 Trim range
 ----------
 
-The trim range moves with the MIM capacitor corner. At ff, 1.9 V and -20 C
-it is 62.9 mV with high resistors and low capacitors and 58.9 mV with low
-resistors and high capacitors (two trim_dac runs outside the project, not
-kept). The DAC's unit current follows the readout input pair's gm through
-its replica, but the shift at the output also carries the read feedback
-factor, which the cell capacitance sets and the replica does not see. The
-range therefore spans 59.0 to 65.2 mV over the crossed corners, wider than
-the 60 to 64 mV window. At the low end codes 0 and 127 still reach
--29.4 and +29.6 mV, well beyond the largest pedestal before trim of the 32
-mismatch samples (11.9 mV, pedestal bench). At the high end the LSB of 0.514 mV raises the
-rounding bound of 0.75 LSB by 0.008 mV. The miss is listed in signoff/pending.
+The DAC's unit current follows the readout input pair's gm through its
+replica, but the output shift of a code is the input offset that the current
+sets, divided by the read feedback factor C/(C + Cp). C is the cell's MIM
+capacitance a side and Cp the rest of the read input node: the bus, the cell
+switches on it and the amplifier input. The kit's MIM corner moves the area
+capacitance (sw_cap_mim_ca, 2.00 fF/um2 typical, 1.78 low, 2.23 high) and the
+plate edge (sw_cap_mim_dw, 0.150 um typical, 0.055 low, 0.245 high), so each
+11.02 um unit is 249.5 fF typical, 218.3 fF low and 283.0 fF high, -12.5 % and
++13.4 %. Cp stays put, because the extracted bus is fixed and the devices on
+it follow the transistor corner. The locked corners hide the effect, because
+they pair slow devices, which raise the range, with high capacitance, which
+lowers it. The crossed corners add the two.
+
+The resistor and capacitor corners were set apart at ff, 1.9 V and -20 C, and
+the transistor corners were run with both typical. The locked and crossed
+figures come from ``signoff sim`` of trim_dac on commit 68ab5f1, the others from
+plain ngspice runs of the deck that it wrote, with only the corner lines
+changed (outside the project, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices, supply, temperature
+     - Resistors
+     - Capacitors
+     - Range, mV
+   * - ff, 1.9 V, -20 C
+     - low
+     - low
+     - 62.76 (ff_cold)
+   * - ff, 1.9 V, -20 C
+     - high
+     - low
+     - 62.87
+   * - ff, 1.9 V, -20 C
+     - low
+     - high
+     - 58.90
+   * - ff, 1.9 V, -20 C
+     - high
+     - high
+     - 59.00 (ff_cold_highrc)
+   * - ss, 1.7 V, 85 C
+     - high
+     - high
+     - 61.19 (ss_hot)
+   * - ss, 1.7 V, 85 C
+     - low
+     - low
+     - 65.24 (ss_hot_lowrc)
+   * - tt, 1.8 V, 27 C
+     - typical
+     - typical
+     - 61.50 (tt)
+   * - ss, 1.7 V, 85 C
+     - typical
+     - typical
+     - 63.05
+   * - ff, 1.9 V, -20 C
+     - typical
+     - typical
+     - 60.72
+
+The capacitor corner alone moves the range by a factor of 1.066, and the
+resistor corner by 0.2 % against it. (C + Cp)/C gives 1.066 for Cp of about
+164 fF a side, a feedback factor of 0.73 low, 0.75 typical and 0.78 high. The
+extracted read input bus makes 77 fF of this (62 fF, of which 15 fF lies to
+the other side and counts twice in the differential mode). The rest, found by
+difference, is the switches of the 16 cells, cell 0's plate wiring and the
+amplifier input.
+
+With typical resistors and capacitors the range spreads by 3.8 % over the
+transistor corners. An operating point of the readout amplifier in reset with
+the DAC at full scale (plain ngspice, not kept) puts 2.9 % of this in the DAC
+current over the readout pair's gm, which the replica does not follow exactly:
+its pair is 20 um long against 0.3 um and is driven by an 82 mV step, which
+compresses it by 24 to 30 %. The other 0.9 % is the amplifier's own conversion
+of the input offset to the output. The two terms multiply, and the 6.24 mV
+between ff_cold_highrc and ss_hot_lowrc divides in proportion to their
+logarithms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Share of 6.24 mV
+   * - MIM corner through the feedback factor
+     - 3.9 mV
+   * - DAC current over the readout pair's gm
+     - 1.8 mV
+   * - amplifier conversion over the transistor corners
+     - 0.5 mV
+
+A change to the DAC or its replica can move the centre of the range and its
+tilt over the transistor corners, but not the capacitor term. At DC a
+capacitor carries no current, so no static bias can follow C. On a
+logarithmic scale the window is 6.45 % wide and the capacitor term is 6.2 to
+6.4 %. The locked rows add the spread of their 8 mismatch samples, -1.0 % at
+ss_hot and +1.4 % at ff_cold on the design as built (sample 6 at ss_hot and
+sample 7 at ff_cold, signoff run of commit ebcb824). With equal resistors and
+capacitors, the crossed corners then need the range at ss, 1.7 V and 85 C to
+exceed that at ff, 1.9 V and -20 C by at most 0.04 to 0.28 %, and the locked
+rows need it to exceed by at least 2.1 to 2.4 %. Both can hold only if the capacitor term falls below 5.25 %, that
+is, if Cp/(C + Cp) falls from 0.25 to 0.20 or less. That is a change of the
+read input node and not of the DAC. About 160 fF of MIM capacitance a side at
+the amplifier input would reach 0.20 with no margin, at a feedback factor of
+0.61, which would scale the amplifier's offset and noise at the output by 1.24
+and slow the read (an estimate, not simulated).
+
+Attempts
+~~~~~~~~
+
+Three changes to the DAC were run with trim_dac at the four locked corners and
+at the two crossed corners that bound the range (``signoff sim``, one corner a
+run, without mismatch). Each attempt is a commit, and commit 6af4caa restores
+the DAC of commit 68ab5f1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Commit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_lowrc
+     - ff_cold_highrc
+   * - as built
+     - 68ab5f1
+     - 61.50
+     - 61.19
+     - 61.60
+     - 62.76
+     - **65.24**
+     - **59.00**
+   * - attempt 1
+     - f70ca71
+     - 61.40
+     - 60.74
+     - 62.06
+     - 63.23
+     - **64.76**
+     - **59.45**
+   * - attempt 2
+     - 3d97d5f
+     - 61.42
+     - 60.28
+     - 61.90
+     - 63.60
+     - **64.27**
+     - **59.79**
+   * - attempt 3
+     - 1f931be
+     - 62.70
+     - 62.38
+     - 62.79
+     - 63.98
+     - **66.50**
+     - **60.15**
+
+Figures are the trim range in mV. Every run kept the half step between -0.485
+and -0.492 of a code step and the held and fresh steps within 0.86 %.
+
+Attempt 1 lowers the replica's tap from 82 mV to 50 mV (one ladder unit over
+17) and raises the mirror to 2.4 times the difference. The replica pair then
+compresses less, and its tilt over the transistor corners falls from 2.9 % to
+1.4 %. On 8 mismatch samples at ff_cold (``signoff sim`` of the DAC of commit
+f70ca71) the range spans 62.29 to 64.01 mV, so trim_range_top is missed by
+0.007 mV on sample 7 (largest carry DNL 0.0991 LSB).
+
+Attempt 2 keeps the tap and the mirror of attempt 1 and shortens the replica
+pair to 3 um at the readout pair's current density (W = 5 um, four fingers),
+the length at which an operating-point sweep of the replica gave the flattest
+ratio over the corners. It comes closest to the window at the crossed corners,
+but the pair has 1/44 of the area of the 20 um pair. On 8 mismatch samples at
+ff_cold (``signoff sim`` of commit 3d97d5f) the range spans 61.46 to 65.46 mV,
+with three samples above 64 mV (largest carry DNL 0.0984 LSB).
+
+Attempt 3 keeps the replica and takes 156 reference units in place of 159,
+which raises the range by 1.9 % and meets the specification's 60 mV at
+ff_cold_highrc, the lowest of the crossed corners. The top moves to 66.50 mV, and ff_cold at 63.98 mV leaves
+0.02 mV for the +1.4 % of its samples, so trim_range_top would fail (estimated
+from the samples of the design as built; not run with mismatch).
+
+None of the three meets the window at every corner and keeps the locked rows,
+as the analysis above predicts. The DAC stays as built, the only design run
+here that keeps every locked row, and its 59.0 mV at ff_cold_highrc and
+65.2 mV at ss_hot_lowrc stand as the best figures. At the low end codes 0 and 127 still reach -29.4 and +29.6 mV,
+well beyond the largest pedestal before trim of the 32 mismatch samples
+(11.9 mV, pedestal bench). At the high end the LSB of 0.514 mV raises the
+rounding bound of 0.75 LSB by 0.007 mV. The miss is listed in
+signoff/pending.
