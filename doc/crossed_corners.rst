@@ -493,11 +493,10 @@ a copy with the schematic's names (note "Noise bench on the schematic"). The
 bandwidth and peaking rows are judged on the extracted core, and these
 schematic figures only compare the two resistor values.
 
-The write buffer schematic now has attempt 3. The drawn core still has Rin and
-Rf of 18.35 um, so its layout no longer matches the schematic, and every
-extracted figure in this document is that of the 4.5 kOhm core until the
-layout draws 22.02 um. LVS was not run with the new schematic, nor were
-startup, range_settle, pedestal, line, power and the model.
+The write buffer schematic and the drawn core now have attempt 3, with Rin and
+Rf drawn 22.02 um long in the same feedback row and the same core area, and
+signoff/core.toml passes DRC and LVS. The other figures of this document come
+from the 4.5 kOhm core, because make crossed was not run again.
 
 Trim range
 ----------

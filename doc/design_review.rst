@@ -66,8 +66,9 @@ First review
        and 7 slow in the first plan, and the feedback resistors load the
        output so that the slow pair steers 67 % of its tail (0.75 % INL).
      - serious
-     - Rin = Rf = 4.5 kOhm, gm near 7 mS fast and 3.5 mS slow, and at most
-       40 % of the tail steered in either range.
+     - Rin = Rf = 4.5 kOhm, later 5.4 kOhm for the crossed corners, gm near
+       7 mS fast and 3.5 mS slow, and at most 40 % of the tail steered in
+       either range.
      - write_stb prints the loop gain and the steering in both ranges.
    * - DR7
      - The flip-around feedback factor is about 0.86, not 0.5, so an amplifier
@@ -237,7 +238,7 @@ the README.
      - Rin and Rf at 1 um width cannot be drawn by the kit's generator, and
        the plan's capacitor rows did not give P and N of a cell one centroid.
      - minor
-     - Rin and Rf are 1.41 um by 18.35 um, and each cell's capacitors are
+     - Rin and Rf are 1.41 um by 22.02 um, and each cell's capacitors are
        split into a cross-quad of four units.
      - LVS of bonsam_core (signoff/core.toml); write_ac and noise at every
        corner.

@@ -540,10 +540,10 @@ set buffer_devices {
     M2    nfet_01v8_lvt  200   0.25  20 1   {f2 gn tail}       {pair 20}
     MC1   pfet_01v8_lvt  200   0.35  20 1   {cd1 ocm ctail}    {cmfb 20}
     MC2   pfet_01v8_lvt  200   0.35  20 1   {vcmc vcm ctail}   {cmfb 20}
-    RIN1  res_high_po    1.41  18.35 1  1   {gp inp}           {feedback 1}
-    RIN2  res_high_po    1.41  18.35 1  1   {gn inn}           {feedback 1}
-    RF1   res_high_po    1.41  18.35 1  1   {gp outp}          {feedback 1}
-    RF2   res_high_po    1.41  18.35 1  1   {gn outn}          {feedback 1}
+    RIN1  res_high_po    1.41  22.02 1  1   {gp inp}           {feedback 1}
+    RIN2  res_high_po    1.41  22.02 1  1   {gn inn}           {feedback 1}
+    RF1   res_high_po    1.41  22.02 1  1   {gp outp}          {feedback 1}
+    RF2   res_high_po    1.41  22.02 1  1   {gn outn}          {feedback 1}
     RC1   res_high_po    0.35  214   2  1   {outp ocm}         {sense 2}
     RC2   res_high_po    0.35  214   2  1   {ocm outn}         {sense 2}
     CIN1  cap_mim_m3_1   15.5  21    1  1   {gp inp}           {cin1 1}

@@ -17,5 +17,6 @@ Rin and Rf are now 5.4 kOhm (22.02 um by 1.41 um) with the capacitors unchanged.
 write_dc gives at least 12.39 in the slow range and 24.66 in the fast range over the
 four locked and six crossed corners, and the margins, peaking, bandwidths, slow
 current and noise move by little (signoff sim on the schematic, section "Slow-range
-loop gain" of the crossed corners document). The drawn core does not have the
-longer resistors yet.
+loop gain" of the crossed corners document). The drawn core has the longer
+resistors in the same row as before, with the same area, and signoff/core.toml
+passes DRC and LVS with them.
