@@ -1,5 +1,6 @@
 """Model bench: one ngspice run of the line fits the model and then writes and
-reads an equivalent-time pulse, which the model predicts.
+reads an equivalent-time pulse, which the model predicts. Two short runs of
+the comparator alone give its noise.
 """
 
 import math
@@ -65,6 +66,7 @@ FIT_TOLERANCE_DB = 0.05
 NOISE_LOW_HZ = 1e3
 CELL_CAPACITANCE = 0.5e-12
 NOISE_PARTS = ("resistors", "ota", "switches", "rest")
+READ_PARTS = ("amplifier", "dac", "core", "rest")
 
 
 def strobe(events, initial, high):
@@ -252,17 +254,14 @@ def cell_switches(netlist):
     return found
 
 
-def noise_parts(names, values, switches):
-    """Output noise density at the cell of the write resistors, the OTA, the
-    cell 0 switches and the rest, from the device parts of the noise run.
-
-    Every core resistor is a write resistor. Every core transistor other than
-    the cell 0 switches counts as OTA, because the idle cells' switches are off.
-    """
+def device_noise(names, values, part_of, parts):
+    """Output noise density of each part, from the device columns of a noise
+    run. part_of maps a device's name (its type letter, then its path) to
+    one of parts. The parts must add up to the run's total."""
     if names[:1] != ["frequency"] or "onoise_spectrum" not in names:
         raise ValueError(f"the noise run has no frequency or onoise_spectrum in {names[:3]}")
     known = set(names)
-    parts = {part: np.zeros(len(values)) for part in NOISE_PARTS}
+    power = {part: np.zeros(len(values)) for part in parts}
     for column, name in enumerate(names):
         if not name.startswith("onoise") or name == "onoise_spectrum":
             continue
@@ -271,22 +270,101 @@ def noise_parts(names, values, switches):
             continue
         device = name[len("onoise") + 1:]
         path = device[2:].split(".") if device[1:2] == "." else [device]
-        if path[:2] != ["xline", "xcore"]:
-            part = "rest"
-        elif device[0] == "r":
-            part = "resistors"
-        elif device[0] == "m":
-            part = "switches" if path[2] in switches else "ota"
-        else:
-            raise ValueError(f"noise source {name} in the core is neither a resistor nor a transistor")
-        parts[part] += values[:, column] ** 2
+        power[part_of(device[0], path)] += values[:, column] ** 2
     total = values[:, names.index("onoise_spectrum")] ** 2
-    summed = sum(parts.values())
+    summed = sum(power.values())
     if np.any(np.abs(summed - total) > 0.01 * total):
         raise ValueError("the device parts of the noise run do not add up to its total")
+    return values[:, 0], {part: np.sqrt(value) for part, value in power.items()}
+
+
+def noise_parts(names, values, switches):
+    """Output noise density at the cell of the write resistors, the OTA, the
+    cell 0 switches and the rest, from the device parts of the noise run.
+
+    Every core resistor is a write resistor. Every core transistor other than
+    the cell 0 switches counts as OTA, because the idle cells' switches are off.
+    """
+    def part_of(kind, path):
+        if path[:2] != ["xline", "xcore"]:
+            return "rest"
+        if kind == "r":
+            return "resistors"
+        if kind == "m":
+            return "switches" if path[2] in switches else "ota"
+        raise ValueError(f"noise source {kind}.{'.'.join(path)} in the core is neither a resistor nor a transistor")
+
+    frequency, parts = device_noise(names, values, part_of, NOISE_PARTS)
     if not np.all(parts["switches"] > 0):
         raise ValueError("the noise run has no part from the cell 0 switches")
-    return values[:, 0], {part: np.sqrt(power) for part, power in parts.items()}
+    return frequency, parts
+
+
+def read_noise_parts(names, values):
+    """Output noise density of a read, split into the readout amplifier, the
+    trim DAC, the core (the read switches of cell 0 and the bus) and the rest."""
+    blocks = {"xread": "amplifier", "xtrim": "dac", "xcore": "core"}
+    part_of = lambda kind, path: blocks.get(path[1], "rest") if path[0] == "xline" and len(path) > 2 else "rest"
+    frequency, parts = device_noise(names, values, part_of, READ_PARTS)
+    if not np.all(parts["amplifier"] > 0):
+        raise ValueError("the read noise run has no part from the readout amplifier")
+    return frequency, parts
+
+
+def read_noise(frequency, parts):
+    """Integrals of the read noise parts at the output, in uV."""
+    terms = {f"read_{part}_uv": 1e6 * math.sqrt(line.integrate_power(frequency, density ** 2))
+             for part, density in parts.items()}
+    terms["read_uv"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
+
+
+def bus_capacitance(path):
+    """Capacitance of each side of the read input bus, in F, from the
+    differential voltage that a differential test current of 1 A drives.
+    Each side then carries half the voltage, so its admittance is 2 / v."""
+    data = spice.read_vectors(path, ["bus"], complex_data=True, least_rows=1)
+    if len(data["scale"]) != 1 or not data["scale"][0] > 0:
+        raise ValueError(f"{path}: expected one frequency above zero")
+    capacitance = float(np.imag(2 / data["bus"][0])) / (2 * math.pi * data["scale"][0])
+    if not capacitance > 0:
+        raise ValueError(f"{path}: the read input bus shows {capacitance:.3g} F")
+    return capacitance
+
+
+def latch_window(vectors, supply):
+    """Integration phase of a decision at zero input: from the instant the tail
+    clock rises through half the supply to the first instant at which either
+    latch NMOS reaches its threshold. Returns its length in s and the mean
+    common mode of the held inputs over it in V."""
+    time, clock = vectors["scale"], vectors["clock"]
+    drive = np.maximum(vectors["drive_a"], vectors["drive_b"])
+    rising = np.flatnonzero((clock[:-1] < supply / 2) & (clock[1:] >= supply / 2))
+    if rising.size == 0:
+        raise ValueError("the clock does not rise through half the supply")
+    start = float(np.interp(supply / 2, clock[rising[0]:rising[0] + 2], time[rising[0]:rising[0] + 2]))
+    after = np.flatnonzero(time > start)
+    if drive[after[0] - 1] >= 0:
+        raise ValueError("a latch NMOS is on before the clock rises")
+    crossing = after[np.flatnonzero(drive[after] >= 0)]
+    if crossing.size == 0:
+        raise ValueError("the latch does not turn on after the clock")
+    index = crossing[0]
+    end = float(np.interp(0.0, drive[index - 1:index + 1], time[index - 1:index + 1]))
+    grid = np.linspace(start, end, 400)
+    gate = float(np.mean(np.interp(grid, time, vectors["gate"])))
+    return end - start, gate
+
+
+def comparator_noise(hold, pair, duration, kelvin):
+    """Input-referred noise of a decision, in uV: the kT/C that the hold
+    capacitors take from their switches, and the input pair's noise averaged
+    over the integration phase. hold and pair are (frequency, density)."""
+    held = math.sqrt(line.integrate_power(hold[0], hold[1] ** 2))
+    integrated = line.integrated_noise(pair[0], pair[1], duration)
+    return {"cmp_hold_uv": 1e6 * held, "cmp_hold_ff": 1e15 * 2 * line.BOLTZMANN * kelvin / held ** 2,
+            "cmp_integration_ps": 1e12 * duration, "cmp_pair_uv": 1e6 * integrated,
+            "cmp_noise_uv": 1e6 * math.hypot(held, integrated)}
 
 
 def fit_noise(frequency, parts, transfer, kelvin):
@@ -311,11 +389,9 @@ def fit_noise(frequency, parts, transfer, kelvin):
     }
 
 
-def deck(template, header, netlist, stimulus, replace):
+def deck(template, includes, replace):
     title, _, body = Path(template).read_text().partition("\n")
-    includes = "\n".join(f".include {Path(path).resolve()}" for path in
-                         (header, netlist, ROOT / "spice/bonsam_line.spice", ROOT / "benches/line_bias.spice"))
-    body = body.replace("*@includes", includes).replace("*@stimulus", stimulus)
+    body = body.replace("*@includes", "\n".join(f".include {Path(path).resolve()}" for path in includes))
     for key, value in replace.items():
         body = body.replace(key, value)
     if re.search(r"@[A-Z]+@|\*@", body):
@@ -425,18 +501,47 @@ def main():
     blocks = block_schedule()
     pulse = pulse_schedule(blocks["stop"])
     path = folder / "model_line.sp"
-    path.write_text(deck(ROOT / "benches/model_line.sp", header, netlist, stimulus(blocks, pulse, supply),
-                         {**replace, "@STOP@": f"{pulse['stop']}n"}))
-    cpu = {"ngspice_cpu_s": simulate(path)}
+    line_includes = (header, netlist, ROOT / "spice/bonsam_line.spice", ROOT / "benches/line_bias.spice")
+    path.write_text(deck(ROOT / "benches/model_line.sp", line_includes,
+                         {**replace, "*@stimulus": stimulus(blocks, pulse, supply), "@STOP@": f"{pulse['stop']}n"}))
+    cpu = simulate(path)
+
+    # the comparator decks take the common mode of the held inputs from the decision run
+    path = folder / "model_latch.sp"
+    path.write_text(deck(ROOT / "benches/model_latch.sp", (header, netlist), {}))
+    cpu += simulate(path)
+    duration, gate = latch_window(
+        spice.read_vectors(folder / "latch.txt", ["clock", "gate", "drive_a", "drive_b"], least_rows=100), supply)
+    path = folder / "model_comparator.sp"
+    path.write_text(deck(ROOT / "benches/model_comparator.sp", (header, netlist), {"@GATE@": f"{gate:.6f}"}))
+    cpu += simulate(path)
 
     parameters, transfers, curves, read, delay = fit_blocks(folder, blocks)
 
-    # the raw file of every device's noise is large, so only the parts are kept
+    # the raw files of every device's noise are large, so only the parts are kept
     frequency, parts = noise_parts(*spice.read_raw(folder / "noise.raw"), cell_switches(netlist))
     np.savetxt(folder / "noise.txt", np.column_stack([frequency] + [parts[part] for part in NOISE_PARTS]),
                header="frequency " + " ".join(NOISE_PARTS))
     (folder / "noise.raw").unlink()
     noise = fit_noise(frequency, parts, transfers["fast"], kelvin)
+
+    frequency, parts = read_noise_parts(*spice.read_raw(folder / "read_noise.raw"))
+    np.savetxt(folder / "read_noise.txt", np.column_stack([frequency] + [parts[part] for part in READ_PARTS]),
+               header="frequency " + " ".join(READ_PARTS))
+    (folder / "read_noise.raw").unlink()
+    noise.update(read_noise(frequency, parts))
+    capacitance = bus_capacitance(folder / "bus.txt")
+    noise["read_bus_ff"] = 1e15 * capacitance
+    noise["reset_uv"] = 1e6 * line.reset_noise(capacitance, CELL_CAPACITANCE, kelvin)
+    noise["output_uv"] = math.sqrt(noise["write_uv"] ** 2 + noise["read_uv"] ** 2 + noise["reset_uv"] ** 2)
+
+    hold = spice.read_vectors(folder / "hold.txt", ["onoise_spectrum"], least_rows=20)
+    pair = spice.read_vectors(folder / "pair.txt", ["inoise_spectrum"], least_rows=20)
+    noise.update(comparator_noise((hold["scale"], hold["onoise_spectrum"]), (pair["scale"], pair["inoise_spectrum"]),
+                                  duration, kelvin))
+    noise["cmp_gate_v"] = gate
+    noise["decision_uv"] = math.hypot(noise["output_uv"], noise["cmp_noise_uv"])
+
     inl = line_inl(curves, read)
     figures, reads, predicted = compare(folder, pulse, transfers["fast"], curves["fast"], read, delay)
     with open(folder / "records.txt", "w") as records:
@@ -444,7 +549,7 @@ def main():
             records.write(f"cell {index} phase {FIRST_PHASE - index:.1f} read {value:.6f} model {model:.6f}\n")
 
     results = {"inl_pct": max(inl.values()), "inl_fast_pct": inl["fast"], "inl_slow_pct": inl["slow"],
-               **figures, **parameters, **noise, **cpu}
+               **figures, **parameters, **noise, "ngspice_cpu_s": cpu}
     for name, value in results.items():
         if not math.isfinite(value):
             sys.exit(f"{name} is not a number")

@@ -216,6 +216,31 @@ def thermal_kt_c(capacitance, kelvin):
     return math.sqrt(BOLTZMANN * kelvin / capacitance)
 
 
+def reset_noise(bus_capacitance, cell_capacitance, kelvin):
+    """rms differential output, in V, of the kT/C that each side of the read
+    input bus keeps when the read reset opens. The read moves that charge onto
+    the cell capacitor, so each side carries sqrt(kT C_bus) / C_cell."""
+    if bus_capacitance <= 0 or cell_capacitance <= 0 or kelvin <= 0:
+        raise ValueError("capacitances and temperature must be positive")
+    return math.sqrt(2 * BOLTZMANN * kelvin * bus_capacitance) / cell_capacitance
+
+
+def integrated_noise(frequency, density, duration, points=40000):
+    """rms, in V, of noise of the one-sided density (V/sqrt(Hz)) averaged
+    over duration, as a latch integrates its input pair's current: the
+    density weighted by sinc^2(pi f duration), from the first to the last
+    frequency. The density is taken as a power law between its points."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2 or not duration > 0:
+        raise ValueError("frequency and density do not match, or the duration is not positive")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density <= 0):
+        raise ValueError("frequencies must rise from above zero and densities must be positive")
+    grid = np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), points)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), 2 * np.log(density)))
+    weighted = power * np.sinc(grid * duration) ** 2
+    return math.sqrt(float(np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(grid))))
+
+
 def integrate_power(frequency, power):
     """Integral of a power spectral density over frequency, each segment taken
     as a power law between its ends, as ngspice integrates its noise."""

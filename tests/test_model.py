@@ -295,6 +295,45 @@ def test_noise_fits_recover_known_shapes():
         line.fit_noise_shape(frequency, np.where(frequency > 1e6, 0.0, ota), transfer, 225e6, True)
 
 
+def test_reset_noise_of_a_known_bus():
+    # 0.1 pF a side at 85 C onto 0.5 pF cells: sqrt(2 k T C) / Cs
+    assert line.reset_noise(0.1e-12, 0.5e-12, 358.15) == pytest.approx(62.90e-6, abs=0.01e-6)
+    assert line.reset_noise(0.2e-12, 0.5e-12, 358.15) == pytest.approx(math.sqrt(2) * 62.90e-6, abs=0.01e-6)
+    assert line.reset_noise(0.1e-12, 0.25e-12, 358.15) == pytest.approx(2 * 62.90e-6, abs=0.01e-6)
+    with pytest.raises(ValueError):
+        line.reset_noise(0.0, 0.5e-12, 300.0)
+
+
+def test_white_noise_over_an_integration_time():
+    frequency = np.logspace(3, 12, 91)
+    for duration in (100e-12, 400e-12):
+        rms = line.integrated_noise(frequency, np.full(91, 5e-9), duration)
+        assert rms == pytest.approx(5e-9 / math.sqrt(2 * duration), rel=1e-3)
+
+
+def test_single_pole_noise_over_an_integration_time():
+    # the mean over T of noise with correlation time tau has the variance
+    # 2 s^2 (tau/T) (1 - (tau/T) (1 - exp(-T/tau)))
+    frequency = np.logspace(3, 12, 91)
+    level, pole, duration = 5e-9, 1e9, 200e-12
+    density = level / np.sqrt(1 + (frequency / pole) ** 2)
+    variance = level ** 2 * math.pi / 2 * pole
+    ratio = 1 / (2 * math.pi * pole) / duration
+    expected = math.sqrt(2 * variance * ratio * (1 - ratio * (1 - math.exp(-1 / ratio))))
+    assert line.integrated_noise(frequency, density, duration) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("frequency, density, duration", [
+    ([1e3, 1e6, 1e9], [5e-9, 5e-9], 200e-12),
+    ([1e3, 1e6, 1e9], [5e-9, 0.0, 5e-9], 200e-12),
+    ([1e6, 1e3, 1e9], [5e-9, 5e-9, 5e-9], 200e-12),
+    ([1e3, 1e6, 1e9], [5e-9, 5e-9, 5e-9], 0.0),
+])
+def test_integrated_noise_refuses_bad_input(frequency, density, duration):
+    with pytest.raises(ValueError):
+        line.integrated_noise(frequency, density, duration)
+
+
 # ngspice output
 
 def write(tmp_path, text):
@@ -439,3 +478,118 @@ def test_bench_noise_terms():
     assert terms["write_res_uv"] == pytest.approx(terms["run_res_uv"], rel=1e-2)
     assert terms["write_ota_uv"] == pytest.approx(terms["run_ota_uv"], rel=2e-2)
     assert terms["noise_temp_c"] == pytest.approx(26.85)
+
+
+READ_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+              "onoise.m.xline.xread.xmn1.msky130_fd_pr__nfet_01v8",
+              "onoise.m.xline.xread.xmn1.msky130_fd_pr__nfet_01v8.id",
+              "onoise_r.xline.xread.xrs1.x0.rbody",
+              "onoise.m.xline.xtrim.xm6.msky130_fd_pr__nfet_01v8",
+              "onoise.m.xline.xcore.x342.msky130_fd_pr__nfet_01v8_lvt",
+              "onoise.m.xline.xcompare.xmtn1.msky130_fd_pr__nfet_01v8_lvt", "onoise_rinp"]
+
+
+def read_values(total_scale=1.0):
+    frequency = np.array([1e3, 1e6, 1e9])
+    amplifier, resistor, dac, core, compare, source = 130e-9, 4e-9, 50e-9, 40e-9, 20e-9, 1e-9
+    total = total_scale * math.sqrt(amplifier ** 2 + resistor ** 2 + dac ** 2 + core ** 2 + compare ** 2
+                                    + source ** 2)
+    row = [1.0, total, amplifier, amplifier, resistor, dac, core, compare, source]
+    return np.array([[value] + row for value in frequency])
+
+
+def test_read_noise_parts_by_block():
+    frequency, parts = bench.read_noise_parts(READ_NAMES, read_values())
+    assert np.allclose(parts["amplifier"], math.hypot(130e-9, 4e-9))
+    assert np.allclose(parts["dac"], 50e-9) and np.allclose(parts["core"], 40e-9)
+    assert np.allclose(parts["rest"], math.hypot(20e-9, 1e-9))
+    terms = bench.read_noise(frequency, parts)
+    assert terms["read_dac_uv"] == pytest.approx(1e6 * 50e-9 * math.sqrt(1e9 - 1e3))
+    assert terms["read_uv"] == pytest.approx(1e6 * read_values()[0, 2] * math.sqrt(1e9 - 1e3))
+
+
+def test_read_noise_parts_must_add_up_and_hold_the_amplifier():
+    with pytest.raises(ValueError):
+        bench.read_noise_parts(READ_NAMES, read_values(1.05))
+    with pytest.raises(ValueError):
+        bench.read_noise_parts(READ_NAMES[:2] + ["onoise_total"] + READ_NAMES[3:], read_values())
+    with pytest.raises(ValueError):
+        bench.read_noise_parts([name.replace("xread", "xcompare") for name in READ_NAMES], read_values())
+
+
+def bus_file(tmp_path, text):
+    path = tmp_path / "bus.txt"
+    path.write_text(text)
+    return path
+
+
+def test_bus_capacitance_from_a_known_admittance(tmp_path):
+    # 121 fF and 2.8 kOhm a side; the differential voltage is twice that of a side
+    voltage = 2 / (1 / 2.8e3 + 2j * math.pi * 1e8 * 121e-15)
+    path = bus_file(tmp_path, f" frequency bus\n1e8 {voltage.real:.9e} {voltage.imag:.9e}\n")
+    assert bench.bus_capacitance(path) == pytest.approx(121e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    " frequency bus\n1e8 5.0e2 1.0e2\n",
+    " frequency bus\n1e8 5.0e2 -1.0e2\n1e9 5.0e2 -1.0e2\n",
+    " frequency bus\n1e8 5.0e2\n",
+    " frequency bus\n1e8 5.0e2 garbled\n",
+    " frequency cell\n1e8 5.0e2 -1.0e2\n",
+])
+def test_bad_bus_runs_fail(tmp_path, text):
+    with pytest.raises(ValueError):
+        bench.bus_capacitance(bus_file(tmp_path, text))
+
+
+def test_missing_bus_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.bus_capacitance(tmp_path / "bus.txt")
+
+
+def latch_vectors(clock_rise=True, late_side="b"):
+    time = np.arange(0.0, 1.5e-9, 1e-12)
+    ramp = np.clip((time - 0.5e-9) / 0.15e-9, 0.0, 1.0) * 1.8
+    clock = ramp if clock_rise else 1.8 - ramp
+    # the clock crosses 0.9 V at 575 ps; one latch nmos turns on 200 ps later
+    early = -1.0 + np.clip(time - 0.575e-9, 0.0, None) / 0.2e-9
+    late = early - 0.05
+    gate = np.where(time < 0.575e-9, 0.9, 0.8)
+    drive = {"drive_a": early, "drive_b": late} if late_side == "b" else {"drive_a": late, "drive_b": early}
+    return {"scale": time, "clock": clock, "gate": gate, **drive}
+
+
+def test_latch_window_from_the_clock_to_the_first_latch_nmos():
+    for side in ("a", "b"):
+        duration, gate = bench.latch_window(latch_vectors(late_side=side), 1.8)
+        assert duration == pytest.approx(200e-12, abs=0.5e-12)
+        assert gate == pytest.approx(0.8, abs=1e-3)
+
+
+def test_latch_window_refuses_a_falling_clock_and_a_latch_already_on():
+    with pytest.raises(ValueError):
+        bench.latch_window(latch_vectors(clock_rise=False), 1.8)
+    vectors = latch_vectors()
+    vectors["drive_a"] = vectors["drive_a"] + 1.5
+    with pytest.raises(ValueError):
+        bench.latch_window(vectors, 1.8)
+    vectors = latch_vectors()
+    vectors["drive_a"] = np.minimum(vectors["drive_a"], -0.1)
+    vectors["drive_b"] = np.minimum(vectors["drive_b"], -0.1)
+    with pytest.raises(ValueError):
+        bench.latch_window(vectors, 1.8)
+
+
+def test_comparator_noise_terms():
+    frequency = np.logspace(3, 12, 91)
+    pole = 1 / (2 * math.pi * 200 * 135e-15)
+    # kT/C of 135 fF a side, as the hold switches of 200 Ohm leave it
+    level = math.sqrt(4 * 1.380649e-23 * 300.0 * 2 * 200)
+    hold = level / np.sqrt(1 + (frequency / pole) ** 2)
+    terms = bench.comparator_noise((frequency, hold), (frequency, np.full(91, 7.5e-9)), 200e-12, 300.0)
+    expected_hold = math.sqrt(2 * 1.380649e-23 * 300.0 / 135e-15)
+    assert terms["cmp_hold_uv"] == pytest.approx(1e6 * expected_hold, rel=5e-3)
+    assert terms["cmp_hold_ff"] == pytest.approx(135, rel=1e-2)
+    assert terms["cmp_pair_uv"] == pytest.approx(1e6 * 7.5e-9 / math.sqrt(400e-12), rel=1e-3)
+    assert terms["cmp_noise_uv"] == pytest.approx(math.hypot(terms["cmp_hold_uv"], terms["cmp_pair_uv"]))
+    assert terms["cmp_integration_ps"] == pytest.approx(200)
