@@ -97,7 +97,7 @@ datasheet:
 	python3 doc/plot_readback.py build/signoff/bonsam/spec/line/tt doc/line_readback.png
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/bonsam_core.gds doc/core_layout.png
 
-# records too long for CI, from the model and noise benches of a sign-off run in build/
+# records too long for CI, from the model, noise and trim_dac benches of a sign-off run in build/
 model-records:
 	python3 doc/model_records.py "$(RUN)" build/signoff/bonsam/spec doc/model_records.rst
 

@@ -2,13 +2,14 @@ Model records
 =============
 
 These records are too long for CI. They come from the model of the line
-(model/line.py and model/trim.py) with the parameters that the model bench
-printed at each corner, and from the noise bench and the mismatch rows of the
-run for the inputs that the model bench does not measure, each named where it
-is used. Every figure below is a model figure. The run is the model bench of
-commit 8f75ec0, run by signoff sim at each corner one at a time, with the
-noise bench and the mismatch rows of the CI run of commit 9ef7e6a. This file
-is written by doc/model_records.py (make model-records).
+(model/line.py and model/trim.py) with the parameters and noise terms that the
+model bench printed at each corner, and from the mismatch rows and trim_dac
+runs of a sign-off run for the inputs that the model bench does not measure,
+each named where it is used. Every figure below is a model figure. The run is
+the model bench of commit 1dfe16e, run by signoff sim at each corner one at a
+time, with the noise bench, the trim_dac runs and the mismatch rows of the CI
+run of commit 9ef7e6a. This file is written by doc/model_records.py (make
+model-records).
 
 INL over the 1 V span
 ---------------------
@@ -99,15 +100,110 @@ flicker part, both through the fitted write path, and integrates each from
      - 7.03
      - 0.87
 
-The budget below gives each term of the model at the cell and, beside
-it, the integral of the same devices' part in the bench's noise run from
-1 kHz to 20 GHz. The switch kT/C of the model is 2kT/C of the two 0.5 pF
-capacitors, and the run's figure beside it is the part of the cell 0
-switches alone. The readout and read reset terms have no block run in the
-model bench, so the budget takes them from the noise bench of the same run
-at 85 C, as its read_uv and reset_uv. The total is therefore conservative
-at the corners below 85 C. The noise bench's own total at 85 C is given
-for comparison.
+A second noise analysis of the same run reads cell 0 with the read reset
+open and gives the readout noise at the output, integrated from 1 kHz to
+20 GHz. Its parts are below, with the read input bus capacitance that the
+run measures in reset on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplifier, uV
+     - Trim DAC, uV
+     - Core, uV
+     - Rest, uV
+     - Readout, uV
+     - Read bus, fF a side
+   * - tt
+     - 242
+     - 50
+     - 71
+     - 23
+     - 258
+     - 121.1
+   * - ss_hot
+     - 275
+     - 56
+     - 115
+     - 26
+     - 305
+     - 123.8
+   * - ss_cold
+     - 238
+     - 51
+     - 112
+     - 21
+     - 269
+     - 123.0
+   * - ff_cold
+     - 221
+     - 47
+     - 51
+     - 19
+     - 232
+     - 118.3
+
+The comparator's own noise is an estimate from noise analysis of the
+comparator alone, because ngspice has no noise in a transient run. It has
+two parts. The hold capacitors take kT/C from their switches when the clock
+rises, and the noise run gives it with the capacitance that the hold nodes
+really carry. The input pair's noise is averaged over the integration
+phase, from the clock edge to the turn-on of a latch NMOS, which a
+transient decision at zero input measures. The pair's input-referred
+density comes from a noise run with the held inputs at the common mode of
+that phase and the latch nodes held at the supply, and is weighted by
+sinc^2(pi f T) over the integration time T from 1 kHz up. The noise of
+the regeneration that follows is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold, fF a side
+     - Hold kT/C, uV
+     - Integration, ps
+     - Held common mode, V
+     - Input pair, uV
+     - Comparator, uV
+   * - tt
+     - 135
+     - 247
+     - 208
+     - 0.811
+     - 388
+     - 460
+   * - ss_hot
+     - 157
+     - 251
+     - 235
+     - 0.821
+     - 435
+     - 502
+   * - ss_cold
+     - 170
+     - 203
+     - 267
+     - 0.823
+     - 323
+     - 382
+   * - ff_cold
+     - 121
+     - 240
+     - 186
+     - 0.801
+     - 350
+     - 424
+
+The budget below gives each term of the model at the corner's temperature
+and, beside the write terms, the integral of the same devices' part in
+the write noise run from 1 kHz to 20 GHz. The switch kT/C of the model is
+2kT/C of the two 0.5 pF capacitors, and the run's figure beside it is the
+part of the cell 0 switches alone. The read reset leaves kT/C of the read
+input bus, which the read carries to the output as q/Cs on each side. The
+output total holds the write, readout and read reset terms, and the
+decision total adds the comparator. The noise bench's own output total at
+85 C is given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -121,12 +217,12 @@ for comparison.
      - write resistors
      - 144
      - 144
-     - model bench, block run
+     - model bench, write noise run
    * - tt
      - OTA
      - 172
      - 174
-     - model bench, block run
+     - model bench, write noise run
    * - tt
      - switch kT/C
      - 129
@@ -134,17 +230,32 @@ for comparison.
      - model, 2kT/C of two 0.5 pF capacitors
    * - tt
      - readout
-     - 284
+     - 258
      - 
-     - noise bench read_uv at 85 C, no block run
+     - model bench, read noise run
    * - tt
      - read reset kT/C
      - 63
      - 
-     - noise bench reset_uv at 85 C, no block run
+     - model, kT/C of the read input bus, 121 fF a side
    * - tt
-     - total
-     - 390
+     - output total
+     - 371
+     - 
+     - model, root sum of squares
+   * - tt
+     - comparator hold kT/C
+     - 247
+     - 
+     - model bench, comparator noise run
+   * - tt
+     - comparator input pair
+     - 388
+     - 
+     - model bench, averaged over 208 ps
+   * - tt
+     - decision total
+     - 591
      - 
      - model, root sum of squares
    * - tt
@@ -156,12 +267,12 @@ for comparison.
      - write resistors
      - 146
      - 146
-     - model bench, block run
+     - model bench, write noise run
    * - ss_hot
      - OTA
      - 154
      - 157
-     - model bench, block run
+     - model bench, write noise run
    * - ss_hot
      - switch kT/C
      - 141
@@ -169,17 +280,32 @@ for comparison.
      - model, 2kT/C of two 0.5 pF capacitors
    * - ss_hot
      - readout
-     - 306
+     - 305
      - 
-     - noise bench read_uv at 85 C, no block run
+     - model bench, read noise run
    * - ss_hot
      - read reset kT/C
-     - 63
+     - 70
      - 
-     - noise bench reset_uv at 85 C, no block run
+     - model, kT/C of the read input bus, 124 fF a side
    * - ss_hot
-     - total
+     - output total
      - 403
+     - 
+     - model, root sum of squares
+   * - ss_hot
+     - comparator hold kT/C
+     - 251
+     - 
+     - model bench, comparator noise run
+   * - ss_hot
+     - comparator input pair
+     - 435
+     - 
+     - model bench, averaged over 235 ps
+   * - ss_hot
+     - decision total
+     - 644
      - 
      - model, root sum of squares
    * - ss_hot
@@ -191,12 +317,12 @@ for comparison.
      - write resistors
      - 123
      - 123
-     - model bench, block run
+     - model bench, write noise run
    * - ss_cold
      - OTA
      - 124
      - 126
-     - model bench, block run
+     - model bench, write noise run
    * - ss_cold
      - switch kT/C
      - 118
@@ -204,17 +330,32 @@ for comparison.
      - model, 2kT/C of two 0.5 pF capacitors
    * - ss_cold
      - readout
-     - 306
+     - 269
      - 
-     - noise bench read_uv at 85 C, no block run
+     - model bench, read noise run
    * - ss_cold
      - read reset kT/C
-     - 63
+     - 59
      - 
-     - noise bench reset_uv at 85 C, no block run
+     - model, kT/C of the read input bus, 123 fF a side
    * - ss_cold
-     - total
-     - 377
+     - output total
+     - 347
+     - 
+     - model, root sum of squares
+   * - ss_cold
+     - comparator hold kT/C
+     - 203
+     - 
+     - model bench, comparator noise run
+   * - ss_cold
+     - comparator input pair
+     - 323
+     - 
+     - model bench, averaged over 267 ps
+   * - ss_cold
+     - decision total
+     - 515
      - 
      - model, root sum of squares
    * - ss_cold
@@ -226,12 +367,12 @@ for comparison.
      - write resistors
      - 140
      - 140
-     - model bench, block run
+     - model bench, write noise run
    * - ff_cold
      - OTA
      - 177
      - 179
-     - model bench, block run
+     - model bench, write noise run
    * - ff_cold
      - switch kT/C
      - 118
@@ -239,17 +380,32 @@ for comparison.
      - model, 2kT/C of two 0.5 pF capacitors
    * - ff_cold
      - readout
-     - 280
+     - 232
      - 
-     - noise bench read_uv at 85 C, no block run
+     - model bench, read noise run
    * - ff_cold
      - read reset kT/C
-     - 63
+     - 58
      - 
-     - noise bench reset_uv at 85 C, no block run
+     - model, kT/C of the read input bus, 118 fF a side
    * - ff_cold
-     - total
-     - 384
+     - output total
+     - 350
+     - 
+     - model, root sum of squares
+   * - ff_cold
+     - comparator hold kT/C
+     - 240
+     - 
+     - model bench, comparator noise run
+   * - ff_cold
+     - comparator input pair
+     - 350
+     - 
+     - model bench, averaged over 186 ps
+   * - ff_cold
+     - decision total
+     - 550
      - 
      - model, root sum of squares
    * - ff_cold
@@ -268,24 +424,27 @@ over the code steps either side of the 63/64 carry in turn, which is
 where the carry DNL acts. Every other input is drawn again for each line,
 100000 lines a row, from a generator of seed 1:
 
-- The noise of each decision has the rms of the table below, which is the
-  total of the noise budget, and is drawn afresh for every decision, because
-  each decision reads a cell written just before it.
+- The noise of each decision has the rms of the decision total of the
+  noise budget, and is drawn afresh for every decision, because each
+  decision reads a cell written just before it.
 - The comparator offset is normal with the sigma of the comparator_offset
   row. The part of it that the swap leaves is one of the comparator_swap
   figures of the tt samples, with either sign.
-- A mismatch sample of the corner gives the major-carry DNL of the trim_dnl
-  row, with either sign, placed at the carry, and the cell spread of the
-  cell_spread row. The 16 cell pedestals of the line are drawn with exactly
-  that rms about their mean.
+- A mismatch sample of the corner gives the major-carry DNL, with either
+  sign, placed at the carry, and the cell spread of the cell_spread row.
+  The 16 cell pedestals of the line are drawn with exactly that rms about
+  their mean.
 
-Decision k of a calibration reads cell k mod 16, as the trim sequence does,
-so each search sees the pedestal of the cells it reads, and the residual is
-that of the mean of the 16 cells at the code found. The half step is the
-trim_half_step figure of the corner, and the code step is the model bench's
-lsb_mv. The comparator's own noise is not in these figures, because no bench
-measures it. The inputs of each corner are below (values.csv is the run's
-table of every row's figures).
+The DNL of a sample is that of the trim_dnl row where the row has the
+corner, and otherwise the dnl_carry_lsb that the trim_dac runs of the same
+sample printed in the run. A corner that neither has takes the largest
+figure of each sample over the corners that have one. Decision k of a
+calibration reads cell k mod 16, as the trim sequence does, so each search
+sees the pedestal of the cells it reads, and the residual is that of the
+mean of the 16 cells at the code found. The half step is the
+trim_half_step figure of the corner, and the code step is the model
+bench's lsb_mv. The inputs of each corner are below (values.csv is the
+run's table of every row's figures).
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +459,8 @@ table of every row's figures).
      - model bench lsb_mv
    * - tt
      - noise of a decision
-     - 390 uV rms
-     - total of the noise budget
+     - 591 uV rms
+     - decision total of the noise budget
    * - tt
      - half step
      - 0.490 LSB
@@ -328,8 +487,8 @@ table of every row's figures).
      - model bench lsb_mv
    * - ss_hot
      - noise of a decision
-     - 403 uV rms
-     - total of the noise budget
+     - 644 uV rms
+     - decision total of the noise budget
    * - ss_hot
      - half step
      - 0.485 LSB
@@ -344,8 +503,8 @@ table of every row's figures).
      - values.csv comparator_swap, each tt sample
    * - ss_hot
      - carry DNL
-     - 0.0293 to 0.0993 LSB
-     - values.csv trim_dnl, larger of the tt and ff_cold figures of each sample, as the row has no ss_hot samples
+     - 0.0300 to 0.0755 LSB
+     - dnl_carry_lsb of the trim_dac runs, ss_hot, each sample
    * - ss_hot
      - cell spread
      - 0.0716 to 0.0983 mV rms
@@ -356,8 +515,8 @@ table of every row's figures).
      - model bench lsb_mv
    * - ss_cold
      - noise of a decision
-     - 377 uV rms
-     - total of the noise budget
+     - 515 uV rms
+     - decision total of the noise budget
    * - ss_cold
      - half step
      - 0.491 LSB
@@ -372,8 +531,8 @@ table of every row's figures).
      - values.csv comparator_swap, each tt sample
    * - ss_cold
      - carry DNL
-     - 0.0293 to 0.0993 LSB
-     - values.csv trim_dnl, larger of the tt and ff_cold figures of each sample, as the row has no ss_cold samples
+     - 0.0300 to 0.0993 LSB
+     - largest of the tt, ss_hot and ff_cold figures of each sample, as no run has ss_cold samples
    * - ss_cold
      - cell spread
      - 0.0774 to 0.0993 mV rms
@@ -384,8 +543,8 @@ table of every row's figures).
      - model bench lsb_mv
    * - ff_cold
      - noise of a decision
-     - 384 uV rms
-     - total of the noise budget
+     - 550 uV rms
+     - decision total of the noise budget
    * - ff_cold
      - half step
      - 0.492 LSB
@@ -407,9 +566,10 @@ table of every row's figures).
      - 0.1116 to 0.1493 mV rms
      - values.csv cell_spread, ff_cold, each sample
 
-The pedestal of the first rows of each corner holds every input above, and
-the rows marked as quantisation and noise leave out the comparator, DNL and
-cell terms, for comparison.
+The first rows of each corner hold every input above. The rows without
+the comparator noise take the output total of the noise budget as the
+noise of a decision, and the rows marked as quantisation and noise leave
+out the comparator offset, the DNL and the cell terms, for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -426,127 +586,191 @@ cell terms, for comparison.
      - all
      - 4
      - 0.027
-     - 0.194
-     - 0.594
-     - 0.767
-     - 0.07
+     - 0.231
+     - 0.736
+     - 0.935
+     - 0.73
    * - tt
      - all
      - 1
      - -0.004
-     - 0.294
-     - 0.958
+     - 0.385
      - 1.269
-     - 3.77
+     - 1.772
+     - 11.45
+   * - tt
+     - all but the comparator noise
+     - 4
+     - 0.027
+     - 0.191
+     - 0.576
+     - 0.756
+     - 0.06
+   * - tt
+     - all but the comparator noise
+     - 1
+     - -0.004
+     - 0.286
+     - 0.934
+     - 1.269
+     - 3.23
    * - tt
      - quantisation and noise
      - 4
-     - 0.029
-     - 0.192
-     - 0.575
-     - 0.742
-     - 0.04
+     - 0.024
+     - 0.225
+     - 0.694
+     - 0.934
+     - 0.45
    * - tt
      - quantisation and noise
      - 1
-     - -0.003
-     - 0.285
-     - 0.910
-     - 1.173
-     - 3.11
+     - -0.007
+     - 0.369
+     - 1.221
+     - 1.724
+     - 9.76
    * - ss_hot
      - all
      - 4
      - 0.026
-     - 0.196
-     - 0.598
-     - 0.774
-     - 0.08
+     - 0.241
+     - 0.765
+     - 1.004
+     - 1.04
    * - ss_hot
      - all
+     - 1
+     - -0.006
+     - 0.408
+     - 1.351
+     - 1.843
+     - 13.63
+   * - ss_hot
+     - all but the comparator noise
+     - 4
+     - 0.026
+     - 0.196
+     - 0.598
+     - 0.766
+     - 0.08
+   * - ss_hot
+     - all but the comparator noise
      - 1
      - -0.005
      - 0.297
      - 0.980
      - 1.267
-     - 4.05
+     - 4.00
    * - ss_hot
      - quantisation and noise
      - 4
-     - 0.028
-     - 0.194
-     - 0.574
+     - 0.024
+     - 0.233
      - 0.741
-     - 0.04
+     - 1.004
+     - 0.68
    * - ss_hot
      - quantisation and noise
+     - 1
+     - -0.007
+     - 0.391
+     - 1.339
+     - 1.961
+     - 11.79
+   * - ss_cold
+     - all
+     - 4
+     - 0.028
+     - 0.217
+     - 0.673
+     - 0.942
+     - 0.44
+   * - ss_cold
+     - all
      - 1
      - -0.004
-     - 0.290
-     - 0.932
-     - 1.219
-     - 3.48
+     - 0.349
+     - 1.178
+     - 1.755
+     - 8.86
    * - ss_cold
-     - all
+     - all but the comparator noise
      - 4
      - 0.028
-     - 0.192
-     - 0.586
-     - 0.759
-     - 0.08
-   * - ss_cold
-     - all
-     - 1
-     - -0.003
-     - 0.287
-     - 0.938
-     - 1.274
-     - 3.76
-   * - ss_cold
-     - quantisation and noise
-     - 4
-     - 0.029
-     - 0.191
-     - 0.553
-     - 0.745
+     - 0.187
+     - 0.562
+     - 0.748
      - 0.04
    * - ss_cold
-     - quantisation and noise
+     - all but the comparator noise
      - 1
      - -0.003
-     - 0.280
+     - 0.275
+     - 0.883
+     - 1.221
+     - 2.90
+   * - ss_cold
+     - quantisation and noise
+     - 4
+     - 0.026
+     - 0.212
+     - 0.649
      - 0.890
-     - 1.178
-     - 3.37
+     - 0.28
+   * - ss_cold
+     - quantisation and noise
+     - 1
+     - -0.006
+     - 0.337
+     - 1.106
+     - 1.635
+     - 8.00
    * - ff_cold
      - all
      - 4
      - 0.029
-     - 0.201
-     - 0.607
-     - 0.835
-     - 0.14
+     - 0.230
+     - 0.719
+     - 0.961
+     - 0.76
    * - ff_cold
      - all
      - 1
+     - -0.004
+     - 0.373
+     - 1.239
+     - 1.827
+     - 10.93
+   * - ff_cold
+     - all but the comparator noise
+     - 4
+     - 0.029
+     - 0.196
+     - 0.582
+     - 0.749
+     - 0.08
+   * - ff_cold
+     - all but the comparator noise
+     - 1
      - -0.003
-     - 0.301
-     - 0.986
-     - 1.340
-     - 4.61
+     - 0.286
+     - 0.913
+     - 1.189
+     - 3.58
    * - ff_cold
      - quantisation and noise
      - 4
-     - 0.031
-     - 0.199
-     - 0.582
-     - 0.759
-     - 0.05
+     - 0.027
+     - 0.224
+     - 0.683
+     - 0.936
+     - 0.47
    * - ff_cold
      - quantisation and noise
      - 1
-     - -0.003
-     - 0.289
-     - 0.936
+     - -0.006
+     - 0.358
      - 1.163
-     - 3.76
+     - 1.720
+     - 9.53

@@ -13,8 +13,13 @@ MODEL = {"inl_fast_pct": 0.0031, "inl_slow_pct": 0.0164, "gain_fast": -0.9537, "
          "lsb_mv": 0.48, "noise_temp_c": 27, "noise_res_nv": 16.86, "noise_res_pole_mhz": 50.1,
          "noise_ota_nv": 6.71, "noise_ota_corner_mhz": 4.89, "noise_ota_slope": 0.87, "write_res_uv": 143.6,
          "write_ota_uv": 172.5, "switch_ktc_uv": 128.7, "run_res_uv": 143.7, "run_ota_uv": 174.1,
-         "run_switch_uv": 98.3, "run_rest_uv": 30.2}
+         "run_switch_uv": 98.3, "run_rest_uv": 30.2, "read_uv": 258.0, "read_amplifier_uv": 241.0,
+         "read_dac_uv": 50.0, "read_core_uv": 49.0, "read_rest_uv": 23.0, "read_bus_ff": 121.1, "reset_uv": 63.3,
+         "cmp_hold_uv": 247.0, "cmp_hold_ff": 135.0, "cmp_integration_ps": 192.0, "cmp_gate_v": 0.81,
+         "cmp_pair_uv": 381.0, "cmp_noise_uv": 454.0}
 NOISE = {"write_uv": 272.0, "read_uv": 284.0, "reset_uv": 63.0, "total_uv": 398.0}
+# major-carry DNL that the trim_dac runs print at ss_hot, by sample
+RUN_DNL = {1: 0.07, 2: 0.12}
 
 
 def values_csv(corners=("tt", "ss_hot", "ss_cold", "ff_cold"), dnl_corners=("tt", "ff_cold")):
@@ -37,7 +42,11 @@ def few_trials(monkeypatch):
     monkeypatch.setattr(model_records, "TRIALS", 40)
 
 
-def spec_folder(tmp_path, model=MODEL, noise=NOISE, values=None):
+def spec_folder(tmp_path, model=MODEL, noise=NOISE, values=None, run_dnl=RUN_DNL):
+    for sample, value in run_dnl.items():
+        folder = tmp_path / "trim_dac" / f"ss_hot_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"range_mv = 60.6\ndnl_carry_lsb = {value}\n")
     for corner in model_records.CORNERS:
         folder = tmp_path / "model" / corner
         folder.mkdir(parents=True)
@@ -49,24 +58,36 @@ def spec_folder(tmp_path, model=MODEL, noise=NOISE, values=None):
     return tmp_path
 
 
-def test_noise_budget_adds_the_model_and_bench_terms():
-    rows = {term: (value, run) for term, value, run, _ in model_records.noise_budget(MODEL, NOISE)}
+def test_noise_budget_adds_the_model_terms():
+    rows = {term: (value, run) for term, value, run, _ in model_records.noise_budget(MODEL)}
     assert rows["switch kT/C"] == (128.7, 98.3)
-    assert rows["readout"][0] == 284.0 and rows["read reset kT/C"][0] == 63.0
-    expected = math.sqrt(143.6 ** 2 + 172.5 ** 2 + 128.7 ** 2 + 284.0 ** 2 + 63.0 ** 2)
-    assert rows["total"][0] == pytest.approx(expected)
-    assert model_records.decision_noise(MODEL, NOISE) == pytest.approx(expected)
+    assert rows["readout"][0] == 258.0 and rows["read reset kT/C"][0] == 63.3
+    output = math.sqrt(143.6 ** 2 + 172.5 ** 2 + 128.7 ** 2 + 258.0 ** 2 + 63.3 ** 2)
+    assert rows["output total"][0] == pytest.approx(output)
+    assert rows["comparator hold kT/C"][0] == 247.0 and rows["comparator input pair"][0] == 381.0
+    assert rows["decision total"][0] == pytest.approx(math.hypot(output, 454.0))
+    assert model_records.decision_noise(MODEL) == pytest.approx(math.hypot(output, 454.0))
 
 
 def test_mismatch_inputs(tmp_path):
-    table = model_records.read_table(spec_folder(tmp_path) / "values.csv")
-    inputs, sources = model_records.mismatch_inputs(table, "tt")
+    spec = spec_folder(tmp_path)
+    table = model_records.read_table(spec / "values.csv")
+    dnl = model_records.carry_dnl(table, spec)
+    inputs, sources = model_records.mismatch_inputs(table, "tt", dnl)
     assert np.allclose(inputs["samples"], [(0.05, 0.11), (0.1, 0.12)])
     assert inputs["half_step"] == 0.49 and inputs["offset_mv"] == 2.15
     assert inputs["residuals_mv"] == [0.001, 0.002]
-    inputs, sources = model_records.mismatch_inputs(table, "ss_hot")
+    inputs, sources = model_records.mismatch_inputs(table, "ss_hot", dnl)
+    assert np.allclose(inputs["samples"], [(0.07, 0.11), (0.12, 0.12)])
+    assert "trim_dac runs, ss_hot" in sources["dnl"]
+    # the largest of each sample: ff_cold holds it on sample 1, ss_hot on sample 2
+    inputs, sources = model_records.mismatch_inputs(table, "ss_cold", dnl)
+    assert np.allclose(inputs["samples"], [(0.07, 0.11), (0.12, 0.12)])
+    spec = spec_folder(tmp_path / "swapped", run_dnl={1: 0.05, 2: 0.09})
+    dnl = model_records.carry_dnl(table, spec)
+    inputs, sources = model_records.mismatch_inputs(table, "ss_cold", dnl)
     assert np.allclose(inputs["samples"], [(0.06, 0.11), (0.11, 0.12)])
-    assert "larger of the tt and ff_cold figures" in sources["dnl"]
+    assert "largest of the tt, ss_hot and ff_cold figures" in sources["dnl"]
 
 
 def test_noiseless_pedestal_stays_within_three_quarters_of_a_step():
@@ -81,8 +102,11 @@ def test_records_name_the_run_and_the_figures(tmp_path):
     assert "test run" in text
     assert "0.0164" in text and "0.0031" in text
     assert "| " not in text
-    assert text.count("model bench, block run") == 2 * len(model_records.CORNERS)
-    assert "larger of the tt and ff_cold figures" in text
+    assert text.count("model bench, write noise run") == 2 * len(model_records.CORNERS)
+    assert text.count("model bench, read noise run") == len(model_records.CORNERS)
+    assert "kT/C of the read input bus, 121 fF a side" in text
+    assert "largest of the tt, ss_hot and ff_cold figures" in text
+    assert "all but the comparator noise" in text
 
 
 def test_missing_model_log_fails(tmp_path):
@@ -98,10 +122,30 @@ def test_missing_noise_figure_fails(tmp_path):
         model_records.records("test run", spec_folder(tmp_path, noise=noise))
 
 
-def test_missing_noise_term_of_the_model_fails(tmp_path):
-    model = {name: value for name, value in MODEL.items() if name != "write_ota_uv"}
+@pytest.mark.parametrize("missing", ["write_ota_uv", "read_uv", "reset_uv", "cmp_noise_uv"])
+def test_missing_noise_term_of_the_model_fails(tmp_path, missing):
+    model = {name: value for name, value in MODEL.items() if name != missing}
     with pytest.raises(ValueError):
         model_records.records("test run", spec_folder(tmp_path, model=model))
+
+
+@pytest.mark.parametrize("log", ["range_mv = 60.6\n", "dnl_carry_lsb = wide\n",
+                                 "dnl_carry_lsb = 0.07\ndnl_carry_lsb = 0.07\n"])
+def test_missing_or_garbled_dnl_of_a_trim_dac_run_fails(tmp_path, log):
+    spec = spec_folder(tmp_path)
+    (spec / "trim_dac" / "ss_hot_sample_2" / "run.log").write_text(log)
+    with pytest.raises(ValueError):
+        model_records.records("test run", spec)
+
+
+def test_trim_dac_runs_of_other_samples_fail(tmp_path):
+    with pytest.raises(ValueError):
+        model_records.records("test run", spec_folder(tmp_path, run_dnl={1: 0.07, 3: 0.12}))
+
+
+def test_no_dnl_at_any_corner_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_records.records("test run", spec_folder(tmp_path, values=values_csv(dnl_corners=()), run_dnl={}))
 
 
 def test_garbled_model_value_fails(tmp_path):
@@ -113,7 +157,6 @@ def test_garbled_model_value_fails(tmp_path):
 
 @pytest.mark.parametrize("values", [
     values_csv(corners=("tt", "ss_hot", "ff_cold")),
-    values_csv(dnl_corners=()),
     values_csv().replace("comparator_offset", "comparator_sigma"),
     values_csv().replace("trim_half_step,ff_cold,-0.49", "trim_half_step,ff_cold,half"),
     values_csv().replace("cell_spread,tt sample 2", "cell_spread,tt sample 3"),

@@ -131,7 +131,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make symbols` | writes the xschem symbol of each leaf from its schematic, for use in a schematic of one's own |
 | `make crossed` | the block testbenches at the crossed corners of doc/crossed_corners.rst, outside CI |
 | `make cell-sizes` | the switch sizing study of the storage cell in doc/cell_switches.rst, outside CI |
-| `make model-records RUN="..."` | after `make test`, writes doc/model_records.rst from the model and noise benches of the sign-off run in build/ |
+| `make model-records RUN="..."` | after `make test`, writes doc/model_records.rst from the model and noise benches, the trim_dac runs and the mismatch rows of the sign-off run in build/ |
 
 `.ci/run` installs the Python packages of requirements.txt, checks that the tools
 are present and calls `make test`, then prints signoff/pending.
