@@ -130,17 +130,36 @@ logic bench (seconds). signoff/core.toml took 34 s for extraction, 36 s for
 LVS and 57 s for DRC, and its spans for write_ac, bus_balance and its layout
 fault sum to 2.8 minutes.
 
-A pedestal run at ff_cold took 328 to 339 s, against 232 to 263 s in the CI
-run of commit cee661f, before the truncation tolerance went from 7 to 10 and
-the trim clock moved into the next read's reset. Runs at the other corners
-took about as long as before. The comparison of the tolerance on a tt sample
-had shown 13 % fewer Newton iterations, so the cause of the slower ff_cold
-runs is not yet known.
+Cost of a line transient
+------------------------
 
-About 18 s of every run go into reading and expanding the kit's models for the
-line's 750 devices, before the analysis starts (a pedestal run at tt, by the
-log of `rusage all`). In the pedestal run the rest is mostly device evaluation,
-with about 6000 accepted time points and four to five Newton iterations each.
+A pedestal run is bound by its switching edges. Rerun by hand from the decks
+of the CI run of commit 9ef7e6a with `rusage all`, tt sample 1 took 176 s of
+analysis out of 179 s, with 6218 accepted time points, 973 rejected and 4.1
+Newton iterations a point, and 130 s of it in device evaluation. Netlist
+loading and subcircuit expansion took under 4 s. A calibration decision slot
+costs about 117 time points (the cell write, the comparator clock and the
+code change), a plain read about 61 and a cell write about 36. Between edges
+the 4 ns step limit sets one point every 4 ns.
+
+The ff_cold runs take about 1.7 times as long as tt, with 9 % more time points
+and 6.4 Newton iterations a point against 4.1. The extra iterations come in
+every switching event, not in one block. The same deck of commit cee661f took
+343 and 349 s at ff_cold on this machine beside the runs of the present deck
+(298 to 313 s), so the slower ff_cold runs of the last CI runs came from the
+machine, not from the truncation tolerance or the trim clock. The CPU time of
+one deck differs by up to 40 % between runs on this machine, with its load
+(246 s on average for that deck at ff_cold in the CI run of commit cee661f).
+
+These were tried on single runs and not taken, because each saved under 7 %:
+a truncation tolerance of 7 against 10 (the same time), the trim clock 3 ns
+after the comparator (4 %), no analog bridges for the watched logic outputs
+(1 %), a 4 ns step limit in trim_dac (3 %), a 1 ns step limit in range_settle
+(6 %), and method gear, `rshunt` or a larger `itl4` on the ff_cold start of the
+pedestal run (none more than 3 % faster). KLU in place of the default sparse solver gave the
+same figures at 22 % less CPU time in trim_dac, 14 % in range_settle and 38 %
+in startup, and is now used by every transient deck but the comparator's,
+where it saved nothing.
 
 Settings of the line transients
 -------------------------------
