@@ -2,12 +2,12 @@
 input node by the part that carries it.
 
 Every element on rip and rin, in the extracted core and in the readout
-amplifier, is moved onto a net of its own part, which a 0 V source joins to
-the node. Two AC runs of the closed read loop, one driven in series with the
-outputs and one by a current into the inputs, then give each part's
-differential current as jw (Cq vi + Co (vi - vo)): Cq loads the input node and
-Co couples it to the outputs. The feedback factor is vi/vo of the first run,
-which equals the sum of Co over the sum of Cq and Co.
+amplifier, and every element on the plates B of cell 0, is moved onto a net
+of its own part, which a 0 V source joins to the node. Two AC runs of the
+closed read loop, driven by a current into the outputs and into the inputs,
+give each part's differential current as jw (Cq vi + Co (vi - vo)). Cq loads
+the input node and Co couples it to the outputs. The feedback factor is vi/vo
+of the first run, which equals the sum of Co over the sum of Cq and Co.
 """
 
 import math
@@ -29,11 +29,11 @@ AMPLIFIER = "bonsam_readamp"
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_")
 CAPACITOR = re.compile(r"^sky130_fd_pr__cap_mim_")
 
-# the read input node, and the bottom plates of cell 0, which a read joins to it
+# the read input node, and the plates B of cell 0, which a read joins to it
 INPUTS = {"rip": "p", "rin": "n"}
 PLATES = {"x0_bp": "p", "x0_bn": "n"}
 
-# parts on the read input, and the parts of cell 0 on its bottom plates
+# parts on the read input, and the parts of cell 0 on its plates B
 PARTS = {CORE: ("bus", "switches", "cell"), AMPLIFIER: ("pair", "reset")}
 CELL_PARTS = ("capacitor", "sampling", "plate")
 DRIVES = ("output", "input")
@@ -91,7 +91,7 @@ def input_part(subcircuit, name, nets, kind):
 
 
 def plate_part(name, nets, kind):
-    """The part of cell 0 of an element on its bottom plates, or None for its read switch."""
+    """The part of cell 0 of an element on its plates B, or None for its read switch."""
     if kind == "capacitor":
         return "plate"
     if kind == "mim":
