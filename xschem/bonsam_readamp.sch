@@ -176,7 +176,7 @@ C {lab_pin.sym} 220 490 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 460 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {114 uA at 0.26 V; rop - ron slews 95 V/us into 1.2 pF} 280 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 460 0 0 {name=M1
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -193,9 +193,9 @@ C {lab_pin.sym} 640 430 0 1 {name=l37 sig_type=std_logic lab=itp}
 C {lab_pin.sym} 600 460 0 0 {name=l38 sig_type=std_logic lab=rip}
 C {lab_pin.sym} 640 490 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 640 460 0 1 {name=l40 sig_type=std_logic lab=tail}
-T {0.62 mS at tt, the smallest pair for the least input capacitance; body on the tail for headroom at ss_cold} 700 500 0 0 0.2 0.2 {}
+T {0.83 mS at tt, short and narrow for less input capacitance; body on the tail for headroom at ss_cold} 700 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 460 0 0 {name=M2
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -546,7 +546,7 @@ C {lab_pin.sym} 1060 1390 0 1 {name=l117 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1060 1360 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {MN3 density, so MND sees the vds of MN1} 1120 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 1360 0 0 {name=MRI1
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -563,9 +563,9 @@ C {lab_pin.sym} 1480 1330 0 1 {name=l119 sig_type=std_logic lab=rip}
 C {lab_pin.sym} 1440 1360 0 0 {name=l120 sig_type=std_logic lab=rsd}
 C {lab_pin.sym} 1480 1390 0 1 {name=l121 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1480 1360 0 1 {name=l122 sig_type=std_logic lab=vcm}
-T {narrowest lvt, for the least junction on the read input; body at vcm} 1540 1400 0 0 0.2 0.2 {}
+T {small for charge injection; body at vcm, 8 kOhm at ss_cold against 41 kOhm on vss} 1540 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1540 0 0 {name=MRI2
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
