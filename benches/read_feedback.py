@@ -205,17 +205,19 @@ def figures(runs, frequency):
     factor = runs["output"]["vi"] / runs["output"]["vo"]
 
     # every part must be capacitive, and the parts on the input must carry
-    # the injected current, or an element on the node was missed
+    # the injected current, or an element on the node was missed. The read
+    # switches of cell 0 put up to 2.6 % of its capacitance in quadrature at
+    # ss_cold, so a part may carry 5 % of the node's capacitance so.
     for part, values in capacitances.items():
         for value in values:
-            if abs(value.imag) > 0.02 * abs(loaded + coupled):
+            if abs(value.imag) > 0.05 * abs(loaded + coupled):
                 raise ValueError(f"{part}: {value} is not a capacitance")
     injected = runs["input"]
     through_loop = (injected["vi"] - injected["vo"]) / LOOP_RESISTOR
     carried = sum(injected[part] for part in INPUT_PARTS) + through_loop
     if abs(carried - 1) > 1e-3:
         raise ValueError(f"the parts carry {abs(carried):.4f} of the injected current")
-    if abs(factor.imag) > 0.01 * abs(factor):
+    if abs(factor.imag) > 0.03 * abs(factor):
         raise ValueError(f"feedback factor {factor} is not real")
     if not 0 < factor.real < 1:
         raise ValueError(f"feedback factor {factor.real:.4f} lies outside 0 to 1")

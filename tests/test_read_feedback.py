@@ -212,6 +212,14 @@ def test_a_part_that_carries_nothing_fails(tmp_path):
         bench.figures(*bench.read_runs(tmp_path))
 
 
+def test_a_resistive_part_fails(tmp_path):
+    # 0.5 uS beside the reset switch, 80 fF in quadrature at 1 MHz
+    omega = 2 * math.pi * FREQUENCY
+    write_runs(tmp_path, network({**LOADED, "reset": 0.8e-15 - 1j * 0.5e-6 / omega}, COUPLED))
+    with pytest.raises(ValueError):
+        bench.figures(*bench.read_runs(tmp_path))
+
+
 def test_runs_that_drive_alike_fail(tmp_path):
     runs = network(LOADED, COUPLED)
     write_runs(tmp_path, {"output": runs["output"], "input": runs["output"]})
