@@ -348,10 +348,15 @@ Result
 
 No change to the readout amplifier reaches 0.85, because the drawn core alone
 holds the factor to 0.737 to 0.772. Attempt 2 raises it by 0.011 to 0.014 at
-every corner and keeps every read row, with trim_dac's mismatch samples too,
-and commit 57f5ab5 adopts it. The row read_feedback_factor stays unmet with
-its three attempts (out_of_reach in signoff/bonsam.toml) and is listed in
-signoff/pending.
+every corner and keeps every read row, with trim_dac's mismatch samples too
+(commit 57f5ab5). It is not in the product: the line, pedestal and model
+benches were not run with it, its input pair has a quarter of the area and so
+twice the offset sigma, and it moves the trim range at the crossed corners
+further out (58.23 and 65.90 mV), for a gain of little more than 0.01 in the
+factor. The schematics of the readout amplifier and the trim DAC are those of
+commit 2a12c48. The row read_feedback_factor stays unmet with its three
+attempts (out_of_reach in signoff/bonsam.toml, records in doc/attempts) and
+is listed in signoff/pending.
 
 Runs and limits
 ---------------

@@ -176,8 +176,8 @@ C {lab_pin.sym} 220 490 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 460 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {114 uA at 0.26 V; rop - ron slews 95 V/us into 1.2 pF} 280 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 460 0 0 {name=M1
-W=4
-L=0.15
+W=8
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,10 +193,10 @@ C {lab_pin.sym} 640 430 0 1 {name=l37 sig_type=std_logic lab=itp}
 C {lab_pin.sym} 600 460 0 0 {name=l38 sig_type=std_logic lab=rip}
 C {lab_pin.sym} 640 490 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 640 460 0 1 {name=l40 sig_type=std_logic lab=tail}
-T {0.83 mS at tt, short and narrow for less input capacitance; body on the tail for headroom at ss_cold} 700 500 0 0 0.2 0.2 {}
+T {0.81 mS at tt; body on the tail for headroom at ss_cold} 700 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 460 0 0 {name=M2
-W=4
-L=0.15
+W=8
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
