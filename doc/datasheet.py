@@ -39,6 +39,7 @@ CHARACTERISTICS = [
     ("read_dm_margin", "Readout amplifier phase margin, differential", "", "deg", 1, "extracted core"),
     ("read_cm_margin", "Readout amplifier phase margin, common mode", "", "deg", 1, "extracted core"),
     ("read_startup", "Readout start-up, output common-mode error", "supply ramp from zero", "mV", 2, "extracted core"),
+    ("read_feedback_factor", "Read feedback factor", "one cell, 1 MHz", "", 3, "extracted core"),
     ("trim_range", "Trim range", "codes 0 to 127", "mV", 2, "extracted core"),
     ("trim_dnl", "Trim DNL at the major carries", "8 mismatch samples", "LSB", 3, "extracted core"),
     ("trim_half_step", "Half step over one code step", "fresh reads", "", 3, "extracted core"),
