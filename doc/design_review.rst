@@ -74,8 +74,10 @@ First review
      - The flip-around feedback factor is about 0.86, not 0.5, so an amplifier
        compensated for 0.5 has 51 deg of margin.
      - minor
-     - The readout amplifier is compensated for 0.85 to 0.88.
-     - read_stb with the array at every corner.
+     - The readout amplifier is compensated for 0.85 to 0.88. On the drawn
+       core the factor is 0.716 to 0.755, and the margins still hold.
+     - read_stb with the array at every corner; read_feedback measures the
+       factor on the extracted core.
    * - DR8
      - The search trims cell 0 while the row judges the mean of 16 cells, and
        a transmission gate for S spreads the cells by 0.35 mV.
