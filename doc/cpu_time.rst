@@ -2,13 +2,15 @@ CPU time of the testbenches
 ===========================
 
 Every ngspice run uses one thread. The figures below are from the CI run of
-commit 9ef7e6a: `.ci/run` on a clean clone with an empty HOME, on eight
+commit 12210e5: `.ci/run` on a clean clone with an empty HOME, on eight
 cores, with sign-off on four of them, timed with /usr/bin/time. It took
-60.6 minutes of wall time and 216.9 CPU minutes (215.1 user and 1.7
-system). This is 16.9 minutes over the 200 CPU minutes that a two-core CI
-machine allows in 120 minutes, and stands in signoff/pending. The CI run of
-commit cee661f, before the model, the logic bench, the flow and their faults
-were added, took 187.8 CPU minutes.
+52.6 minutes of wall time and 189.8 CPU minutes (188.1 user and 1.7
+system), within the 200 CPU minutes that a two-core CI machine allows in
+120 minutes. The CI run of commit caa5261, the same circuits without the
+read_feedback bench, took 193.8 CPU minutes, and the run of commit 9ef7e6a,
+before the comparator ramps were halved and before KLU was used in the block
+transients, took 216.9. The margin is small against the spread of CPU time
+between runs on this machine (section Cost of a line transient).
 The whole run holds the build (xschem netlists, the co-simulated logic, the
 drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
 of signoff/core.toml, and the planted faults.
@@ -29,92 +31,226 @@ each busy processor this is close to CPU time and somewhat above it.
    * - pedestal
      - 5.65 us transient
      - 32
-     - 174
-     - 339 (ff_cold)
-     - 108.5
+     - 168
+     - 303 (ff_cold)
+     - 102.3
    * - trim_dac
      - 0.94 us transient
      - 28
-     - 65
-     - 85
-     - 31.3
+     - 47
+     - 60
+     - 21.1
    * - line
      - 5.6 us transient
      - 4
-     - 182
-     - 241
-     - 12.9
-   * - comparator
-     - 4.2 us and 80 ns transients
-     - 12
-     - 42
-     - 46
-     - 7.9
+     - 190
+     - 261
+     - 13.9
+   * - flow
+     - OpenROAD flow, one thread
+     - 1
+     - 405
+     - 405
+     - 6.7
+   * - model
+     - block runs, three noise runs and a 1.6 us pulse transient
+     - 4
+     - 95
+     - 104
+     - 6.5
+   * - readback
+     - 3.8 us transient
+     - 4
+     - 79
+     - 127
+     - 5.8
    * - range_settle
      - 0.28 us transients
      - 8
      - not run at tt
-     - 62
-     - 7.5
-   * - readback
-     - 3.8 us transient
-     - 4
-     - 84
-     - 136
-     - 6.3
-   * - flow
-     - OpenROAD flow, one thread
-     - 1
-     - 369
-     - 369
-     - 6.2
-   * - model
-     - block runs and 1.6 us pulse transient
-     - 4
-     - 84
-     - 93
-     - 5.9
+     - 48
+     - 5.1
+   * - comparator
+     - 2.2 us and 80 ns transients
+     - 12
+     - 15
+     - 28
+     - 4.9
    * - startup
      - 3 us transient
      - 4
-     - 62
-     - 72
-     - 4.5
+     - 43
+     - 45
+     - 2.8
+   * - write_stb
+     - AC
+     - 4
+     - 22
+     - 27
+     - 1.6
    * - write_ac
      - AC and 0.6 us transient
      - 4
-     - 28
-     - 31
-     - 1.9
+     - 18
+     - 21
+     - 1.2
    * - noise
      - two .noise runs
      - 4
-     - 16
-     - 19
+     - not run at tt
+     - 20
      - 1.2
    * - read_stb
      - AC
      - 4
-     - 10
-     - 15
-     - 0.9
-   * - write_stb
-     - AC
-     - 4
-     - 14
-     - 15
-     - 0.9
+     - 17
+     - 19
+     - 1.1
    * - power
      - 0.87 us transient
      - 1
-     - 43
-     - 43
-     - 0.7
+     - 60
+     - 60
+     - 1.0
+   * - read_feedback
+     - two AC runs
+     - 4
+     - 7
+     - 10
+     - 0.5
    * - logic
      - Icarus
      - 1
+     - 9
+     - 9
+     - 0.1
+   * - write_dc
+     - DC sweeps
+     - 4
+     - 2
+     - 2
+     - 0.1
+
+The planted faults rerun their rows: readamp_cmfb_swapped reruns startup at
+the four corners, wbuf_slow_sources_short rebuilds the core and reruns the
+model bench at the four corners, and trim_rounding_dropped the logic bench;
+the three took 316 s of wall time side by side. signoff/core.toml took 29 s
+for extraction, 31 s for LVS and 51 s for DRC, 64 s for write_ac and
+bus_balance, and 43 s for its layout fault.
+
+Cost of a line transient).
+The whole run holds the build (xschem netlists, the co-simulated logic, the
+drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
+of signoff/core.toml, and the planted faults.
+
+The table gives, for each bench of signoff/bonsam.toml, the time from the start
+of each run to its last file, summed over its runs. With one ngspice run on
+each busy processor this is close to CPU time and somewhat above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - Runs
+     - Seconds at tt
+     - Longest run, s
+     - Minutes in all
+   * - pedestal
+     - 5.65 us transient
+     - 32
+     - 168
+     - 303 (ff_cold)
+     - 102.3
+   * - trim_dac
+     - 0.94 us transient
+     - 28
+     - 47
+     - 60
+     - 21.1
+   * - line
+     - 5.6 us transient
+     - 4
+     - 190
+     - 261
+     - 13.9
+   * - flow
+     - OpenROAD flow, one thread
+     - 1
+     - 405
+     - 405
+     - 6.7
+   * - model
+     - block runs, three noise runs and a 1.6 us pulse transient
+     - 4
+     - 95
+     - 104
+     - 6.5
+   * - readback
+     - 3.8 us transient
+     - 4
+     - 79
+     - 127
+     - 5.8
+   * - range_settle
+     - 0.28 us transients
      - 8
-     - 8
+     - not run at tt
+     - 48
+     - 5.1
+   * - comparator
+     - 2.2 us and 80 ns transients
+     - 12
+     - 15
+     - 28
+     - 4.9
+   * - startup
+     - 3 us transient
+     - 4
+     - 43
+     - 45
+     - 2.8
+   * - write_stb
+     - AC
+     - 4
+     - 22
+     - 27
+     - 1.6
+   * - write_ac
+     - AC and 0.6 us transient
+     - 4
+     - 18
+     - 21
+     - 1.2
+   * - noise
+     - two .noise runs
+     - 4
+     - not run at tt
+     - 20
+     - 1.2
+   * - read_stb
+     - AC
+     - 4
+     - 17
+     - 19
+     - 1.1
+   * - power
+     - 0.87 us transient
+     - 1
+     - 60
+     - 60
+     - 1.0
+   * - read_feedback
+     - two AC runs
+     - 4
+     - 7
+     - 10
+     - 0.5
+   * - logic
+     - Icarus
+     - 1
+     - 9
+     - 9
      - 0.1
    * - write_dc
      - DC sweeps
@@ -184,8 +320,10 @@ benches, because their transients carry no device noise and every extra pair
 adds 1.12 us to each range's calibration. The product default is four pairs.
 
 A decision whose input lies within a few uV of the comparator threshold can
-fall either way from one run to the next, so the pedestal of a sample can move
-by about one code step between runs of the same design. The CI run of commit
-cee661f gave 0.530 mV at worst (ff_cold sample 7), a sign-off run of the same
-circuits at commit ebcb824 gave 0.547 mV (ss_cold sample 6), and the CI run of
-commit 9ef7e6a gave 0.523 mV (ff_cold sample 3).
+fall either way from one run to the next, because Magic writes the extracted
+capacitors of the core in a different order in each clean clone. The pedestal
+of a sample can then move by one or two code steps between runs of the same
+design. The CI run of commit caa5261 gave 0.572 mV at worst (ff_cold sample
+2), and the CI run of commit 12210e5, with the same circuits, failed row
+pedestal_after_trim with 0.647 mV at tt sample 8, where the run before gave
+0.310 mV (failure note Pedestal after trim from one search pair).
