@@ -9,6 +9,7 @@ read-back plot from doc/plot_readback.py.
 """
 
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -110,6 +111,24 @@ def characteristics(values):
             cells = ["not measured", "", ""]
         cells = [parameter, conditions] + cells + [unit, source]
         lines += [f"   * - {cells[0]}"] + [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return "\n".join(lines)
+
+
+def unmet(report_path):
+    """Paragraph on the rows that the run did not meet, from its sign-off report."""
+    report = json.loads(Path(report_path).read_text())
+    items = report["checks"]["spec"]["items"]
+    failed = [item for item in items if item["status"] not in ("pass", "n/a")]
+    lines = [f"The sign-off verdict of this run is {report['verdict']}."]
+    if not failed:
+        return lines[0] + " It met every row."
+    lines.append("It did not meet these rows:")
+    lines.append("")
+    for item in failed:
+        state = "listed in signoff/pending" if item.get("pending") else "a failure of the run"
+        lines.append(f"- {item['name']}: {item['text']} ({state})")
+    lines.append("")
+    lines.append("Parts not built yet are listed in signoff/pending of the same commit.")
     return "\n".join(lines)
 
 
@@ -283,8 +302,7 @@ whether the figure comes from the Python model.
 
 {characteristics}
 
-Rows that are not met or not built yet are listed in signoff/pending of the
-same commit.
+{unmet}
 
 Plots
 -----
@@ -315,7 +333,8 @@ def main(run, build):
     values = load_values(spec / "values.csv")
     plot_response(spec, DOC / "write_response.png")
     plot_pedestal(values, DOC / "pedestal_samples.png")
-    text = TEXT.format(run=run, characteristics=characteristics(values))
+    text = TEXT.format(run=run, characteristics=characteristics(values),
+                       unmet=unmet(build / "signoff" / "bonsam" / "report.json"))
     (DOC / "datasheet.rst").write_text(text)
 
 

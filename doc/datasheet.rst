@@ -1,5 +1,5 @@
 ..
-   Written by doc/datasheet.py from the records of the CI run of commit 9ef7e6a. Edit the
+   Written by doc/datasheet.py from the records of the CI run of commit 12210e5. Edit the
    generator, not this file.
 
 BONSAM sampling line
@@ -115,7 +115,7 @@ Electrical characteristics
 Supply 1.7 to 1.9 V and temperature -20 to 85 C. Min and Max are taken over
 the corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C)
 and ff_cold (1.9 V, -20 C), and over the 8 fixed-seed mismatch samples where
-the row has them. Typ is the value at tt. Every figure is from the CI run of commit 9ef7e6a.
+the row has them. Typ is the value at tt. Every figure is from the CI run of commit 12210e5.
 The source says whether a block was simulated with the core from its
 extracted layout (extracted), whether the whole line was, with the readout
 amplifier, trim DAC and comparator from their schematics (extracted core),
@@ -141,16 +141,16 @@ whether the figure comes from the Python model.
      -
    * - Bandwidth, fast range
      - input to the tracked cell, -3 dB
-     - 261
-     - 461
-     - 631
+     - 259
+     - 456
+     - 622
      - MHz
      - extracted
    * - Bandwidth, slow range
      - as above
-     - 192
-     - 282
-     - 353
+     - 188
+     - 276
+     - 344
      - MHz
      - extracted
    * - Write buffer current, slow over fast
@@ -162,51 +162,51 @@ whether the figure comes from the Python model.
      - extracted
    * - Write buffer phase margin, differential
      - worse range
-     - 75.8
-     - 77.2
-     - 80.5
+     - 76.1
+     - 77.4
+     - 80.6
      - deg
      - extracted
    * - Write buffer phase margin, common mode
      - worse range
-     - 62.0
-     - 62.6
-     - 65.4
+     - 61.2
+     - 61.8
+     - 64.8
      - deg
      - extracted
    * - Closed-loop peaking
      - worse range
-     - 0.073
-     - 0.116
-     - 0.151
+     - 0.074
+     - 0.114
+     - 0.147
      - dB
      - extracted
    * - Loop gain from the write gain, fast range
      - 1 V span
-     - 24.8
-     - 26.8
-     - 31.3
+     - 28.9
+     - 31.2
+     - 36.4
      -
      - schematic
    * - Loop gain from the write gain, slow range
      - 1 V span
-     - 12.7
-     - 13.6
-     - 16.3
+     - 15.1
+     - 16.1
+     - 19.3
      -
      - schematic
    * - Start-up, output common-mode error
      - supply ramp from zero
      - 0.68
      - 0.68
-     - 5.00
+     - 5.02
      - mV
      - extracted core
    * - Range change, stored zero against the last cell
      - cells 31 ns or more after the change
-     - 0.009
+     - 0.003
      -
-     - 0.034
+     - 0.035
      - mV
      - extracted
    * - **Read path and trim**
@@ -218,9 +218,9 @@ whether the figure comes from the Python model.
      -
    * - Read-back settling error
      - 1 V step, 60 ns after the read strobe
-     - 0.007
-     - 0.007
-     - 0.030
+     - 0.012
+     - 0.012
+     - 0.031
      - mV
      - extracted core
    * - Readout amplifier phase margin, differential
@@ -244,32 +244,39 @@ whether the figure comes from the Python model.
      - 5.72
      - mV
      - extracted core
+   * - Read feedback factor
+     - one cell, 1 MHz
+     - 0.716
+     - 0.735
+     - 0.755
+     -
+     - extracted core
    * - Trim range
      - codes 0 to 127
      - 61.19
      - 61.50
-     - 62.76
+     - 62.75
      - mV
      - extracted core
    * - Trim DNL at the major carries
      - 8 mismatch samples
-     - 0.028
-     - 0.051
+     - 0.030
+     - 0.052
      - 0.099
      - LSB
      - extracted core
    * - Half step over one code step
      - fresh reads
      - -0.492
-     - -0.490
+     - -0.489
      - -0.485
      -
      - extracted core
    * - Comparator decision time
      - 0.25 mV overdrive
-     - 1.03
+     - 1.04
      - 1.22
-     - 1.71
+     - 1.72
      - ns
      - schematic
    * - Comparator offset, sigma
@@ -282,8 +289,8 @@ whether the figure comes from the Python model.
    * - Comparator offset after the swap
      - 8 mismatch samples at tt
      - 0.001
-     - 0.005
-     - 0.021
+     - 0.011
+     - 0.029
      - mV
      - schematic
    * - **Whole line**
@@ -295,37 +302,37 @@ whether the figure comes from the Python model.
      -
    * - Pedestal after trim
      - 8 mismatch samples, worse range
-     - 0.026
-     - 0.189
-     - 0.523
+     - 0.089
+     - 0.244
+     - 0.647
      - mV
      - extracted core
    * - Pedestal before trim
      - mid-scale code, fast range
-     - 0.68
-     - 5.55
-     - 11.88
+     - 3.15
+     - 6.89
+     - 15.51
      - mV
      - extracted core
    * - Cell-to-cell spread after trim
      - rms over 16 cells
-     - 0.072
+     - 0.050
      - 0.107
-     - 0.149
+     - 0.145
      - mV
      - extracted core
    * - Read-back error, 16-level pattern
      - after trim, gain fitted
-     - 0.54
-     - 0.54
-     - 1.23
+     - 0.71
+     - 0.71
+     - 1.73
      - mV
      - extracted core and logic
    * - Output noise, estimate
      - 85 C, fast range
-     - 395
-     - 399
-     - 412
+     - 396
+     - 400
+     - 414
      - uV rms
      - extracted core
    * - Power, fast range
@@ -337,21 +344,27 @@ whether the figure comes from the Python model.
      - extracted core
    * - INL over 1 V
      - worse range
-     - 0.016
-     - 0.016
-     - 0.041
+     - 0.008
+     - 0.008
+     - 0.036
      - %
      - model
    * - Model against transistors, pulse peak
      -
-     - 0.14
-     - 0.14
-     - 0.52
+     - 0.01
+     - 0.01
+     - 0.54
      - %
      - model
 
-Rows that are not met or not built yet are listed in signoff/pending of the
-same commit.
+The sign-off verdict of this run is FAIL.
+It did not meet these rows:
+
+- pedestal_after_trim: 0.646974 mV (at most 0.6) at tt sample 8; 32 values from 0.088987 to 0.64697, 1 outside (a failure of the run)
+- range_settle: 0.185804 mV (at most 0.05) at ss_hot sample 1; 8 values from 0.042872 to 0.1858, 7 outside (listed in signoff/pending)
+- read_feedback_factor: 0.716438 (at least 0.85, at most 0.88) at ff_cold; 4 values from 0.71644 to 0.75472, 4 outside (listed in signoff/pending)
+
+Parts not built yet are listed in signoff/pending of the same commit.
 
 Plots
 -----

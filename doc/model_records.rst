@@ -6,10 +6,8 @@ These records are too long for CI. They come from the model of the line
 model bench printed at each corner, and from the mismatch rows and trim_dac
 runs of a sign-off run for the inputs that the model bench does not measure,
 each named where it is used. Every figure below is a model figure. The run is
-the model bench of commit 1dfe16e, run by signoff sim at each corner one at a
-time, with the noise bench, the trim_dac runs and the mismatch rows of the CI
-run of commit 9ef7e6a. This file is written by doc/model_records.py (make
-model-records).
+the CI run of commit 12210e5. This file is written by doc/model_records.py
+(make model-records).
 
 INL over the 1 V span
 ---------------------
@@ -27,28 +25,28 @@ to 0.5 V, through the DC transfer of each range and the read transfer.
      - Write gain slow
      - Source
    * - tt
-     - 0.0066
-     - 0.0165
-     - -0.9537
-     - -0.9219
+     - 0.0048
+     - 0.0077
+     - -0.9601
+     - -0.9333
      - model bench, tt
    * - ss_hot
-     - 0.0375
-     - 0.0392
-     - -0.9563
-     - -0.9248
+     - 0.0359
+     - 0.0349
+     - -0.9624
+     - -0.9358
      - model bench, ss_hot
    * - ss_cold
+     - 0.0230
      - 0.0285
-     - 0.0358
-     - -0.9598
-     - -0.9335
+     - -0.9654
+     - -0.9432
      - model bench, ss_cold
    * - ff_cold
-     - 0.0165
-     - 0.0408
-     - -0.9488
-     - -0.9156
+     - 0.0158
+     - 0.0337
+     - -0.9559
+     - -0.9278
      - model bench, ff_cold
 
 Noise
@@ -73,31 +71,31 @@ flicker part, both through the fitted write path, and integrates each from
      - Flicker slope
    * - tt
      - 27
-     - 16.86
-     - 50.1
-     - 6.71
-     - 4.89
+     - 18.43
+     - 42.3
+     - 6.85
+     - 4.63
      - 0.87
    * - ss_hot
      - 85
-     - 19.89
-     - 38.6
-     - 7.80
-     - 3.59
+     - 21.75
+     - 32.5
+     - 7.96
+     - 3.41
      - 0.87
    * - ss_cold
      - -20
-     - 16.33
-     - 40.7
-     - 5.79
-     - 6.26
+     - 17.85
+     - 34.3
+     - 5.92
+     - 5.93
      - 0.87
    * - ff_cold
      - -20
-     - 14.18
-     - 67.0
-     - 5.83
-     - 7.03
+     - 15.50
+     - 56.5
+     - 5.97
+     - 6.63
      - 0.87
 
 A second noise analysis of the same run reads cell 0 with the read reset
@@ -215,13 +213,13 @@ decision total adds the comparator. The noise bench's own output total at
      - Source
    * - tt
      - write resistors
-     - 144
-     - 144
+     - 145
+     - 145
      - model bench, write noise run
    * - tt
      - OTA
-     - 172
-     - 174
+     - 175
+     - 175
      - model bench, write noise run
    * - tt
      - switch kT/C
@@ -240,7 +238,7 @@ decision total adds the comparator. The noise bench's own output total at
      - model, kT/C of the read input bus, 121 fF a side
    * - tt
      - output total
-     - 371
+     - 373
      - 
      - model, root sum of squares
    * - tt
@@ -255,23 +253,23 @@ decision total adds the comparator. The noise bench's own output total at
      - model bench, averaged over 208 ps
    * - tt
      - decision total
-     - 591
+     - 592
      - 
      - model, root sum of squares
    * - tt
      - noise bench total at 85 C
-     - 399
+     - 400
      - 
      - noise bench total_uv, transistors
    * - ss_hot
      - write resistors
-     - 146
-     - 146
+     - 148
+     - 147
      - model bench, write noise run
    * - ss_hot
      - OTA
-     - 154
-     - 157
+     - 156
+     - 159
      - model bench, write noise run
    * - ss_hot
      - switch kT/C
@@ -290,7 +288,7 @@ decision total adds the comparator. The noise bench's own output total at
      - model, kT/C of the read input bus, 124 fF a side
    * - ss_hot
      - output total
-     - 403
+     - 405
      - 
      - model, root sum of squares
    * - ss_hot
@@ -305,23 +303,23 @@ decision total adds the comparator. The noise bench's own output total at
      - model bench, averaged over 235 ps
    * - ss_hot
      - decision total
-     - 644
+     - 645
      - 
      - model, root sum of squares
    * - ss_hot
      - noise bench total at 85 C
-     - 395
+     - 396
      - 
      - noise bench total_uv, transistors
    * - ss_cold
      - write resistors
-     - 123
-     - 123
+     - 125
+     - 125
      - model bench, write noise run
    * - ss_cold
      - OTA
-     - 124
      - 126
+     - 127
      - model bench, write noise run
    * - ss_cold
      - switch kT/C
@@ -340,7 +338,7 @@ decision total adds the comparator. The noise bench's own output total at
      - model, kT/C of the read input bus, 123 fF a side
    * - ss_cold
      - output total
-     - 347
+     - 348
      - 
      - model, root sum of squares
    * - ss_cold
@@ -355,23 +353,23 @@ decision total adds the comparator. The noise bench's own output total at
      - model bench, averaged over 267 ps
    * - ss_cold
      - decision total
-     - 515
+     - 516
      - 
      - model, root sum of squares
    * - ss_cold
      - noise bench total at 85 C
-     - 395
+     - 396
      - 
      - noise bench total_uv, transistors
    * - ff_cold
      - write resistors
-     - 140
-     - 140
+     - 142
+     - 142
      - model bench, write noise run
    * - ff_cold
      - OTA
-     - 177
-     - 179
+     - 180
+     - 180
      - model bench, write noise run
    * - ff_cold
      - switch kT/C
@@ -390,7 +388,7 @@ decision total adds the comparator. The noise bench's own output total at
      - model, kT/C of the read input bus, 118 fF a side
    * - ff_cold
      - output total
-     - 350
+     - 352
      - 
      - model, root sum of squares
    * - ff_cold
@@ -405,12 +403,12 @@ decision total adds the comparator. The noise bench's own output total at
      - model bench, averaged over 186 ps
    * - ff_cold
      - decision total
-     - 550
+     - 551
      - 
      - model, root sum of squares
    * - ff_cold
      - noise bench total at 85 C
-     - 412
+     - 414
      - 
      - noise bench total_uv, transistors
 
@@ -459,27 +457,27 @@ run's table of every row's figures).
      - model bench lsb_mv
    * - tt
      - noise of a decision
-     - 591 uV rms
+     - 592 uV rms
      - decision total of the noise budget
    * - tt
      - half step
-     - 0.490 LSB
+     - 0.489 LSB
      - values.csv trim_half_step, tt
    * - tt
      - comparator offset
-     - 2.154 mV sigma
+     - 2.153 mV sigma
      - values.csv comparator_offset, sigma over the tt samples
    * - tt
      - swap residual
-     - 0.0008 to 0.0207 mV
+     - 0.0009 to 0.0287 mV
      - values.csv comparator_swap, each tt sample
    * - tt
      - carry DNL
-     - 0.0281 to 0.0864 LSB
+     - 0.0296 to 0.0842 LSB
      - values.csv trim_dnl, tt, each sample
    * - tt
      - cell spread
-     - 0.0919 to 0.1249 mV rms
+     - 0.0684 to 0.1212 mV rms
      - values.csv cell_spread, tt, each sample
    * - ss_hot
      - code step
@@ -487,7 +485,7 @@ run's table of every row's figures).
      - model bench lsb_mv
    * - ss_hot
      - noise of a decision
-     - 644 uV rms
+     - 645 uV rms
      - decision total of the noise budget
    * - ss_hot
      - half step
@@ -495,19 +493,19 @@ run's table of every row's figures).
      - values.csv trim_half_step, ss_hot
    * - ss_hot
      - comparator offset
-     - 2.154 mV sigma
+     - 2.153 mV sigma
      - values.csv comparator_offset, sigma over the tt samples
    * - ss_hot
      - swap residual
-     - 0.0008 to 0.0207 mV
+     - 0.0009 to 0.0287 mV
      - values.csv comparator_swap, each tt sample
    * - ss_hot
      - carry DNL
-     - 0.0300 to 0.0755 LSB
+     - 0.0327 to 0.0782 LSB
      - dnl_carry_lsb of the trim_dac runs, ss_hot, each sample
    * - ss_hot
      - cell spread
-     - 0.0716 to 0.0983 mV rms
+     - 0.0505 to 0.0948 mV rms
      - values.csv cell_spread, ss_hot, each sample
    * - ss_cold
      - code step
@@ -515,35 +513,35 @@ run's table of every row's figures).
      - model bench lsb_mv
    * - ss_cold
      - noise of a decision
-     - 515 uV rms
+     - 516 uV rms
      - decision total of the noise budget
    * - ss_cold
      - half step
-     - 0.491 LSB
+     - 0.490 LSB
      - values.csv trim_half_step, ss_cold
    * - ss_cold
      - comparator offset
-     - 2.154 mV sigma
+     - 2.153 mV sigma
      - values.csv comparator_offset, sigma over the tt samples
    * - ss_cold
      - swap residual
-     - 0.0008 to 0.0207 mV
+     - 0.0009 to 0.0287 mV
      - values.csv comparator_swap, each tt sample
    * - ss_cold
      - carry DNL
-     - 0.0300 to 0.0993 LSB
+     - 0.0327 to 0.0988 LSB
      - largest of the tt, ss_hot and ff_cold figures of each sample, as no run has ss_cold samples
    * - ss_cold
      - cell spread
-     - 0.0774 to 0.0993 mV rms
+     - 0.0539 to 0.0966 mV rms
      - values.csv cell_spread, ss_cold, each sample
    * - ff_cold
      - code step
-     - 0.5057 mV
+     - 0.5059 mV
      - model bench lsb_mv
    * - ff_cold
      - noise of a decision
-     - 550 uV rms
+     - 551 uV rms
      - decision total of the noise budget
    * - ff_cold
      - half step
@@ -551,19 +549,19 @@ run's table of every row's figures).
      - values.csv trim_half_step, ff_cold
    * - ff_cold
      - comparator offset
-     - 2.154 mV sigma
+     - 2.153 mV sigma
      - values.csv comparator_offset, sigma over the tt samples
    * - ff_cold
      - swap residual
-     - 0.0008 to 0.0207 mV
+     - 0.0009 to 0.0287 mV
      - values.csv comparator_swap, each tt sample
    * - ff_cold
      - carry DNL
-     - 0.0293 to 0.0993 LSB
+     - 0.0301 to 0.0988 LSB
      - values.csv trim_dnl, ff_cold, each sample
    * - ff_cold
      - cell spread
-     - 0.1116 to 0.1493 mV rms
+     - 0.0833 to 0.1455 mV rms
      - values.csv cell_spread, ff_cold, each sample
 
 The first rows of each corner hold every input above. The rows without
@@ -587,33 +585,33 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 4
      - 0.027
      - 0.231
-     - 0.736
-     - 0.935
-     - 0.73
+     - 0.740
+     - 0.936
+     - 0.71
    * - tt
      - all
      - 1
-     - -0.004
+     - -0.005
      - 0.385
      - 1.269
      - 1.772
-     - 11.45
+     - 11.51
    * - tt
      - all but the comparator noise
      - 4
      - 0.027
-     - 0.191
-     - 0.576
-     - 0.756
+     - 0.192
+     - 0.584
+     - 0.757
      - 0.06
    * - tt
      - all but the comparator noise
      - 1
      - -0.004
-     - 0.286
+     - 0.287
      - 0.934
      - 1.269
-     - 3.23
+     - 3.30
    * - tt
      - quantisation and noise
      - 4
@@ -629,39 +627,39 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 0.369
      - 1.221
      - 1.724
-     - 9.76
+     - 9.79
    * - ss_hot
      - all
      - 4
-     - 0.026
+     - 0.025
      - 0.241
      - 0.765
-     - 1.004
+     - 1.006
      - 1.04
    * - ss_hot
      - all
      - 1
      - -0.006
-     - 0.408
-     - 1.351
+     - 0.409
+     - 1.349
      - 1.843
-     - 13.63
+     - 13.71
    * - ss_hot
      - all but the comparator noise
      - 4
      - 0.026
      - 0.196
      - 0.598
-     - 0.766
+     - 0.775
      - 0.08
    * - ss_hot
      - all but the comparator noise
      - 1
      - -0.005
-     - 0.297
+     - 0.298
      - 0.980
      - 1.267
-     - 4.00
+     - 4.02
    * - ss_hot
      - quantisation and noise
      - 4
@@ -677,75 +675,75 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 0.391
      - 1.339
      - 1.961
-     - 11.79
+     - 11.82
    * - ss_cold
      - all
      - 4
-     - 0.028
+     - 0.027
      - 0.217
-     - 0.673
+     - 0.674
      - 0.942
      - 0.44
    * - ss_cold
      - all
      - 1
      - -0.004
-     - 0.349
-     - 1.178
+     - 0.350
+     - 1.177
      - 1.755
-     - 8.86
+     - 8.93
    * - ss_cold
      - all but the comparator noise
      - 4
-     - 0.028
-     - 0.187
-     - 0.562
-     - 0.748
+     - 0.027
+     - 0.188
+     - 0.569
+     - 0.761
      - 0.04
    * - ss_cold
      - all but the comparator noise
      - 1
      - -0.003
      - 0.275
-     - 0.883
-     - 1.221
-     - 2.90
+     - 0.889
+     - 1.222
+     - 2.93
    * - ss_cold
      - quantisation and noise
      - 4
-     - 0.026
+     - 0.025
      - 0.212
      - 0.649
-     - 0.890
+     - 0.889
      - 0.28
    * - ss_cold
      - quantisation and noise
      - 1
      - -0.006
-     - 0.337
+     - 0.338
      - 1.106
      - 1.635
-     - 8.00
+     - 8.04
    * - ff_cold
      - all
      - 4
      - 0.029
      - 0.230
-     - 0.719
-     - 0.961
-     - 0.76
+     - 0.734
+     - 0.962
+     - 0.77
    * - ff_cold
      - all
      - 1
      - -0.004
-     - 0.373
-     - 1.239
-     - 1.827
+     - 0.374
+     - 1.240
+     - 1.828
      - 10.93
    * - ff_cold
      - all but the comparator noise
      - 4
-     - 0.029
+     - 0.030
      - 0.196
      - 0.582
      - 0.749
@@ -754,15 +752,15 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - all but the comparator noise
      - 1
      - -0.003
-     - 0.286
-     - 0.913
+     - 0.287
+     - 0.915
      - 1.189
-     - 3.58
+     - 3.64
    * - ff_cold
      - quantisation and noise
      - 4
      - 0.027
-     - 0.224
+     - 0.225
      - 0.683
      - 0.936
      - 0.47
@@ -770,7 +768,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - quantisation and noise
      - 1
      - -0.006
-     - 0.358
-     - 1.163
+     - 0.359
+     - 1.164
      - 1.720
-     - 9.53
+     - 9.58

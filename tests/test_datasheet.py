@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -42,3 +43,35 @@ def test_empty_or_missing_values_fail(tmp_path):
         datasheet.load_values(tmp_path / "absent.csv")
     with pytest.raises(KeyError):
         datasheet.load_values(write(tmp_path, "name,place\nfast_bw,tt\n"))
+
+
+def write_report(path, verdict, items):
+    path.write_text(json.dumps({"verdict": verdict, "checks": {"spec": {"items": items}}}))
+
+
+def test_unmet_lists_failed_rows_and_whether_pending(tmp_path):
+    path = tmp_path / "report.json"
+    write_report(path, "FAIL", [
+        {"name": "noise", "status": "pass", "text": "412 uV"},
+        {"name": "pedestal_after_trim", "status": "fail", "text": "0.65 mV (at most 0.6)"},
+        {"name": "range_settle", "status": "fail", "text": "0.19 mV", "pending": "out of reach"},
+    ])
+    text = datasheet.unmet(path)
+    assert "verdict of this run is FAIL" in text
+    assert "- pedestal_after_trim: 0.65 mV (at most 0.6) (a failure of the run)" in text
+    assert "- range_settle: 0.19 mV (listed in signoff/pending)" in text
+    assert "noise" not in text
+
+
+def test_unmet_of_a_clean_run(tmp_path):
+    path = tmp_path / "report.json"
+    write_report(path, "PASS", [{"name": "noise", "status": "pass", "text": "412 uV"}])
+    assert datasheet.unmet(path).endswith("It met every row.")
+
+
+def test_unmet_without_a_report_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.unmet(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text("{}")
+    with pytest.raises(KeyError):
+        datasheet.unmet(tmp_path / "report.json")

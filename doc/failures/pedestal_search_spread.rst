@@ -20,7 +20,7 @@ fifth to a third of a code step. A search of seven decisions on inputs that
 carry a different offset at each step can end one or two codes away from the
 code that its threshold gives, and the one search pair of the transistor
 benches leaves that error in the code. The model records show the same
-margin with noise: with the comparator's noise estimate, 8.9 to 13.6 % of
+margin with noise: with the comparator's noise estimate, 8.9 to 13.7 % of
 one-pair calibrations and 0.44 to 1.04 % of four-pair calibrations leave more
 than 0.6 mV (doc/model_records.rst).
 
