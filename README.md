@@ -36,8 +36,9 @@ electrical characteristics of the line with Min, Typ and Max over the corners.
 
 ## Results
 
-All figures below come from the CI run of commit 9ef7e6a (`.ci/run` on a clean
-clone, eight cores, sign-off on four). The core, that is the write buffer with its CMFB, the 16
+All figures below come from the CI run of commit 12210e5 (`.ci/run` on a clean
+clone, eight cores, sign-off on four). That run failed one row, the pedestal
+after trim at tt sample 8, which is marked below. The core, that is the write buffer with its CMFB, the 16
 cells and the three bus pairs, is drawn in Magic and every bench that holds it
 simulates its extracted netlist. The readout amplifier, the trim DAC and the
 comparator are still simulated from their schematics with estimated wire
@@ -48,27 +49,27 @@ samples at each corner.
 
 | row | limit | worst | where | best | source |
 |---|---|---|---|---|---|
-| fast-range bandwidth, input to tracked cell | at least 150 MHz | 261.2 MHz | ss_hot | 631.3 MHz | extracted |
-| stretch: fast-range bandwidth | at least 250 MHz | 261.2 MHz (met) | ss_hot | 631.3 MHz | extracted |
-| slow-range bandwidth | at least 60 MHz | 191.7 MHz | ss_hot | 353.4 MHz | extracted |
+| fast-range bandwidth, input to tracked cell | at least 150 MHz | 259.0 MHz | ss_hot | 621.5 MHz | extracted |
+| stretch: fast-range bandwidth | at least 250 MHz | 259.0 MHz (met) | ss_hot | 621.5 MHz | extracted |
+| slow-range bandwidth | at least 60 MHz | 188.2 MHz | ss_hot | 344.5 MHz | extracted |
 | slow-range write buffer current over fast | at most 40 % | 39.16 % | ff_cold | 38.85 % | extracted |
-| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.030 mV | ff_cold | 0.007 mV | extracted core |
+| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.031 mV | ff_cold | 0.012 mV | extracted core |
 | trim DAC range | at least 60 mV | 61.19 mV | ss_hot | 62.76 mV | extracted core |
-| line pedestal after trim, each sample | at most 0.6 mV | 0.523 mV | ff_cold sample 3 | 0.026 mV | extracted core |
-| line pedestal before trim (reported) | none | 11.88 mV |  | 0.68 mV | extracted core |
-| cell-to-cell spread after trim (reported) | none | 0.149 mV rms |  | 0.072 mV rms | extracted core |
-| output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 412 uV rms | ff_cold temp=85 | 395 uV rms | extracted core |
-| whole line, 16-level pattern, typical | at most 5 mV | 0.54 mV | tt |  | extracted core and logic |
-| whole line, 16-level pattern, every corner | at most 5 mV | 1.23 mV | ss_hot | 0.54 mV | extracted core and logic |
+| line pedestal after trim, each sample | at most 0.6 mV | 0.647 mV (missed) | tt sample 8 | 0.089 mV | extracted core |
+| line pedestal before trim (reported) | none | 15.51 mV |  | 3.15 mV | extracted core |
+| cell-to-cell spread after trim (reported) | none | 0.145 mV rms |  | 0.050 mV rms | extracted core |
+| output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 414 uV rms | ff_cold temp=85 | 396 uV rms | extracted core |
+| whole line, 16-level pattern, typical | at most 5 mV | 0.71 mV | tt |  | extracted core and logic |
+| whole line, 16-level pattern, every corner | at most 5 mV | 1.73 mV | ss_hot | 0.71 mV | extracted core and logic |
 | power, fast range | at most 8 mW | 7.12 mW | tt |  | extracted core |
-| write buffer DM phase margin, worse range | at least 60 deg | 75.8 deg | ff_cold | 80.5 deg | extracted |
-| write buffer CM phase margin, worse range | at least 45 deg | 62.0 deg | ff_cold | 65.4 deg | extracted |
+| write buffer DM phase margin, worse range | at least 60 deg | 76.1 deg | ff_cold | 80.6 deg | extracted |
+| write buffer CM phase margin, worse range | at least 45 deg | 61.2 deg | ff_cold | 64.8 deg | extracted |
 | readout amplifier DM phase margin | at least 60 deg | 67.5 deg | ss_cold | 82.7 deg | extracted core |
 | readout amplifier CM phase margin | at least 45 deg | 60.2 deg | ff_cold | 67.2 deg | extracted core |
-| write buffer start-up, output CM error | at most 10 mV | 5.00 mV | ff_cold | 0.68 mV | extracted core |
+| write buffer start-up, output CM error | at most 10 mV | 5.02 mV | ff_cold | 0.68 mV | extracted core |
 | readout amplifier start-up, output CM error | at most 10 mV | 5.72 mV | ss_hot | 0.04 mV | extracted core |
-| INL over 1 V, worse range | at most 0.5 % | 0.041 % | ff_cold | 0.016 % | model |
-| model against transistors, pulse peak | at most 2 % | 0.52 % | ss_cold | 0.14 % | model and extracted core |
+| INL over 1 V, worse range | at most 0.5 % | 0.036 % | ss_hot | 0.008 % | model |
+| model against transistors, pulse peak | at most 2 % | 0.54 % | ss_cold | 0.01 % | model and extracted core |
 | logic bench failures | 0 | 0 | tt |  | logic |
 | unknown outputs after reset, Icarus | 0 | 0 | tt |  | logic |
 | flow violations, routed trim logic | 0 | 0 | tt |  | flow |
@@ -81,29 +82,37 @@ extracted core.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| comparator decision at 0.25 mV | at most 10 ns | 1.71 ns | ss_cold |
+| comparator decision at 0.25 mV | at most 10 ns | 1.72 ns | ss_cold |
 | comparator offset, sigma of 8 samples | at most 5 mV | 2.15 mV | tt, sigma of 8 samples |
-| comparator offset left after the swap | at most 0.1 mV | 0.021 mV | tt sample 5 |
-| pedestal after trimming a 16.8 mV input offset, zero just above the 95/96 carry | at most 0.6 mV | 0.385 mV | ss_hot |
-| pedestal of cells written fast and read slow | at most 0.6 mV | 0.096 mV | ss_cold |
+| comparator offset left after the swap | at most 0.1 mV | 0.029 mV | tt sample 2 |
+| pedestal after trimming a 16.8 mV input offset, zero just above the 95/96 carry | at most 0.6 mV | 0.593 mV | ss_hot |
+| pedestal of cells written fast and read slow | at most 0.6 mV | 0.191 mV | ss_hot |
 | half step over one code step | -0.6 to -0.4 | -0.485 | ss_hot |
-| code step, held read against fresh read | at most 2 % | 0.87 % | ss_hot |
-| trim range on 8 samples at tt and ss_hot | at least 60 mV | 60.57 mV | ss_hot sample 6 |
-| trim range on 8 samples at ff_cold | at most 64 mV | 63.63 mV | ff_cold sample 7 |
-| DNL at the major carries, 8 samples at tt and ff_cold | at most 0.1 LSB | 0.0993 LSB | ff_cold sample 1 |
-| folding branch over the full-scale sink | at least 1.3 | 2.35 | ff_cold |
-| fast-range loop gain from the write gain | at least 20 | 24.8 | ff_cold |
-| slow-range loop gain from the write gain | at least 12 | 12.7 | ff_cold |
-| write loop peaking, extracted | at most 0.28 dB | 0.151 dB | ff_cold |
-| first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.350 mV (missed) | ss_hot sample 4 |
-| cells 31 ns or more after a range change, against the last | at most 0.05 mV | 0.034 mV | ss_hot sample 4 |
-| core alone, fast-range bandwidth (signoff/core.toml) | at least 150 MHz | 261.2 MHz | ss_hot |
+| code step, held read against fresh read | at most 2 % | 1.12 % | ss_hot |
+| trim range on 8 samples at tt and ss_hot | at least 60 mV | 60.55 mV | ss_hot sample 3 |
+| trim range on 8 samples at ff_cold | at most 64 mV | 63.53 mV | ff_cold sample 7 |
+| DNL at the major carries, 8 samples at tt and ff_cold | at most 0.1 LSB | 0.0988 LSB | ff_cold sample 1 |
+| folding branch over the full-scale sink | at least 1.3 | 2.76 | ff_cold |
+| fast-range loop gain from the write gain | at least 20 | 28.9 | ff_cold |
+| slow-range loop gain from the write gain | at least 12 | 15.1 | ff_cold |
+| write loop peaking, extracted | at most 0.28 dB | 0.147 dB | ff_cold |
+| first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.186 mV (missed, out of reach) | ss_hot sample 1 |
+| cells 31 ns or more after a range change, against the last | at most 0.05 mV | 0.035 mV | ss_cold sample 1 |
+| read feedback factor with one cell | 0.85 to 0.88 | 0.716 (missed, out of reach) | ff_cold |
+| core alone, fast-range bandwidth (signoff/core.toml) | at least 150 MHz | 259.0 MHz | ss_hot |
 | P against N wiring capacitance of each bus (signoff/core.toml) | at most 2 % | 0.86 % | tt |
 
 signoff/core.toml also runs DRC (Magic and KLayout), LVS and extraction of
 the core, with zero errors and a match. Rows not yet met and parts not yet
 built are listed in signoff/pending, with the crossed corners of
 doc/crossed_corners.rst, which run outside CI.
+
+The pedestal after trim has no margin with the one search pair that the
+transistor benches simulate. A run of the same circuits can end a search one or
+two codes away from another run, because the extracted capacitors come in a
+different order from each clean build, and the CI run of commit 12210e5 failed
+the row at tt sample 8 (doc/failures/pedestal_search_spread.rst). This failure
+is not in signoff/pending, and CI fails with it.
 
 ![read-back of the 16-level pattern at tt](doc/line_readback.png)
 
