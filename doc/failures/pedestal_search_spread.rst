@@ -24,10 +24,17 @@ margin with noise: with the comparator's noise estimate, 8.9 to 13.7 % of
 one-pair calibrations and 0.44 to 1.04 % of four-pair calibrations leave more
 than 0.6 mV (doc/model_records.rst).
 
+The failing sample was run again by hand from the deck and the extracted netlist
+of that CI run, with the trim logic built for one, two and four search pairs
+(runs outside the project, not kept). One pair gave 0.647 mV again (code 29 in
+the slow range), so a run is repeatable for a given netlist. Two pairs gave
+0.306 mV (code 31) and four pairs 0.193 mV (code 30).
+
 Not fixed. Making the extraction write its capacitors in a fixed order would
 make the CI figure repeatable, but it would only choose one of these equally
 valid results, so it is not a fix of the margin. Fixes that need a design
 change and a CI run each: decisions of one search that read the same
 freshly written cell, a lower cell spread (Storage cell switches), or the
-product's four search pairs in the pedestal bench, which would add about
-40 minutes of CPU time to CI.
+product's four search pairs in the pedestal bench. Two pairs would add about
+45 minutes of CPU time to CI, with the line and readback benches, which puts
+it over the 200 minutes that CI allows.
