@@ -6,8 +6,6 @@ the comparator alone give its noise.
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -389,31 +387,6 @@ def fit_noise(frequency, parts, transfer, kelvin):
     }
 
 
-def deck(template, includes, replace):
-    title, _, body = Path(template).read_text().partition("\n")
-    body = body.replace("*@includes", "\n".join(f".include {Path(path).resolve()}" for path in includes))
-    for key, value in replace.items():
-        body = body.replace(key, value)
-    if re.search(r"@[A-Z]+@|\*@", body):
-        raise ValueError(f"{template}: a placeholder is left")
-    return f"{title}\n{body}"
-
-
-def simulate(path):
-    """Run one deck in its folder; any error voids it. Returns its CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = path.with_suffix(".log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    errors = [text_line for text_line in text.splitlines() if re.match(r"\s*(error|fatal)", text_line, re.I)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{path.name} failed (exit {result.returncode}): {errors[:3]}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
-
 def leg_transfer(scale, cell, rising, falling):
     """DC transfer at the levels from the mean of the rising and falling legs,
     which cancels the lag of the write path behind the triangle."""
@@ -502,19 +475,19 @@ def main():
     pulse = pulse_schedule(blocks["stop"])
     path = folder / "model_line.sp"
     line_includes = (header, netlist, ROOT / "spice/bonsam_line.spice", ROOT / "benches/line_bias.spice")
-    path.write_text(deck(ROOT / "benches/model_line.sp", line_includes,
+    path.write_text(spice.deck(ROOT / "benches/model_line.sp", line_includes,
                          {**replace, "*@stimulus": stimulus(blocks, pulse, supply), "@STOP@": f"{pulse['stop']}n"}))
-    cpu = simulate(path)
+    cpu = spice.simulate(path)
 
     # the comparator decks take the common mode of the held inputs from the decision run
     path = folder / "model_latch.sp"
-    path.write_text(deck(ROOT / "benches/model_latch.sp", (header, netlist), {}))
-    cpu += simulate(path)
+    path.write_text(spice.deck(ROOT / "benches/model_latch.sp", (header, netlist), {}))
+    cpu += spice.simulate(path)
     duration, gate = latch_window(
         spice.read_vectors(folder / "latch.txt", ["clock", "gate", "drive_a", "drive_b"], least_rows=100), supply)
     path = folder / "model_comparator.sp"
-    path.write_text(deck(ROOT / "benches/model_comparator.sp", (header, netlist), {"@GATE@": f"{gate:.6f}"}))
-    cpu += simulate(path)
+    path.write_text(spice.deck(ROOT / "benches/model_comparator.sp", (header, netlist), {"@GATE@": f"{gate:.6f}"}))
+    cpu += spice.simulate(path)
 
     parameters, transfers, curves, read, delay = fit_blocks(folder, blocks)
 

@@ -13,7 +13,6 @@ of the first run, which equals the sum of Co over the sum of Cq and Co.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -160,15 +159,10 @@ def vectors():
 
 
 def deck(template, header, cells):
-    title, _, body = Path(template).read_text().partition("\n")
     names = " ".join(vectors())
-    body = body.replace("*@includes", f".include {header}\n.include {cells}")
-    body = body.replace("*@saves", f"save {' '.join(vectors()[len(VOLTAGES):])}")
-    for drive in DRIVES:
-        body = body.replace(f"*@write {drive}.txt", f"wrdata {drive}.txt {names}")
-    if "*@" in body:
-        raise ValueError(f"{template}: a placeholder is left")
-    return f"{title}\n{body}"
+    replace = {"*@saves": f"save {' '.join(vectors()[len(VOLTAGES):])}"}
+    replace.update({f"*@write {drive}.txt": f"wrdata {drive}.txt {names}" for drive in DRIVES})
+    return spice.deck(template, (header, cells), replace)
 
 
 def differential(table, index):
@@ -249,16 +243,6 @@ def read_runs(folder):
     return runs, frequency
 
 
-def simulate(path):
-    log = path.with_suffix(".log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
-                                stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{path.name} failed (exit {result.returncode}): {errors[:3]}")
-
-
 def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -270,7 +254,7 @@ def main():
     cells.write_text(text)
     path = folder / "read_feedback.sp"
     path.write_text(deck(ROOT / "benches/read_feedback.sp", Path(header).resolve(), cells.resolve()))
-    simulate(path)
+    spice.simulate(path)
     runs, frequency = read_runs(folder)
     for name, value in figures(runs, frequency).items():
         if not math.isfinite(value):

@@ -1,4 +1,5 @@
-"""Readers of the files that ngspice writes for the model.
+"""Decks and batch runs of ngspice for the command benches, and readers of the
+files that ngspice writes for them.
 
 Vectors are written by `wrdata` with `wr_singlescale` and `wr_vecnames` set:
 a header line of names, then one row a point with the scale first. A complex
@@ -8,6 +9,9 @@ file instead.
 """
 
 import math
+import re
+import resource
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -117,3 +121,28 @@ def read_raw(path):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{path}: a value is not a number")
     return names, values
+
+
+def deck(template, includes, replace):
+    title, _, body = Path(template).read_text().partition("\n")
+    body = body.replace("*@includes", "\n".join(f".include {Path(path).resolve()}" for path in includes))
+    for key, value in replace.items():
+        body = body.replace(key, value)
+    if re.search(r"@[A-Z]+@|\*@", body):
+        raise ValueError(f"{template}: a placeholder is left")
+    return f"{title}\n{body}"
+
+
+def simulate(path):
+    """Run one deck in its folder; any error voids it. Returns its CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = path.with_suffix(".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = [text_line for text_line in text.splitlines() if re.match(r"\s*(error|fatal)", text_line, re.I)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{path.name} failed (exit {result.returncode}): {errors[:3]}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
