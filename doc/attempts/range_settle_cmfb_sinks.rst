@@ -8,7 +8,8 @@ vbp decays with a time constant of about 4 ns. This is the product.
 range_settle, 4 mismatch samples at ss_hot and ss_cold: the first cell is up
 to 0.061 mV off on the schematic (commit b0cce43), 0.096 mV on the extracted
 core of commit 27a4a89, 0.350 mV on the drawn core of commit 00d1dc8 and
-0.186 mV with the 5.4 kOhm feedback resistors (pre-run of commit 0a9ba35).
+0.186 mV with the 5.4 kOhm feedback resistors on the extracted core (signoff
+sim of commit 0a9ba35, and the CI run of commit 12210e5).
 Every cell written 31 ns or more after the change is within 0.035 mV.
 
 The first cell follows the cascode bias vbpc, which the folding node pulls by

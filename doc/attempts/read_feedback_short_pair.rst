@@ -6,7 +6,7 @@ The readout input pair is 4 um by 0.15 um in place of 8 um by 0.3 um, with
 quarter of the gate area.
 
 read_feedback, read_stb, readback and trim_dac at the four corners, without
-mismatch, and trim_dac with its mismatch samples (signoff sim): the factor is
+mismatch, and trim_dac with its mismatch samples (signoff sim, extracted core with the amplifier and DAC schematics): the factor is
 0.730 to 0.766 (0.748 at tt), every read row holds, the least range is
 60.49 mV (tt sample 6) and the largest carry DNL 0.098 LSB. The trim range at
 the crossed corners moves out to 58.23 and 65.90 mV. It is not in the product

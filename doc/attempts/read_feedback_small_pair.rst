@@ -5,7 +5,7 @@ The readout input pair is 2 um by 0.15 um, the input reset switches 0.42 um
 wide, with 214 DAC reference units (commit 534ddb9).
 
 read_feedback, read_stb, readback and trim_dac at the four corners, without
-mismatch (signoff sim): the factor is 0.734 to 0.770 (0.751 at tt), but the
+mismatch (signoff sim, extracted core with the amplifier and DAC schematics): the factor is 0.734 to 0.770 (0.751 at tt), but the
 code step on a held read differs from that on a fresh read by 2.94 % at
 ss_cold, against the 2 % of row trim_held_fresh.
 

@@ -2,8 +2,8 @@ Pedestal after trim from one search pair
 ========================================
 
 The CI run of commit 12210e5 failed row pedestal_after_trim with 0.647 mV at
-tt sample 8 (slow range, code 29). The CI run of commit caa5261, with the same
-circuits and benches, gave 0.310 mV for that sample (code 31), and its worst
+tt sample 8 (slow range, code 29, extracted core). The CI run of commit
+caa5261, with the same circuits and benches, gave 0.310 mV for that sample (code 31), and its worst
 was 0.572 mV (ff_cold sample 2). The second search of the slow range ended two
 codes apart in the two runs (c1 of 32 against 34).
 

@@ -7,7 +7,7 @@ end of the read input bus to the amplifier's input pair is in no netlist, in
 the line or in the block testbenches, while the line carries estimated wire
 loads for the folding nodes and the outputs.
 
-The drawn bus has 62 fF a line over 469 um of metal 3, about 0.13 fF a
+The drawn bus has 62 fF a line over 469 um of metal 3 (bus_balance, extracted), about 0.13 fF a
 micrometre with its neighbours. Each 10 um of a wire like it adds about
 1.3 fF a side to the read input node and lowers the read feedback factor by
 about 0.0014 at tt, and the trim range rises by the same ratio. The length

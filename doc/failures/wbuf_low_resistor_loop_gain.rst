@@ -20,3 +20,8 @@ current and noise move by little (signoff sim on the schematic, section "Slow-ra
 loop gain" of the crossed corners document). The drawn core has the longer
 resistors in the same row as before, with the same area, and signoff/core.toml
 passes DRC and LVS with them.
+
+The schematic change was first merged without the layout, and
+signoff/core.toml then failed LVS and extraction on the four resistors (18.35
+against 22.02 um) until layout/bonsam_core.tcl drew them at 22.02 um in the
+same commit series; no CI run saw the mismatch.
