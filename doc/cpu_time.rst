@@ -9,8 +9,10 @@ system), within the 200 CPU minutes that a two-core CI machine allows in
 120 minutes. The CI run of commit caa5261, the same circuits without the
 read_feedback bench, took 193.8 CPU minutes, and the run of commit 9ef7e6a,
 before the comparator ramps were halved and before KLU was used in the block
-transients, took 216.9. The margin is small against the spread of CPU time
-between runs on this machine (section Cost of a line transient).
+transients, took 216.9. The CI run of commit 583e458, with the same benches,
+took 198.4 CPU minutes (55.1 minutes of wall time) and ended OPEN. The margin
+is small against the spread of CPU time between runs on this machine
+(section Cost of a line transient).
 The whole run holds the build (xschem netlists, the co-simulated logic, the
 drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
 of signoff/core.toml, and the planted faults.
