@@ -57,12 +57,12 @@ class Sizing:
     write_p: float
 
 
-# The cell of commit 2e5e38c had a half-size dummy, and attempts 1 and 2 of
-# doc/cell_switches.rst sized it; the product cell has none now, so only
-# sizings without a dummy can be made from its netlist.
 SIZINGS = {
-    "product": Sizing(10, 0, 20, 20),
+    "product": Sizing(10, 5, 20, 20),
+    "attempt1": Sizing(20, 10, 40, 40),
+    "attempt2": Sizing(30, 15, 40, 100),
     "attempt3": Sizing(30, 0, 40, 100),
+    "attempt4": Sizing(10, 0, 20, 20),
 }
 
 SWITCHES = {"XMS1": "switch", "XMS2": "switch", "XMD1": "dummy", "XMD2": "dummy",
@@ -72,8 +72,6 @@ DRIVERS = {"XMW2N": "write_n", "XMW2P": "write_n", "XMW1N": "write_p", "XMW1P": 
            "XMS1N": "switch", "XMS1P": "switch", "XMS2N": "switch", "XMS2P": "switch",
            "XMS3N": "switch", "XMS3P": "switch"}
 BASE = {"switch": "XMS1", "dummy": "XMD1", "write_n": "XMWN1", "write_p": "XMWP1"}
-# the dummy and the inverter that switched it, absent from the product cell
-DUMMY_PARTS = {"XMD1", "XMD2", "XMS3N", "XMS3P"}
 
 WIDTH = re.compile(r"(?<=\sW=)([0-9.]+)(?=\s)")
 
@@ -88,11 +86,9 @@ def sized_cell(netlist, sizing):
             if name in first:
                 raise ValueError(f"{name} appears twice in the cell netlist")
             first[name] = index
-    missing = sorted((set(SWITCHES) | set(DRIVERS)) - DUMMY_PARTS - set(first))
+    missing = sorted((set(SWITCHES) | set(DRIVERS)) - set(first))
     if missing:
         raise ValueError(f"the cell netlist lacks {missing}")
-    if sizing.dummy > 0 and DUMMY_PARTS - set(first):
-        raise ValueError(f"the cell netlist has no dummy to size: it lacks {sorted(DUMMY_PARTS - set(first))}")
 
     def width(name):
         found = WIDTH.findall(lines[first[name]])
@@ -100,10 +96,9 @@ def sized_cell(netlist, sizing):
             raise ValueError(f"cannot read the width of {name}")
         return float(found[0])
 
-    base = {key: width(name) for key, name in BASE.items() if name in first}
-    new = {name: getattr(sizing, key) for name, key in SWITCHES.items() if name in first}
-    new.update({name: width(name) * getattr(sizing, key) / base[key]
-                for name, key in DRIVERS.items() if name in first})
+    base = {key: width(name) for key, name in BASE.items()}
+    new = {name: getattr(sizing, key) for name, key in SWITCHES.items()}
+    new.update({name: width(name) * getattr(sizing, key) / base[key] for name, key in DRIVERS.items()})
     dropped = set()
     for name, value in new.items():
         if value == 0 and SWITCHES.get(name) == "dummy":

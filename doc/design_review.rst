@@ -82,10 +82,8 @@ First review
      - The search trims cell 0 while the row judges the mean of 16 cells, and
        a transmission gate for S spreads the cells by 0.35 mV.
      - serious
-     - S is a plain NMOS lvt switch. The half-size dummy of the first cut
-       gave most of the spread and was taken out (failure note Dummy of the
-       sampling switch). The trim reads rotate through all 16 cells, so the
-       search sees the line mean.
+     - S is a plain NMOS lvt switch with a half-size dummy. The trim reads
+       rotate through all 16 cells, so the search sees the line mean.
      - The pedestal bench prints the spread and cell 0 against the mean.
    * - DR9
      - The whole-line runs approach 240 CPU minutes, 30 minutes on 8 cores

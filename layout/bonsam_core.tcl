@@ -339,16 +339,18 @@ proc inverter {x pw nw yp yn ytab yvdd yvss} {
 for {set k 0} {$k < $cells} {incr k} {
     set x [expr {$pitch * $k}]
 
-    # upper strip: S and RB of both sides, body at vcm; S has no dummy,
-    # which took its whole channel from B and gave most of the cell spread
+    # upper strip: S, its dummy and RB of both sides, body at vcm
     foreach side {1 -1} {
         device sky130_fd_pr__nfet_01v8_lvt 2 0.15 [expr {$x + $side * 2.5}] $yd
+        device sky130_fd_pr__nfet_01v8_lvt 5 0.15 [expr {$x + $side * 5.5}] $yd
         device sky130_fd_pr__nfet_01v8_lvt 10 0.15 [expr {$x + $side * 8.5}] $yd
         set inner [expr {$x + $side * 2.72}]
         set outer [expr {$x + $side * 8.28}]
         hwire m2 $inner $outer $yd 0.3
         slim $inner $yd
         slim $outer $yd
+        rect m1 [expr {$x + $side * 5.165}] [expr {$yd - 0.13}] [expr {$x + $side * 5.835}] [expr {$yd + 0.13}]
+        via 1 [expr {$x + $side * 5.5}] $yd
 
         # S source up to the vcm tap rail, from below the read input bus
         set xs [expr {$x + $side * 8.72}]
@@ -372,19 +374,23 @@ for {set k 0} {$k < $cells} {incr k} {
     # gate lines of the upper strip, at both ends of every gate so that
     # the read input lines see the same metal above and below
     set yrb [gate_y nfet 2 $yd -1]
-    foreach {w reach} {2 2.5 10 8.5} {
+    foreach {w reach} {2 2.5 5 5.5 10 8.5} {
         foreach side {1 -1} {
             hwire m1 [expr {$x - $reach}] [expr {$x + $reach}] [gate_y nfet $w $yd $side] 0.23
         }
     }
 
-    # sampling drivers: smp to smpb to smpd
+    # sampling drivers: smp to smpb to smpd to smpx
     set ytab 75.0
     set o1 [inverter [expr {$x - 4}] 2 1 72.0 77.0 $ytab $yvddt $yvsst]
     set o2 [inverter [expr {$x - 1}] 4 2 72.0 77.0 $ytab $yvddt $yvsst]
+    set o3 [inverter [expr {$x + 2}] 2 1 72.0 77.0 $ytab $yvddt $yvsst]
     hwire m2 $o1 [expr {$x - 1.8}] $ytab 0.26
+    hwire m2 $o2 [expr {$x + 1.2}] $ytab 0.26
     vwire m2 $o2 [gate_y nfet 10 $yd 1] 72.0 0.26
     via 1 $o2 [gate_y nfet 10 $yd 1]
+    vwire m2 $o3 [gate_y nfet 5 $yd 1] 72.0 0.26
+    via 1 $o3 [gate_y nfet 5 $yd 1]
     vwire m3 [expr {$x - 4.8}] $ytab 80.5 0.3
     via 2 [expr {$x - 4.8}] $ytab
     label_on smp$k m3 [expr {$x - 4.8}] 80.3

@@ -9,15 +9,14 @@ import cell_sizes  # noqa: E402
 
 DEVICE = ("{name} {nodes} sky130_fd_pr__{model} L={length} W={width} nf=1 ad='int((nf+1)/2) * W/nf * 0.29'\n"
           "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' sa=0 sb=0 sd=0 mult=1 m=1")
-# the cell of commit 2e5e38c, with its half-size dummy and the inverter that switched it
-DUMMY_CELL = {"XMWN1": 20, "XMWN2": 20, "XMWP1": 20, "XMWP2": 20, "XMS1": 10, "XMS2": 10, "XMD1": 5, "XMD2": 5,
+PRODUCT = {"XMWN1": 20, "XMWN2": 20, "XMWP1": 20, "XMWP2": 20, "XMS1": 10, "XMS2": 10, "XMD1": 5, "XMD2": 5,
            "XMW1N": 1, "XMW1P": 2, "XMW2N": 2, "XMW2P": 4, "XMS1N": 1, "XMS1P": 2, "XMS2N": 2, "XMS2P": 4,
            "XMS3N": 1, "XMS3P": 2, "XMAN1": 4}
 
 
 def cell_netlist(skip=()):
     lines = [".subckt bonsam_cell vdd vss wbp wbn rop ron rip rin vcm wr smp rd"]
-    for name, width in DUMMY_CELL.items():
+    for name, width in PRODUCT.items():
         if name not in skip:
             model = "pfet_01v8_lvt" if name.startswith("XMWP") else "nfet_01v8_lvt"
             lines.append(DEVICE.format(name=name, nodes="a b c d", model=model, length=0.15, width=width))
@@ -47,20 +46,8 @@ def test_sized_cell_sets_switches_and_scales_drivers():
 def test_a_cell_without_dummy_drops_its_lines():
     sized = cell_sizes.sized_cell(cell_netlist(), cell_sizes.Sizing(30, 0, 40, 100))
     assert "XMD1" not in sized and "XMD2" not in sized
-    assert sized.count("\n+ ") == len(DUMMY_CELL) - 2
+    assert sized.count("\n+ ") == len(PRODUCT) - 2
     assert ".param dummy_width=0" in sized
-
-
-def test_the_product_cell_without_dummy_is_sized():
-    sized = widths(cell_sizes.sized_cell(cell_netlist(skip=cell_sizes.DUMMY_PARTS), cell_sizes.Sizing(30, 0, 40, 100)))
-    assert (sized["XMS1"], sized["XMS2"], sized["XMWP2"]) == (30, 30, 100)
-    assert sized["XMS2P"] == pytest.approx(12.0)
-    assert not cell_sizes.DUMMY_PARTS & set(sized)
-
-
-def test_a_dummy_for_a_cell_without_one_fails():
-    with pytest.raises(ValueError, match="no dummy"):
-        cell_sizes.sized_cell(cell_netlist(skip=cell_sizes.DUMMY_PARTS), cell_sizes.Sizing(10, 5, 20, 20))
 
 
 def test_a_cell_that_lacks_a_switch_fails():

@@ -114,9 +114,26 @@ C {lab_pin.sym} 1060 250 0 1 {name=l21 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1020 280 0 0 {name=l22 sig_type=std_logic lab=smpd}
 C {lab_pin.sym} 1060 310 0 1 {name=l23 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 280 0 1 {name=l24 sig_type=std_logic lab=vcm}
-T {S, body at vcm in an isolated p-well: 480 Ohm in ss_cold, against 1.6 kOhm with a substrate body.
-No dummy: a half-size dummy takes its whole channel from B and gave 64 of the 74 uV rms of cell spread;
-without it 35 uV at ss_cold, and the feedthrough of S (-10 mV on B) is common mode} 1120 320 0 0 0.2 0.2 {}
+T {S, body at vcm in an isolated p-well: 480 Ohm in ss_cold, against 1.6 kOhm with a substrate body} 1120 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 280 0 0 {name=MD1
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 250 0 1 {name=l25 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1440 280 0 0 {name=l26 sig_type=std_logic lab=smpx}
+C {lab_pin.sym} 1480 310 0 1 {name=l27 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1480 280 0 1 {name=l28 sig_type=std_logic lab=vcm}
+T {half-size dummy, switched one inverter after S} 1540 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=MS2
 W=10
 L=0.15
@@ -136,6 +153,25 @@ C {lab_pin.sym} 180 460 0 0 {name=l30 sig_type=std_logic lab=smpd}
 C {lab_pin.sym} 220 490 0 1 {name=l31 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 220 460 0 1 {name=l32 sig_type=std_logic lab=vcm}
 T {matches MS1} 280 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 460 0 0 {name=MD2
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 640 430 0 1 {name=l33 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 600 460 0 0 {name=l34 sig_type=std_logic lab=smpx}
+C {lab_pin.sym} 640 490 0 1 {name=l35 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 640 460 0 1 {name=l36 sig_type=std_logic lab=vcm}
+T {matches MD1} 700 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 460 0 0 {name=MAN1
 W=4
 L=0.15
@@ -402,6 +438,44 @@ C {lab_pin.sym} 1440 1000 0 0 {name=l90 sig_type=std_logic lab=smpb}
 C {lab_pin.sym} 1480 1030 0 1 {name=l91 sig_type=std_logic lab=smpd}
 C {lab_pin.sym} 1480 1000 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {twice MS2N} 1540 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1180 0 0 {name=MS3N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1150 0 1 {name=l93 sig_type=std_logic lab=smpx}
+C {lab_pin.sym} 180 1180 0 0 {name=l94 sig_type=std_logic lab=smpd}
+C {lab_pin.sym} 220 1210 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1180 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {dummies turn on after S is off} 280 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1180 0 0 {name=MS3P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1150 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1180 0 0 {name=l98 sig_type=std_logic lab=smpd}
+C {lab_pin.sym} 640 1210 0 1 {name=l99 sig_type=std_logic lab=smpx}
+C {lab_pin.sym} 640 1180 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {twice MS3N} 700 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1180 0 0 {name=MR1N
 W=0.5
 L=0.15
