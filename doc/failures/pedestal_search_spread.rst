@@ -30,11 +30,34 @@ of that CI run, with the trim logic built for one, two and four search pairs
 the slow range), so a run is repeatable for a given netlist. Two pairs gave
 0.306 mV (code 31) and four pairs 0.193 mV (code 30).
 
-Not fixed. Making the extraction write its capacitors in a fixed order would
-make the CI figure repeatable, but it would only choose one of these equally
-valid results, so it is not a fix of the margin. Fixes that need a design
-change and a CI run each: decisions of one search that read the same
-freshly written cell, a lower cell spread (Storage cell switches), or the
-product's four search pairs in the pedestal bench. Two pairs would add about
-45 minutes of CPU time to CI, with the line and readback benches, which puts
-it over the 200 minutes that CI allows.
+The order is now fixed: the layout script writes the wiring capacitors sorted,
+each with its two nets in order, so two builds give the same netlist and the
+same figures (two builds compared byte for byte). That makes every run of a
+commit repeatable and does not fix the margin. With the order that the script
+now writes, tt sample 8 gives 0.670 mV (slow range, c0 26, c1 32, code 29;
+pedestal, signoff sim on commit 615237e), so row pedestal_after_trim is
+unmet and listed in signoff/pending.
+
+Attempts at the margin, none of them in the product:
+
+- The storage cell without the dummy of S (commit 4dcd3fb, Storage cell
+  switches, section Attempt 4) lowered the line spread after the trim to
+  0.055 to 0.112 mV rms and gave at most 0.474 mV over its 32 samples (0.445
+  mV at tt and 0.473 mV at ff_cold once the capacitor order was fixed), but it
+  lowered the trim range by 3 % and its new mismatch draws gave a carry DNL of
+  0.106 LSB, and its trim decisions read 0.087 mV above the reads after the
+  trim (failure note A read depends on what the other cells last held).
+- Three changes of the trim sequence, each on tt sample 1 of that trial by
+  hand: the write of each decision's cell sampled 3 ns before the reset of the
+  read ends, the trim clock 1 ns into the reset, and a write of the zero input
+  into all 16 cells before the trim. The first two left the bias of the
+  decisions at 0.10 to 0.11 mV, and the third turned it to -0.10 mV.
+- More search pairs in the benches: the failing sample gave 0.306 mV with two
+  pairs and 0.193 mV with four (above). Two pairs in the pedestal, line and
+  readback benches would add about 48 CPU minutes to a CI run of about 195,
+  against the 200 that CI allows.
+
+One pair cannot hold the row with margin: the two swapped searches alone
+leave up to 0.75 LSB (0.36 mV), each decision reads another cell, and a
+decision that a few microvolts can turn moves the code by a whole step (0.47
+to 0.50 mV). The product's four pairs average 56 decisions over the 16 cells.
