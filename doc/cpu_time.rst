@@ -2,17 +2,23 @@ CPU time of the testbenches
 ===========================
 
 Every ngspice run uses one thread. The figures below are from the CI run of
-commit 12210e5: `.ci/run` on a clean clone with an empty HOME, on eight
-cores, with sign-off on four of them, timed with /usr/bin/time. It took
-52.6 minutes of wall time and 189.8 CPU minutes (188.1 user and 1.7
-system), within the 200 CPU minutes that a two-core CI machine allows in
-120 minutes. The CI run of commit caa5261, the same circuits without the
-read_feedback bench, took 193.8 CPU minutes, and the run of commit 9ef7e6a,
-before the comparator ramps were halved and before KLU was used in the block
-transients, took 216.9. The CI run of commit 583e458, with the same benches,
-took 198.4 CPU minutes (55.1 minutes of wall time) and ended OPEN. The margin
-is small against the spread of CPU time between runs on this machine
+commit cb931b9: `.ci/run` on a clean clone with an empty HOME, on eight
+cores, with sign-off on four of them, timed with /usr/bin/time. It took 65.1
+minutes of wall time and 226.1 CPU minutes (224.0 user and 2.1 system), over
+the 200 CPU minutes that a two-core CI machine allows in 120 minutes.
+
+The benches of that run are those of the CI run of commit 583e458, which took
+198.4 CPU minutes (55.1 minutes of wall time); the only change that reaches a
+simulation is the fixed order of the wiring capacitors in the extracted core.
+Every bench took longer by about the same share, and so did the OpenROAD run
+of the trim logic, whose inputs did not change at all: 462 s against 343 s.
+The machine ran slower in this run, and the budget has no margin against that
+spread. The CI runs of commits 12210e5 and caa5261 took 189.8 and 193.8 CPU
+minutes, and the run of commit 9ef7e6a, before the comparator ramps were
+halved and before KLU was used in the block transients, took 216.9. No bench
+was shortened after this run, so the budget stays unmet
 (section Cost of a line transient).
+
 The whole run holds the build (xschem netlists, the co-simulated logic, the
 drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
 of signoff/core.toml, and the planted faults.
@@ -33,99 +39,99 @@ each busy processor this is close to CPU time and somewhat above it.
    * - pedestal
      - 5.65 us transient
      - 32
-     - 168
-     - 303 (ff_cold)
-     - 102.3
+     - 183
+     - 375 (ff_cold)
+     - 122.5
    * - trim_dac
      - 0.94 us transient
      - 28
-     - 47
-     - 60
-     - 21.1
+     - 54
+     - 58
+     - 25.3
    * - line
      - 5.6 us transient
      - 4
-     - 190
-     - 261
-     - 13.9
-   * - flow
-     - OpenROAD flow, one thread
-     - 1
-     - 405
-     - 405
-     - 6.7
+     - 222
+     - 325
+     - 16.3
    * - model
      - block runs, three noise runs and a 1.6 us pulse transient
      - 4
-     - 95
-     - 104
-     - 6.5
-   * - readback
-     - 3.8 us transient
-     - 4
-     - 79
-     - 127
-     - 5.8
+     - 122
+     - 125
+     - 8.1
+   * - flow
+     - OpenROAD flow, one thread
+     - 1
+     - 462
+     - 462
+     - 7.7
    * - range_settle
      - 0.28 us transients
      - 8
      - not run at tt
-     - 48
-     - 5.1
+     - 56
+     - 7.1
+   * - readback
+     - 3.8 us transient
+     - 4
+     - 90
+     - 143
+     - 6.7
    * - comparator
      - 2.2 us and 80 ns transients
      - 12
-     - 15
-     - 28
-     - 4.9
+     - 24
+     - 27
+     - 4.7
    * - startup
      - 3 us transient
      - 4
-     - 43
-     - 45
-     - 2.8
+     - 61
+     - 69
+     - 4.2
    * - write_stb
      - AC
      - 4
-     - 22
-     - 27
-     - 1.6
+     - 21
+     - 31
+     - 1.8
    * - write_ac
      - AC and 0.6 us transient
      - 4
-     - 18
-     - 21
-     - 1.2
-   * - noise
-     - two .noise runs
-     - 4
-     - not run at tt
-     - 20
-     - 1.2
+     - 23
+     - 24
+     - 1.5
    * - read_stb
      - AC
      - 4
-     - 17
+     - 20
+     - 21
+     - 1.4
+   * - noise
+     - two .noise runs
+     - 4
+     - 19 (at 85 C)
      - 19
-     - 1.1
+     - 1.3
    * - power
      - 0.87 us transient
      - 1
-     - 60
-     - 60
-     - 1.0
+     - 67
+     - 67
+     - 1.1
    * - read_feedback
      - two AC runs
      - 4
-     - 7
-     - 10
-     - 0.5
+     - 12
+     - 12
+     - 0.7
    * - logic
      - Icarus
      - 1
-     - 9
-     - 9
-     - 0.1
+     - 11
+     - 11
+     - 0.2
    * - write_dc
      - DC sweeps
      - 4
@@ -133,140 +139,15 @@ each busy processor this is close to CPU time and somewhat above it.
      - 2
      - 0.1
 
-The planted faults rerun their rows: readamp_cmfb_swapped reruns startup at
-the four corners, wbuf_slow_sources_short rebuilds the core and reruns the
-model bench at the four corners, and trim_rounding_dropped the logic bench;
-the three took 316 s of wall time side by side. signoff/core.toml took 29 s
-for extraction, 31 s for LVS and 51 s for DRC, 64 s for write_ac and
-bus_balance, and 43 s for its layout fault.
-
-Cost of a line transient).
-The whole run holds the build (xschem netlists, the co-simulated logic, the
-drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
-of signoff/core.toml, and the planted faults.
-
-The table gives, for each bench of signoff/bonsam.toml, the time from the start
-of each run to its last file, summed over its runs. With one ngspice run on
-each busy processor this is close to CPU time and somewhat above it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Simulated
-     - Runs
-     - Seconds at tt
-     - Longest run, s
-     - Minutes in all
-   * - pedestal
-     - 5.65 us transient
-     - 32
-     - 168
-     - 303 (ff_cold)
-     - 102.3
-   * - trim_dac
-     - 0.94 us transient
-     - 28
-     - 47
-     - 60
-     - 21.1
-   * - line
-     - 5.6 us transient
-     - 4
-     - 190
-     - 261
-     - 13.9
-   * - flow
-     - OpenROAD flow, one thread
-     - 1
-     - 405
-     - 405
-     - 6.7
-   * - model
-     - block runs, three noise runs and a 1.6 us pulse transient
-     - 4
-     - 95
-     - 104
-     - 6.5
-   * - readback
-     - 3.8 us transient
-     - 4
-     - 79
-     - 127
-     - 5.8
-   * - range_settle
-     - 0.28 us transients
-     - 8
-     - not run at tt
-     - 48
-     - 5.1
-   * - comparator
-     - 2.2 us and 80 ns transients
-     - 12
-     - 15
-     - 28
-     - 4.9
-   * - startup
-     - 3 us transient
-     - 4
-     - 43
-     - 45
-     - 2.8
-   * - write_stb
-     - AC
-     - 4
-     - 22
-     - 27
-     - 1.6
-   * - write_ac
-     - AC and 0.6 us transient
-     - 4
-     - 18
-     - 21
-     - 1.2
-   * - noise
-     - two .noise runs
-     - 4
-     - not run at tt
-     - 20
-     - 1.2
-   * - read_stb
-     - AC
-     - 4
-     - 17
-     - 19
-     - 1.1
-   * - power
-     - 0.87 us transient
-     - 1
-     - 60
-     - 60
-     - 1.0
-   * - read_feedback
-     - two AC runs
-     - 4
-     - 7
-     - 10
-     - 0.5
-   * - logic
-     - Icarus
-     - 1
-     - 9
-     - 9
-     - 0.1
-   * - write_dc
-     - DC sweeps
-     - 4
-     - 2
-     - 2
-     - 0.1
+The benches sum to 210.7 minutes of these spans.
 
 The planted faults rerun their rows: readamp_cmfb_swapped reruns startup at
-the four corners (10.5 minutes of spans), wbuf_slow_sources_short reruns the
-model bench at the four corners (11.2 minutes), and trim_rounding_dropped the
-logic bench (seconds). signoff/core.toml took 34 s for extraction, 36 s for
-LVS and 57 s for DRC, and its spans for write_ac, bus_balance and its layout
-fault sum to 2.8 minutes.
+the four corners (6.3 minutes of spans, 248 s of wall time),
+wbuf_slow_sources_short rebuilds the core and reruns the model bench at the
+four corners (13.2 minutes, 502 s; the faulty write buffer takes 220 s at tt
+where the product takes 122 s), and trim_rounding_dropped the logic bench
+(10 s). signoff/core.toml took 40 s for extraction, 41 s for LVS and 58 s for
+DRC, 82 s for write_ac and bus_balance, and 49 s for its layout fault.
 
 Cost of a line transient
 ------------------------
@@ -321,11 +202,11 @@ The trim logic is built with one search pair (TRIM_REPEATS = 1) for the line
 benches, because their transients carry no device noise and every extra pair
 adds 1.12 us to each range's calibration. The product default is four pairs.
 
-A decision whose input lies within a few uV of the comparator threshold can
-fall either way from one run to the next, because Magic writes the extracted
-capacitors of the core in a different order in each clean clone. The pedestal
-of a sample can then move by one or two code steps between runs of the same
-design. The CI run of commit caa5261 gave 0.572 mV at worst (ff_cold sample
-2), and the CI run of commit 12210e5, with the same circuits, failed row
-pedestal_after_trim with 0.647 mV at tt sample 8, where the run before gave
-0.310 mV (failure note Pedestal after trim from one search pair).
+A decision whose input lies within a few uV of the comparator threshold fell
+either way from one clean clone to the next while Magic wrote the extracted
+capacitors of the core in another order in each build, and the pedestal of a
+sample moved by one or two code steps: tt sample 8 gave 0.310, 0.647 and
+0.190 mV in the CI runs of commits caa5261, 12210e5 and 583e458. The layout
+script now writes the capacitors in a fixed order, so every build of a
+commit gives the same figures; that sample gives 0.670 mV (failure note
+Pedestal after trim from one search pair).

@@ -1,5 +1,5 @@
 ..
-   Written by doc/datasheet.py from the records of the CI run of commit 12210e5. Edit the
+   Written by doc/datasheet.py from the records of the CI run of commit cb931b9. Edit the
    generator, not this file.
 
 BONSAM sampling line
@@ -115,7 +115,7 @@ Electrical characteristics
 Supply 1.7 to 1.9 V and temperature -20 to 85 C. Min and Max are taken over
 the corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C)
 and ff_cold (1.9 V, -20 C), and over the 8 fixed-seed mismatch samples where
-the row has them. Typ is the value at tt. Every figure is from the CI run of commit 12210e5.
+the row has them. Typ is the value at tt. Every figure is from the CI run of commit cb931b9.
 The source says whether a block was simulated with the core from its
 extracted layout (extracted), whether the whole line was, with the readout
 amplifier, trim DAC and comparator from their schematics (extracted core),
@@ -218,8 +218,8 @@ whether the figure comes from the Python model.
      -
    * - Read-back settling error
      - 1 V step, 60 ns after the read strobe
-     - 0.012
-     - 0.012
+     - 0.009
+     - 0.009
      - 0.031
      - mV
      - extracted core
@@ -302,29 +302,29 @@ whether the figure comes from the Python model.
      -
    * - Pedestal after trim
      - 8 mismatch samples, worse range
-     - 0.089
-     - 0.244
-     - 0.647
+     - 0.072
+     - 0.283
+     - 0.670
      - mV
      - extracted core
    * - Pedestal before trim
      - mid-scale code, fast range
      - 3.15
-     - 6.89
-     - 15.51
+     - 6.88
+     - 15.49
      - mV
      - extracted core
    * - Cell-to-cell spread after trim
      - rms over 16 cells
-     - 0.050
-     - 0.107
-     - 0.145
+     - 0.051
+     - 0.108
+     - 0.146
      - mV
      - extracted core
    * - Read-back error, 16-level pattern
      - after trim, gain fitted
-     - 0.71
-     - 0.71
+     - 0.70
+     - 0.70
      - 1.73
      - mV
      - extracted core and logic
@@ -357,10 +357,10 @@ whether the figure comes from the Python model.
      - %
      - model
 
-The sign-off verdict of this run is FAIL.
+The sign-off verdict of this run is OPEN.
 It did not meet these rows:
 
-- pedestal_after_trim: 0.646974 mV (at most 0.6) at tt sample 8; 32 values from 0.088987 to 0.64697, 1 outside (a failure of the run)
+- pedestal_after_trim: 0.669557 mV (at most 0.6) at tt sample 8; 32 values from 0.072431 to 0.66956, 1 outside (listed in signoff/pending)
 - range_settle: 0.185804 mV (at most 0.05) at ss_hot sample 1; 8 values from 0.042872 to 0.1858, 7 outside (listed in signoff/pending)
 - read_feedback_factor: 0.716438 (at least 0.85, at most 0.88) at ff_cold; 4 values from 0.71644 to 0.75472, 4 outside (listed in signoff/pending)
 

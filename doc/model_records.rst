@@ -6,7 +6,7 @@ These records are too long for CI. They come from the model of the line
 model bench printed at each corner, and from the mismatch rows and trim_dac
 runs of a sign-off run for the inputs that the model bench does not measure,
 each named where it is used. Every figure below is a model figure. The run is
-the CI run of commit 12210e5. This file is written by doc/model_records.py
+the CI run of commit cb931b9. This file is written by doc/model_records.py
 (make model-records).
 
 INL over the 1 V span
@@ -477,7 +477,7 @@ run's table of every row's figures).
      - values.csv trim_dnl, tt, each sample
    * - tt
      - cell spread
-     - 0.0684 to 0.1212 mV rms
+     - 0.0663 to 0.1242 mV rms
      - values.csv cell_spread, tt, each sample
    * - ss_hot
      - code step
@@ -505,7 +505,7 @@ run's table of every row's figures).
      - dnl_carry_lsb of the trim_dac runs, ss_hot, each sample
    * - ss_hot
      - cell spread
-     - 0.0505 to 0.0948 mV rms
+     - 0.0515 to 0.0950 mV rms
      - values.csv cell_spread, ss_hot, each sample
    * - ss_cold
      - code step
@@ -533,7 +533,7 @@ run's table of every row's figures).
      - largest of the tt, ss_hot and ff_cold figures of each sample, as no run has ss_cold samples
    * - ss_cold
      - cell spread
-     - 0.0539 to 0.0966 mV rms
+     - 0.0534 to 0.0968 mV rms
      - values.csv cell_spread, ss_cold, each sample
    * - ff_cold
      - code step
@@ -561,7 +561,7 @@ run's table of every row's figures).
      - values.csv trim_dnl, ff_cold, each sample
    * - ff_cold
      - cell spread
-     - 0.0833 to 0.1455 mV rms
+     - 0.0866 to 0.1457 mV rms
      - values.csv cell_spread, ff_cold, each sample
 
 The first rows of each corner hold every input above. The rows without
@@ -585,13 +585,13 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 4
      - 0.027
      - 0.231
-     - 0.740
+     - 0.742
      - 0.936
      - 0.71
    * - tt
      - all
      - 1
-     - -0.005
+     - -0.004
      - 0.385
      - 1.269
      - 1.772
@@ -601,7 +601,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 4
      - 0.027
      - 0.192
-     - 0.584
+     - 0.589
      - 0.757
      - 0.06
    * - tt
@@ -611,7 +611,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 0.287
      - 0.934
      - 1.269
-     - 3.30
+     - 3.28
    * - tt
      - quantisation and noise
      - 4
@@ -632,7 +632,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - all
      - 4
      - 0.025
-     - 0.241
+     - 0.242
      - 0.765
      - 1.006
      - 1.04
@@ -641,7 +641,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 1
      - -0.006
      - 0.409
-     - 1.349
+     - 1.348
      - 1.843
      - 13.71
    * - ss_hot
@@ -659,7 +659,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 0.298
      - 0.980
      - 1.267
-     - 4.02
+     - 4.03
    * - ss_hot
      - quantisation and noise
      - 4
@@ -691,7 +691,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 0.350
      - 1.177
      - 1.755
-     - 8.93
+     - 8.94
    * - ss_cold
      - all but the comparator noise
      - 4
@@ -736,7 +736,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - all
      - 1
      - -0.004
-     - 0.374
+     - 0.373
      - 1.240
      - 1.828
      - 10.93
@@ -755,7 +755,7 @@ out the comparator offset, the DNL and the cell terms, for comparison.
      - 0.287
      - 0.915
      - 1.189
-     - 3.64
+     - 3.63
    * - ff_cold
      - quantisation and noise
      - 4

@@ -36,9 +36,9 @@ electrical characteristics of the line with Min, Typ and Max over the corners.
 
 ## Results
 
-All figures below come from the CI run of commit 12210e5 (`.ci/run` on a clean
-clone, eight cores, sign-off on four). That run failed one row, the pedestal
-after trim at tt sample 8, which is marked below. The core, that is the write buffer with its CMFB, the 16
+All figures below come from the CI run of commit cb931b9 (`.ci/run` on a clean
+clone, eight cores, sign-off on four). That run ended OPEN: the rows marked
+missed below are listed in signoff/pending. The core, that is the write buffer with its CMFB, the 16
 cells and the three bus pairs, is drawn in Magic and every bench that holds it
 simulates its extracted netlist. The readout amplifier, the trim DAC and the
 comparator are still simulated from their schematics with estimated wire
@@ -53,14 +53,14 @@ samples at each corner.
 | stretch: fast-range bandwidth | at least 250 MHz | 259.0 MHz (met) | ss_hot | 621.5 MHz | extracted |
 | slow-range bandwidth | at least 60 MHz | 188.2 MHz | ss_hot | 344.5 MHz | extracted |
 | slow-range write buffer current over fast | at most 40 % | 39.16 % | ff_cold | 38.85 % | extracted |
-| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.031 mV | ff_cold | 0.012 mV | extracted core |
-| trim DAC range | at least 60 mV | 61.19 mV | ss_hot | 62.76 mV | extracted core |
-| line pedestal after trim, each sample | at most 0.6 mV | 0.647 mV (missed) | tt sample 8 | 0.089 mV | extracted core |
-| line pedestal before trim (reported) | none | 15.51 mV |  | 3.15 mV | extracted core |
-| cell-to-cell spread after trim (reported) | none | 0.145 mV rms |  | 0.050 mV rms | extracted core |
+| read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.031 mV | ff_cold | 0.009 mV | extracted core |
+| trim DAC range | at least 60 mV | 61.19 mV | ss_hot | 62.75 mV | extracted core |
+| line pedestal after trim, each sample | at most 0.6 mV | 0.670 mV (missed) | tt sample 8 | 0.072 mV | extracted core |
+| line pedestal before trim (reported) | none | 15.49 mV |  | 3.15 mV | extracted core |
+| cell-to-cell spread after trim (reported) | none | 0.146 mV rms |  | 0.051 mV rms | extracted core |
 | output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 414 uV rms | ff_cold temp=85 | 396 uV rms | extracted core |
-| whole line, 16-level pattern, typical | at most 5 mV | 0.71 mV | tt |  | extracted core and logic |
-| whole line, 16-level pattern, every corner | at most 5 mV | 1.73 mV | ss_hot | 0.71 mV | extracted core and logic |
+| whole line, 16-level pattern, typical | at most 5 mV | 0.70 mV | tt |  | extracted core and logic |
+| whole line, 16-level pattern, every corner | at most 5 mV | 1.73 mV | ss_hot | 0.70 mV | extracted core and logic |
 | power, fast range | at most 8 mW | 7.12 mW | tt |  | extracted core |
 | write buffer DM phase margin, worse range | at least 60 deg | 76.1 deg | ff_cold | 80.6 deg | extracted |
 | write buffer CM phase margin, worse range | at least 45 deg | 61.2 deg | ff_cold | 64.8 deg | extracted |
@@ -75,10 +75,6 @@ samples at each corner.
 | flow violations, routed trim logic | 0 | 0 | tt |  | flow |
 | worst slack, slow corner, 5 % derate | at least 0 ns | 0.246 ns | tt |  | flow |
 | worst slack, fast corner, 5 % derate | at least 0 ns | 0.279 ns | tt |  | flow |
-
-The project holds rows of its own on top of the specification. The write
-buffer rows are on the extracted core, the others on the line with the
-extracted core.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -96,10 +92,10 @@ extracted core.
 | fast-range loop gain from the write gain | at least 20 | 28.9 | ff_cold |
 | slow-range loop gain from the write gain | at least 12 | 15.1 | ff_cold |
 | write loop peaking, extracted | at most 0.28 dB | 0.147 dB | ff_cold |
-| first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.186 mV (missed, out of reach) | ss_hot sample 1 |
+| first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.186 mV (missed) | ss_hot sample 1 |
 | cells 31 ns or more after a range change, against the last | at most 0.05 mV | 0.035 mV | ss_cold sample 1 |
-| read feedback factor with one cell | 0.85 to 0.88 | 0.716 (missed, out of reach) | ff_cold |
 | core alone, fast-range bandwidth (signoff/core.toml) | at least 150 MHz | 259.0 MHz | ss_hot |
+| read feedback factor with one cell | 0.85 to 0.88 | 0.716 (missed, out of reach) | ff_cold |
 | P against N wiring capacitance of each bus (signoff/core.toml) | at most 2 % | 0.86 % | tt |
 
 signoff/core.toml also runs DRC (Magic and KLayout), LVS and extraction of
@@ -108,11 +104,12 @@ built are listed in signoff/pending, with the crossed corners of
 doc/crossed_corners.rst, which run outside CI.
 
 The pedestal after trim has no margin with the one search pair that the
-transistor benches simulate. A run of the same circuits can end a search one or
-two codes away from another run, because the extracted capacitors come in a
-different order from each clean build, and the CI run of commit 12210e5 failed
-the row at tt sample 8 (doc/failures/pedestal_search_spread.rst). This failure
-is not in signoff/pending, and CI fails with it.
+transistor benches simulate, where the product's trim logic runs four, and it
+misses at tt sample 8 (0.670 mV in the slow range). The layout script writes
+the extracted wiring capacitors in a fixed order, so every build gives this
+figure; before, the same sample moved between 0.190 and 0.647 mV from one
+clean clone to the next (doc/failures/pedestal_search_spread.rst). The row is
+listed in signoff/pending with its attempts.
 
 ![read-back of the 16-level pattern at tt](doc/line_readback.png)
 
