@@ -29,11 +29,12 @@ and decks outside the project, not kept), looked for the cause:
   step as in the first calibration, read 0.035 to 0.198 mV lower than in the
   first (0.114 mV on average).
 - 2 us of idle time before the first calibration: the first calibration read
-  as before, 0.11 to 0.19 mV above the third calibration of the run above. The
-  change is not a drift in time.
+  as before, 0.085 to 0.189 mV above the third calibration of the run above.
+  The change is not a drift in time.
 - All 16 cells written with the zero input just before the first calibration:
-  its decisions read 0.02 to 0.15 mV below that third calibration, the other
-  way round, and 0.10 mV below the reads after the trim.
+  its decisions read from 0.148 mV below to 0.018 mV above that third
+  calibration (0.089 mV below on average), the other way round, and 0.10 mV
+  below the reads after the trim.
 
 So a read depends on what the other cells last held by up to 0.2 mV: never
 written (the state of the operating point at time zero), written in the fast
