@@ -10,8 +10,9 @@ the 200 CPU minutes that a two-core CI machine allows in 120 minutes.
 The benches of that run are those of the CI run of commit 583e458, which took
 198.4 CPU minutes (55.1 minutes of wall time); the only change that reaches a
 simulation is the fixed order of the wiring capacitors in the extracted core.
-Every bench took longer by about the same share, and so did the OpenROAD run
-of the trim logic, whose inputs did not change at all: 462 s against 343 s.
+Each bench of more than two minutes took 9 to 35 % longer, summed over its
+runs (pedestal 9 %, trim_dac 25 %, line 18 %), and so did the OpenROAD run of
+the trim logic, whose inputs did not change at all: 462 s against 343 s.
 The machine ran slower in this run, and the budget has no margin against that
 spread. The CI runs of commits 12210e5 and caa5261 took 189.8 and 193.8 CPU
 minutes, and the run of commit 9ef7e6a, before the comparator ramps were
