@@ -271,9 +271,9 @@ dummy (S 10 um, W 20 um and 20 um), made like attempt 3 by dropping the
 dummy's lines from the cell netlist. At ss_cold it gives the product's
 resistances and bandwidths, a spread of 35.5 uV (36.2 uV expected, 35.9 uV of
 it from S) and -9.9 mV of common mode on B; at tt 31.7 uV and -13.2 mV
-(``python3 benches/cell_sizes.py --corner ss_cold attempt4`` and the same at
-tt, with the netlist of the product). It meets the spread budget at the
-product's load.
+(schematic; the same sizing run by ``benches/cell_sizes.py`` at ss_cold and at
+tt on the product netlist of commit 24edf25, before it was named attempt 4).
+It meets the spread budget at the product's load.
 
 It was drawn and run in the line as commit 4dcd3fb: the dummies and the
 inverters that switch them taken out of the schematic and of the drawn core
@@ -282,26 +282,30 @@ and the dummy was put back:
 
 - The trim range fell by 3 %: 59.65 mV at tt and 60.89 mV at ff_cold against
   61.50 and 62.75 mV, and the eight tt samples spread over 58.80 to 60.68 mV,
-  below the window of 60 to 64 mV (trim_dac, signoff sim at tt and ff_cold).
+  below the window of 60 to 64 mV (trim_dac, signoff sim at tt and ff_cold on
+  commit 4dcd3fb, extracted core).
   The dummy is on while the cell holds, so its channel and overlaps load B
   during a read; without it the read input node carries less capacitance,
   which raises the read feedback factor (not measured in this trial) and
-  makes each DAC step smaller at the output. The reference count of the DAC would have to fall from 159 to
-  about 154 units to centre the range again; that was not done.
+  makes each DAC step smaller at the output. The reference count of the DAC
+  would have to fall from 159 to about 156 units to centre the range again;
+  that was tried only by hand (failure note Trim DAC carry steps and range
+  under mismatch).
 - The kit draws mismatch in the order of the devices, so four devices fewer a
   cell give every later device of the line another draw. With these draws the
   carry DNL reached 0.106 LSB at ff_cold sample 1, over the 0.1 LSB of row
   trim_dnl (0.0977 LSB at tt sample 1); the drawn product reaches 0.0988 LSB
-  at worst with its own draws (CI run of commit 583e458). The DAC's carry DNL
-  has no margin to a new set of draws (signoff/pending, margin_dac_dnl).
+  at worst with its own draws (CI run of commit 583e458, extracted core). The
+  DAC's carry DNL has no margin to a new set of draws (failure note Trim DAC
+  carry steps and range under mismatch).
 - The trim decisions read 0.087 mV above the reads after the trim at the same
-  code, against 0.040 mV with the dummy (failure note A read depends on what
-  the other cells last held).
+  code, against 0.040 mV with the dummy (pedestal, the same signoff sim runs
+  and the CI run of commit 583e458, extracted core; failure note A read
+  depends on what the other cells last held).
 
 In the line the spread after the trim was 0.055 to 0.112 mV rms over the four
 corners, against 0.052 to 0.146 mV with the dummy (CI run of commit 583e458),
-and the pedestal after the
-trim at most 0.474 mV over the 32 samples (pedestal, signoff sim at each
+and the pedestal after the trim at most 0.474 mV over the 32 samples (pedestal, signoff sim at each
 corner on commit 4dcd3fb before its wiring capacitors were written in a fixed
 order, extracted core).
 

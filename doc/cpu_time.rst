@@ -13,8 +13,8 @@ simulation is the fixed order of the wiring capacitors in the extracted core.
 Each bench of more than two minutes took 9 to 35 % longer, summed over its
 runs (pedestal 9 %, trim_dac 25 %, line 18 %), and so did the OpenROAD run of
 the trim logic, whose inputs did not change at all: 462 s against 343 s.
-The machine ran slower in this run, and the budget has no margin against that
-spread. The CI runs of commits 12210e5 and caa5261 took 189.8 and 193.8 CPU
+The time of the OpenROAD run points to a slower machine in this run rather
+than to the change, and the budget has no margin against that spread. The CI runs of commits 12210e5 and caa5261 took 189.8 and 193.8 CPU
 minutes, and the run of commit 9ef7e6a, before the comparator ramps were
 halved and before KLU was used in the block transients, took 216.9. No bench
 was shortened after this run, so the budget stays unmet

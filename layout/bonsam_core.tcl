@@ -1194,8 +1194,9 @@ foreach line [read_lines bonsam_core.fingers.spice] {
 
 # Magic writes the wiring capacitors in another order, and each one's two
 # nets either way round, from one run to the next. They are written here with
-# their nets in order and sorted, so that every build of the same layout
-# gives the same netlist and the same simulation.
+# their two nets in order, sorted by the second net and then the first, so
+# that every build of the same layout gives the same netlist and the same
+# simulation.
 set file [open bonsam_core.spice w]
 set wiring {}
 foreach line [read_lines bonsam_core.merged.spice] {

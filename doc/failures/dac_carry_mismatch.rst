@@ -20,9 +20,9 @@ Its tail mirror moves gm by about 1.5 % sigma, which the replica, biased from ib
 
 On the drawn core the DAC rows hold on every sample, but with little margin: the range is 60.57 mV at least (ss_hot sample 6) and 63.63 mV at most (ff_cold sample 7), and the largest major-carry DNL is 0.0993 LSB (ff_cold sample 1, trim_dac, signoff run of commit ebcb824).
 The samples are drawn afresh whenever the extracted netlist is renumbered, so a new layout of the core can move these figures by a few hundredths of an LSB either way.
-The trial without the dummy of S (commit 4dcd3fb, Storage cell switches, section Attempt 4) was such a renumbering: with its draws the largest major-carry DNL was 0.106 LSB (ff_cold sample 1, at 31/32) and 0.0977 LSB at tt (trim_dac, signoff sim at tt and ff_cold), where the product's draws give 0.0988 LSB at worst (CI run of commit 583e458).
+The trial without the dummy of S (commit 4dcd3fb, Storage cell switches, section Attempt 4) was such a renumbering: with its draws the largest major-carry DNL was 0.106 LSB (ff_cold sample 1, at 31/32) and 0.0977 LSB at tt (trim_dac, signoff sim at tt and ff_cold, extracted core), where the product's draws give 0.0988 LSB at worst (CI run of commit 583e458, extracted core).
 The carry DNL of this DAC therefore has no margin to a new set of draws.
-More area was tried on that trial by hand, not kept: every source and reference device at W = 1 um in place of 0.5 um, and 155 reference units in place of 159 to centre the range for the read node without the dummy (signoff sim in a work tree of commit 4dcd3fb).
+More area was tried on that trial by hand, not kept: every source and reference device at W = 1 um in place of 0.5 um, and 155 reference units in place of 159 to centre the range for the read node without the dummy (trim_dac, signoff sim at tt, ss_hot and ff_cold in a work tree of commit 4dcd3fb, extracted core).
 The largest major-carry DNL fell to 0.080 LSB at tt, 0.079 LSB at ss_hot and 0.085 LSB at ff_cold, and the range samples spread over 60.58 mV (ss_hot) to 64.25 mV (ff_cold), which 156 units would bring within 60 to 64 mV with about 0.2 mV to spare at each end.
-But the doubled gate area on vref made the DAC slow again after power-up: read_startup gave 19.5 mV at ss_hot against 10 mV (startup, same work tree), as in the failure note Trim DAC reference too slow after power-up.
+But the doubled gate area on vref made the DAC slow again after power-up: read_startup gave 19.5 mV at ss_hot against 10 mV (startup, signoff sim at ss_hot in the same work tree, extracted core), as in the failure note Trim DAC reference too slow after power-up.
 More area therefore needs a faster reference with it; a thermometer decoder for the top bits would not add gate area. Neither is done.

@@ -35,7 +35,8 @@ each with its two nets in order, so two builds give the same netlist and the
 same figures (two builds compared byte for byte). That makes every run of a
 commit repeatable and does not fix the margin. With the order that the script
 now writes, tt sample 8 gives 0.670 mV (slow range, c0 26, c1 32, code 29;
-pedestal, signoff sim on commit 615237e), so row pedestal_after_trim is
+pedestal, signoff sim on commit 615237e and the CI run of commit cb931b9,
+extracted core), so row pedestal_after_trim is
 unmet and listed in signoff/pending.
 
 Attempts at the margin, none of them in the product:
@@ -43,7 +44,8 @@ Attempts at the margin, none of them in the product:
 - The storage cell without the dummy of S (commit 4dcd3fb, Storage cell
   switches, section Attempt 4) lowered the line spread after the trim to
   0.055 to 0.112 mV rms and gave at most 0.474 mV over its 32 samples (0.445
-  mV at tt and 0.473 mV at ff_cold once the capacitor order was fixed), but it
+  mV at tt and 0.473 mV at ff_cold once the capacitor order was fixed;
+  pedestal, signoff sim on that commit, extracted core), but it
   lowered the trim range by 3 % and its new mismatch draws gave a carry DNL of
   0.106 LSB, and its trim decisions read 0.087 mV above the reads after the
   trim (failure note A read depends on what the other cells last held).
@@ -54,8 +56,9 @@ Attempts at the margin, none of them in the product:
   decisions at 0.10 to 0.11 mV, and the third turned it to -0.10 mV.
 - More search pairs in the benches: the failing sample gave 0.306 mV with two
   pairs and 0.193 mV with four (above). Two pairs in the pedestal, line and
-  readback benches would add about 48 CPU minutes to a CI run of about 195,
-  against the 200 that CI allows.
+  readback benches would add about 48 CPU minutes to CI runs that took 198.4
+  and 226.1 CPU minutes (commits 583e458 and cb931b9), against the 200 that
+  CI allows.
 
 One pair cannot hold the row with margin: the two swapped searches alone
 leave up to 0.75 LSB (0.36 mV), each decision reads another cell, and a

@@ -14,7 +14,7 @@ the decision reads, so the reads after the trim sit lower by this amount, and
 it adds to the rounding of the two searches.
 
 Runs by hand on tt sample 1 of the pedestal bench, each a copy of the run
-folder of that signoff sim with a changed strobe schedule (sequencer variants
+folder of that signoff sim (extracted core) with a changed strobe schedule (sequencer variants
 and decks outside the project, not kept), looked for the cause:
 
 - The sampling instant of each decision's write 3 ns before the reset of the

@@ -25,12 +25,9 @@ vary, and it nearly triples the load on the write bus. Storage cell switches
 (section "Attempt 3 meets both budgets") lists what it still needs.
 
 The product without the dummy was then drawn and run in the line (commit
-4dcd3fb; Storage cell switches, section Attempt 4). S alone gave 34.0 uV at
-ss_cold, within the budget, but the trim range fell by 3 % below its window,
-because the dummy, on while the cell holds, loads the read input node; the
-mismatch draws of every later device changed, and with them the carry DNL of
-the trim DAC reached 0.106 LSB on one sample; and the trim decisions read
-0.087 mV above the reads after the trim, against 0.040 mV with the dummy
-(failure note A read depends on what the other cells last held). The dummy
-was put back. Taking it out again needs the DAC range centred anew and more
-margin on the DAC's carry DNL.
+4dcd3fb). S alone gave 34.0 uV at ss_cold, within the budget (``make
+cell-sizes`` on that commit, schematic), but the line benches on its
+extracted core showed three costs, through the trim DAC and the trim
+decisions, and the dummy was put back. Storage cell switches, section
+Attempt 4, gives them with their figures; taking the dummy out again needs
+the DAC range centred anew and more margin on the DAC's carry DNL.

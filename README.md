@@ -76,6 +76,10 @@ samples at each corner.
 | worst slack, slow corner, 5 % derate | at least 0 ns | 0.246 ns | tt |  | flow |
 | worst slack, fast corner, 5 % derate | at least 0 ns | 0.279 ns | tt |  | flow |
 
+The project holds rows of its own on top of the specification. The write
+buffer rows are on the extracted core, the others on the line with the
+extracted core.
+
 | row | limit | worst | where |
 |---|---|---|---|
 | comparator decision at 0.25 mV | at most 10 ns | 1.72 ns | ss_cold |
@@ -92,7 +96,7 @@ samples at each corner.
 | fast-range loop gain from the write gain | at least 20 | 28.9 | ff_cold |
 | slow-range loop gain from the write gain | at least 12 | 15.1 | ff_cold |
 | write loop peaking, extracted | at most 0.28 dB | 0.147 dB | ff_cold |
-| first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.186 mV (missed) | ss_hot sample 1 |
+| first cell 15 ns after a range change, against the last | at most 0.05 mV | 0.186 mV (missed, out of reach) | ss_hot sample 1 |
 | cells 31 ns or more after a range change, against the last | at most 0.05 mV | 0.035 mV | ss_cold sample 1 |
 | core alone, fast-range bandwidth (signoff/core.toml) | at least 150 MHz | 259.0 MHz | ss_hot |
 | read feedback factor with one cell | 0.85 to 0.88 | 0.716 (missed, out of reach) | ff_cold |
