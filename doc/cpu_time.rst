@@ -2,23 +2,27 @@ CPU time of the testbenches
 ===========================
 
 Every ngspice run uses one thread. The figures below are from the CI run of
-commit cb931b9: `.ci/run` on a clean clone with an empty HOME, on eight
-cores, with sign-off on four of them, timed with /usr/bin/time. It took 65.1
-minutes of wall time and 226.1 CPU minutes (224.0 user and 2.1 system), over
-the 200 CPU minutes that a two-core CI machine allows in 120 minutes.
+commit c66e26b: `.ci/run` on a clean clone with an empty HOME, on eight
+cores, with sign-off on four of them, timed with /usr/bin/time. It took 67.5
+minutes of wall time and 233.7 CPU minutes (231.4 user and 2.3 system), over
+the 200 CPU minutes that a two-core CI machine allows in 120 minutes. The CI
+run of commit cb931b9 before it, with the same circuits and benches, took
+226.1 CPU minutes (65.1 minutes of wall time), and the two runs gave the same
+figure for every row.
 
-The benches of that run are those of the CI run of commit 583e458, which took
+The benches of these runs are those of the CI run of commit 583e458, which took
 198.4 CPU minutes (55.1 minutes of wall time); the only change that reaches a
 simulation is the fixed order of the wiring capacitors in the extracted core.
-Each bench of more than two minutes took 9 to 35 % longer, summed over its
-runs (pedestal 9 %, trim_dac 25 %, line 18 %), and so did the OpenROAD run of
-the trim logic, whose inputs did not change at all: 462 s against 343 s.
-The time of the OpenROAD run points to a slower machine in this run rather
-than to the change, and the budget has no margin against that spread. The CI runs of commits 12210e5 and caa5261 took 189.8 and 193.8 CPU
-minutes, and the run of commit 9ef7e6a, before the comparator ramps were
-halved and before KLU was used in the block transients, took 216.9. No bench
-was shortened after this run, so the budget stays unmet
-(section Cost of a line transient).
+In the run of commit cb931b9 each bench of more than two minutes took 9 to
+35 % longer than in that run, summed over its runs (pedestal 9 %, trim_dac
+25 %, line 18 %), and so did the OpenROAD run of the trim logic, whose inputs
+did not change at all: 462 s against 343 s, and 484 s in the run of commit
+c66e26b. That points to a slower machine in these runs rather than to the
+change, and the budget has no margin against that spread. The CI runs of
+commits 12210e5 and caa5261 took 189.8 and 193.8 CPU minutes, and the run of
+commit 9ef7e6a, before the comparator ramps were halved and before KLU was
+used in the block transients, took 216.9. No bench was shortened, so the
+budget is unmet.
 
 The whole run holds the build (xschem netlists, the co-simulated logic, the
 drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
@@ -40,98 +44,98 @@ each busy processor this is close to CPU time and somewhat above it.
    * - pedestal
      - 5.65 us transient
      - 32
-     - 183
-     - 375 (ff_cold)
-     - 122.5
+     - 192
+     - 370 (ff_cold)
+     - 116.9
    * - trim_dac
      - 0.94 us transient
      - 28
-     - 54
-     - 58
-     - 25.3
+     - 67
+     - 71
+     - 28.0
    * - line
      - 5.6 us transient
      - 4
      - 222
-     - 325
-     - 16.3
+     - 341
+     - 16.5
    * - model
      - block runs, three noise runs and a 1.6 us pulse transient
      - 4
-     - 122
-     - 125
-     - 8.1
+     - 151
+     - 173
+     - 10.5
    * - flow
      - OpenROAD flow, one thread
      - 1
-     - 462
-     - 462
-     - 7.7
+     - 484
+     - 484
+     - 8.1
    * - range_settle
      - 0.28 us transients
      - 8
      - not run at tt
-     - 56
-     - 7.1
+     - 63
+     - 7.9
    * - readback
      - 3.8 us transient
      - 4
      - 90
-     - 143
-     - 6.7
+     - 147
+     - 6.9
    * - comparator
      - 2.2 us and 80 ns transients
      - 12
-     - 24
-     - 27
-     - 4.7
+     - 28
+     - 32
+     - 5.8
    * - startup
      - 3 us transient
      - 4
-     - 61
-     - 69
-     - 4.2
+     - 68
+     - 71
+     - 4.5
    * - write_stb
      - AC
      - 4
-     - 21
-     - 31
-     - 1.8
+     - 34
+     - 44
+     - 2.7
    * - write_ac
      - AC and 0.6 us transient
      - 4
-     - 23
-     - 24
-     - 1.5
+     - 22
+     - 26
+     - 1.6
    * - read_stb
      - AC
      - 4
-     - 20
-     - 21
-     - 1.4
+     - 24
+     - 24
+     - 1.5
    * - noise
      - two .noise runs
      - 4
-     - 19 (at 85 C)
-     - 19
-     - 1.3
+     - 21 (at 85 C)
+     - 23
+     - 1.5
    * - power
      - 0.87 us transient
      - 1
-     - 67
-     - 67
-     - 1.1
+     - 83
+     - 83
+     - 1.4
    * - read_feedback
      - two AC runs
      - 4
-     - 12
-     - 12
-     - 0.7
+     - 13
+     - 13
+     - 0.8
    * - logic
      - Icarus
      - 1
-     - 11
-     - 11
+     - 13
+     - 13
      - 0.2
    * - write_dc
      - DC sweeps
@@ -140,15 +144,14 @@ each busy processor this is close to CPU time and somewhat above it.
      - 2
      - 0.1
 
-The benches sum to 210.7 minutes of these spans.
+The benches sum to 214.7 minutes of these spans.
 
 The planted faults rerun their rows: readamp_cmfb_swapped reruns startup at
-the four corners (6.3 minutes of spans, 248 s of wall time),
+the four corners (7.8 minutes of spans, 306 s of wall time),
 wbuf_slow_sources_short rebuilds the core and reruns the model bench at the
-four corners (13.2 minutes, 502 s; the faulty write buffer takes 220 s at tt
-where the product takes 122 s), and trim_rounding_dropped the logic bench
-(10 s). signoff/core.toml took 40 s for extraction, 41 s for LVS and 58 s for
-DRC, 82 s for write_ac and bus_balance, and 49 s for its layout fault.
+four corners (14.9 minutes, 569 s), and trim_rounding_dropped the logic bench
+(10 s). signoff/core.toml took 40 s for extraction, 43 s for LVS and 67 s for
+DRC, 87 s for write_ac and bus_balance, and 51 s for its layout fault.
 
 Cost of a line transient
 ------------------------
