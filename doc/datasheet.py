@@ -27,7 +27,7 @@ CHARACTERISTICS = [
     ("Write path", None),
     ("fast_bw", "Bandwidth, fast range", "input to the tracked cell, -3 dB", "MHz", 0, "extracted"),
     ("slow_bw", "Bandwidth, slow range", "as above", "MHz", 0, "extracted"),
-    ("slow_current", "Write buffer current, slow over fast", "", "%", 1, "extracted"),
+    ("slow_current", "Write buffer current, slow over fast", "vdd supply current, ibw reference not counted", "%", 1, "extracted"),
     ("write_dm_margin", "Write buffer phase margin, differential", "worse range", "deg", 1, "extracted"),
     ("write_cm_margin", "Write buffer phase margin, common mode", "worse range", "deg", 1, "extracted"),
     ("write_peaking", "Closed-loop peaking", "worse range", "dB", 3, "extracted"),
@@ -50,8 +50,8 @@ CHARACTERISTICS = [
     ("Whole line", None),
     ("pedestal_after_trim", "Pedestal after trim", "8 mismatch samples, worse range", "mV", 3, "extracted core"),
     ("pedestal_before_trim", "Pedestal before trim", "mid-scale code, fast range", "mV", 2, "extracted core"),
-    ("cell_spread", "Cell-to-cell spread after trim", "rms over 16 cells", "mV", 3, "extracted core"),
-    ("function", "Read-back error, 16-level pattern", "after trim, gain fitted", "mV", 2, "extracted core and logic"),
+    ("cell_spread", "Cell-to-cell spread after trim", "rms over 16 cells, cells that held zero before", "mV", 3, "extracted core"),
+    ("function", "Read-back error, 16-level pattern", "after trim, gain fitted, levels of the line testbench, at most 0.6 V apart from one cell to the next", "mV", 2, "extracted core and logic"),
     ("noise", "Output noise, estimate", "85 C, fast range", "uV rms", 0, "extracted core"),
     ("power", "Power, fast range", "sampling", "mW", 2, "extracted core"),
     ("inl", "INL over 1 V", "worse range", "%", 3, "model"),
@@ -301,6 +301,11 @@ whether the block was simulated from its schematic alone (schematic), or
 whether the figure comes from the Python model.
 
 {characteristics}
+
+A larger step from one cell to the next is not settled when the cell
+samples, most in the slow range, and leaves a larger error than the
+read-back error row. A cell's previous content also moves its next sample,
+most in the slow range.
 
 {unmet}
 

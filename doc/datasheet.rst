@@ -154,7 +154,7 @@ whether the figure comes from the Python model.
      - MHz
      - extracted
    * - Write buffer current, slow over fast
-     -
+     - vdd supply current, ibw reference not counted
      - 38.9
      - 39.0
      - 39.2
@@ -315,14 +315,14 @@ whether the figure comes from the Python model.
      - mV
      - extracted core
    * - Cell-to-cell spread after trim
-     - rms over 16 cells
+     - rms over 16 cells, cells that held zero before
      - 0.051
      - 0.108
      - 0.146
      - mV
      - extracted core
    * - Read-back error, 16-level pattern
-     - after trim, gain fitted
+     - after trim, gain fitted, levels of the line testbench, at most 0.6 V apart from one cell to the next
      - 0.70
      - 0.70
      - 1.73
@@ -356,6 +356,11 @@ whether the figure comes from the Python model.
      - 0.54
      - %
      - model
+
+A larger step from one cell to the next is not settled when the cell
+samples, most in the slow range, and leaves a larger error than the
+read-back error row. A cell's previous content also moves its next sample,
+most in the slow range.
 
 The sign-off verdict of this run is OPEN.
 It did not meet these rows:

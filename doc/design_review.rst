@@ -244,3 +244,9 @@ the README.
        split into a cross-quad of four units.
      - LVS of bonsam_core (signoff/core.toml); write_ac and noise at every
        corner.
+   * - DR16
+     - Three datasheet rows left open their pattern step, the cells' previous
+       content and which supply current they count.
+     - minor
+     - The rows name these conditions.
+     - The datasheet and README tables.

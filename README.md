@@ -53,15 +53,15 @@ samples at each corner.
 | fast-range bandwidth, input to tracked cell | at least 150 MHz | 259.0 MHz | ss_hot | 621.5 MHz | extracted |
 | stretch: fast-range bandwidth | at least 250 MHz | 259.0 MHz (met) | ss_hot | 621.5 MHz | extracted |
 | slow-range bandwidth | at least 60 MHz | 188.2 MHz | ss_hot | 344.5 MHz | extracted |
-| slow-range write buffer current over fast | at most 40 % | 39.16 % | ff_cold | 38.85 % | extracted |
+| slow-range write buffer current over fast, vdd supply current, ibw reference not counted | at most 40 % | 39.16 % | ff_cold | 38.85 % | extracted |
 | read-back settling, 60 ns after the strobe | at most 0.5 mV | 0.031 mV | ff_cold | 0.009 mV | extracted core |
 | trim DAC range | at least 60 mV | 61.19 mV | ss_hot | 62.75 mV | extracted core |
 | line pedestal after trim, each sample | at most 0.6 mV | 0.670 mV (missed) | tt sample 8 | 0.072 mV | extracted core |
 | line pedestal before trim (reported) | none | 15.49 mV |  | 3.15 mV | extracted core |
-| cell-to-cell spread after trim (reported) | none | 0.146 mV rms |  | 0.051 mV rms | extracted core |
+| cell-to-cell spread after trim, cells that held zero before (reported) | none | 0.146 mV rms |  | 0.051 mV rms | extracted core |
 | output noise at 85 C (estimate from .noise and analysis) | at most 700 uV rms | 414 uV rms | ff_cold temp=85 | 396 uV rms | extracted core |
-| whole line, 16-level pattern, typical | at most 5 mV | 0.70 mV | tt |  | extracted core and logic |
-| whole line, 16-level pattern, every corner | at most 5 mV | 1.73 mV | ss_hot | 0.70 mV | extracted core and logic |
+| whole line, 16-level pattern, typical, levels of the line testbench, at most 0.6 V apart from one cell to the next | at most 5 mV | 0.70 mV | tt |  | extracted core and logic |
+| whole line, 16-level pattern, every corner, levels of the line testbench, at most 0.6 V apart from one cell to the next | at most 5 mV | 1.73 mV | ss_hot | 0.70 mV | extracted core and logic |
 | power, fast range | at most 8 mW | 7.12 mW | tt |  | extracted core |
 | write buffer DM phase margin, worse range | at least 60 deg | 76.1 deg | ff_cold | 80.6 deg | extracted |
 | write buffer CM phase margin, worse range | at least 45 deg | 61.2 deg | ff_cold | 64.8 deg | extracted |
@@ -76,6 +76,11 @@ samples at each corner.
 | flow violations, routed trim logic | 0 | 0 | tt |  | flow |
 | worst slack, slow corner, 5 % derate | at least 0 ns | 0.246 ns | tt |  | flow |
 | worst slack, fast corner, 5 % derate | at least 0 ns | 0.279 ns | tt |  | flow |
+
+A larger step from one cell to the next is not settled when the cell samples,
+most in the slow range, and leaves a larger error than the 16-level pattern
+rows. A cell's previous content also moves its next sample, most in the slow
+range.
 
 The project holds rows of its own on top of the specification. The write
 buffer rows are on the extracted core, the others on the line with the
