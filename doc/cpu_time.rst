@@ -2,27 +2,22 @@ CPU time of the testbenches
 ===========================
 
 Every ngspice run uses one thread. The figures below are from the CI run of
-commit c66e26b: `.ci/run` on a clean clone with an empty HOME, on eight
-cores, with sign-off on four of them, timed with /usr/bin/time. It took 67.5
-minutes of wall time and 233.7 CPU minutes (231.4 user and 2.3 system), over
-the 200 CPU minutes that a two-core CI machine allows in 120 minutes. The CI
-run of commit cb931b9 before it, with the same circuits and benches, took
-226.1 CPU minutes (65.1 minutes of wall time), and the two runs gave the same
-figure for every row.
+commit cdec39c: `.ci/run` on a clean clone with an empty HOME, on eight
+cores, with sign-off on four of them, timed with /usr/bin/time. It took 42.6
+minutes of wall time and 146.4 CPU minutes (144.7 user and 1.7 system),
+within the 200 CPU minutes that a two-core CI machine allows in 120 minutes.
+It gave the same figure for every row as the CI runs of commits cb931b9 and
+c66e26b.
 
-The benches of these runs are those of the CI run of commit 583e458, which took
-198.4 CPU minutes (55.1 minutes of wall time); the only change that reaches a
-simulation is the fixed order of the wiring capacitors in the extracted core.
-In the run of commit cb931b9 each bench of more than two minutes took 9 to
-35 % longer than in that run, summed over its runs (pedestal 9 %, trim_dac
-25 %, line 18 %), and so did the OpenROAD run of the trim logic, whose inputs
-did not change at all: 462 s against 343 s, and 484 s in the run of commit
-c66e26b. That points to a slower machine in these runs rather than to the
-change, and the budget has no margin against that spread. The CI runs of
-commits 12210e5 and caa5261 took 189.8 and 193.8 CPU minutes, and the run of
-commit 9ef7e6a, before the comparator ramps were halved and before KLU was
-used in the block transients, took 216.9. No bench was shortened, so the
-budget is unmet.
+Those two runs simulated the same circuits with the same benches and took
+226.1 and 233.7 CPU minutes, and the CI run of commit 583e458, whose benches
+differ only in the order of the extracted wiring capacitors, took 198.4. The
+OpenROAD run of the trim logic, whose inputs did not change in any of these
+runs, took 279 s here against 343, 462 and 484 s in those three. The spread
+comes from the machine, so the budget is met on a machine as fast as that of
+this run and missed on one as slow as that of the two runs before it. The CI runs of commits 12210e5 and caa5261 took 189.8 and
+193.8 CPU minutes, and the run of commit 9ef7e6a, before the comparator ramps
+were halved and before KLU was used in the block transients, took 216.9.
 
 The whole run holds the build (xschem netlists, the co-simulated logic, the
 drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
@@ -44,114 +39,114 @@ each busy processor this is close to CPU time and somewhat above it.
    * - pedestal
      - 5.65 us transient
      - 32
-     - 192
-     - 370 (ff_cold)
-     - 116.9
+     - 132 (median of 8 samples)
+     - 227 (ff_cold)
+     - 77.7
    * - trim_dac
      - 0.94 us transient
      - 28
-     - 67
-     - 71
-     - 28.0
+     - 40
+     - 44
+     - 16.0
    * - line
      - 5.6 us transient
      - 4
-     - 222
-     - 341
-     - 16.5
+     - 126
+     - 188
+     - 9.3
+   * - readback
+     - 3.8 us transient
+     - 4
+     - 69
+     - 111
+     - 5.3
    * - model
      - block runs, three noise runs and a 1.6 us pulse transient
      - 4
-     - 151
-     - 173
-     - 10.5
+     - 75
+     - 75
+     - 4.9
    * - flow
      - OpenROAD flow, one thread
      - 1
-     - 484
-     - 484
-     - 8.1
+     - 279
+     - 279
+     - 4.6
    * - range_settle
      - 0.28 us transients
      - 8
      - not run at tt
-     - 63
-     - 7.9
-   * - readback
-     - 3.8 us transient
-     - 4
-     - 90
-     - 147
-     - 6.9
+     - 33
+     - 4.1
    * - comparator
      - 2.2 us and 80 ns transients
      - 12
-     - 28
-     - 32
-     - 5.8
+     - 13
+     - 15
+     - 2.8
    * - startup
      - 3 us transient
      - 4
-     - 68
-     - 71
-     - 4.5
-   * - write_stb
-     - AC
-     - 4
-     - 34
-     - 44
-     - 2.7
+     - 37
+     - 41
+     - 2.5
    * - write_ac
      - AC and 0.6 us transient
      - 4
-     - 22
-     - 26
-     - 1.6
+     - 17
+     - 18
+     - 1.1
+   * - write_stb
+     - AC
+     - 4
+     - 13
+     - 20
+     - 1.0
    * - read_stb
      - AC
      - 4
-     - 24
-     - 24
-     - 1.5
+     - 12
+     - 14
+     - 0.8
    * - noise
      - two .noise runs
      - 4
-     - 21 (at 85 C)
-     - 23
-     - 1.5
+     - 13 (at 85 C)
+     - 13
+     - 0.8
    * - power
      - 0.87 us transient
      - 1
-     - 83
-     - 83
-     - 1.4
+     - 44
+     - 44
+     - 0.7
    * - read_feedback
      - two AC runs
      - 4
-     - 13
-     - 13
-     - 0.8
+     - 9
+     - 12
+     - 0.6
    * - logic
      - Icarus
      - 1
-     - 13
-     - 13
-     - 0.2
+     - 5
+     - 5
+     - 0.1
    * - write_dc
      - DC sweeps
      - 4
-     - 2
+     - 1
      - 2
      - 0.1
 
-The benches sum to 214.7 minutes of these spans.
+The benches sum to 132.5 minutes of these spans.
 
 The planted faults rerun their rows: readamp_cmfb_swapped reruns startup at
-the four corners (7.8 minutes of spans, 306 s of wall time),
+the four corners (4.2 minutes of spans, 173 s of wall time),
 wbuf_slow_sources_short rebuilds the core and reruns the model bench at the
-four corners (14.9 minutes, 569 s), and trim_rounding_dropped the logic bench
-(10 s). signoff/core.toml took 40 s for extraction, 43 s for LVS and 67 s for
-DRC, 87 s for write_ac and bus_balance, and 51 s for its layout fault.
+four corners (8.5 minutes, 335 s), and trim_rounding_dropped the logic bench
+(8 s). signoff/core.toml took 33 s for extraction, 35 s for LVS and 53 s for
+DRC, 67 s for write_ac and bus_balance, and 50 s for its layout fault.
 
 Cost of a line transient
 ------------------------

@@ -37,9 +37,9 @@ electrical characteristics of the line with Min, Typ and Max over the corners.
 ## Results
 
 All figures below come from the CI run of commit cb931b9 (`.ci/run` on a clean
-clone, eight cores, sign-off on four), and the CI run of commit c66e26b gave
-the same figure for every row. Both ended OPEN: the rows marked missed below
-are listed in signoff/pending. The core, that is the write buffer with its CMFB, the 16
+clone, eight cores, sign-off on four), and the CI runs of commits c66e26b and
+cdec39c gave the same figure for every row. All three ended OPEN: the rows
+marked missed below are listed in signoff/pending. The core, that is the write buffer with its CMFB, the 16
 cells and the three bus pairs, is drawn in Magic and every bench that holds it
 simulates its extracted netlist. The readout amplifier, the trim DAC and the
 comparator are still simulated from their schematics with estimated wire
