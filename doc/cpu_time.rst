@@ -15,9 +15,10 @@ differ only in the order of the extracted wiring capacitors, took 198.4. The
 OpenROAD run of the trim logic, whose inputs did not change in any of these
 runs, took 279 s here against 343, 462 and 484 s in those three. The spread
 comes from the machine, so the budget is met on a machine as fast as that of
-this run and missed on one as slow as that of the two runs before it. The CI runs of commits 12210e5 and caa5261 took 189.8 and
-193.8 CPU minutes, and the run of commit 9ef7e6a, before the comparator ramps
-were halved and before KLU was used in the block transients, took 216.9.
+this run and missed on one as slow as that of the two runs before it. The
+CI runs of commits 12210e5 and caa5261 took 189.8 and 193.8 CPU minutes, and
+the run of commit 9ef7e6a, before the comparator ramps were halved and before
+KLU was used in the block transients, took 216.9.
 
 The whole run holds the build (xschem netlists, the co-simulated logic, the
 drawn and extracted core), pytest, `signoff run` of signoff/bonsam.toml and
